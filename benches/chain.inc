@@ -1,0 +1,74 @@
+* ----------------------------------------------------------------------------
+* chain.inc    whole-receiver fixture shared by the chain benches
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/ravask.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and bias
+* ----------------------------------------------------------------------------
+
+vsupply   supply 0     {vdd}
+rsupply   supply vdd   1
+vground   ground 0     0
+vhalf     half_supply 0 {vdd / 2}
+rground   ground vss   1
+
+* bench bias current, drawn from vdd so that it counts in the supply current
+ibench    vdd ibias    {ibias}
+vreference reference 0 {vref}
+rreference reference vref 1k
+
+* ----------------------------------------------------------------------------
+* Coil: carrier behind 341 Ohm into the parallel tank
+* ----------------------------------------------------------------------------
+
+bcarrier  carrier 0 v = v(amplitude) * (1 + v(disturbance) * v(disturbance_gate))
++                       * sin(2 * 3.14159265358979 * 13.56e6 * time)
+rsource   carrier coil 341
+ltank     coil 0 1u
+ctank     coil 0 137.8p
+
+* ----------------------------------------------------------------------------
+* Clock and enable
+* ----------------------------------------------------------------------------
+
+vclock    clock_source 0 pulse(0 {vdd} 0.2u 1n 1n 146.5n 295n)
+rclock    clock_source clock 1k
+venable   enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
+renable   enable_source en 1k
+
+* ----------------------------------------------------------------------------
+* Calibration logic in Icarus, outputs through the kit's inverters
+* ----------------------------------------------------------------------------
+
+* One threshold: a level between in_low and in_high reads as unknown, and
+* Icarus takes 0 to X and X to 1 as two rising clock edges.
+.model bridge_in  adc_bridge in_low=0.9 in_high=0.9
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ravask_cal"]
+
+abridge_in  [clock en data] [clock_d en_d data_d] bridge_in
+acal        [clock_d en_d data_d]
++           [~settle_d ~clamp_d ~hold_d ~inject_d valid_d ~trim4_d ~trim3_d ~trim2_d ~trim1_d ~trim0_d] logic
+abridge_out [settle_d clamp_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++           [settle_b clamp_b hold_b inject_b valid trim4_b trim3_b trim2_b trim1_b trim0_b] bridge_out
+
+xsettle   settle_b vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
+xclamp    clamp_b  vss vss vdd vdd clamp  sky130_fd_sc_hd__inv_2
+xhold     hold_b   vss vss vdd vdd hold   sky130_fd_sc_hd__inv_2
+xinject   inject_b vss vss vdd vdd inject sky130_fd_sc_hd__inv_2
+xtrim4    trim4_b  vss vss vdd vdd trim4  sky130_fd_sc_hd__inv_2
+xtrim3    trim3_b  vss vss vdd vdd trim3  sky130_fd_sc_hd__inv_2
+xtrim2    trim2_b  vss vss vdd vdd trim2  sky130_fd_sc_hd__inv_2
+xtrim1    trim1_b  vss vss vdd vdd trim1  sky130_fd_sc_hd__inv_2
+xtrim0    trim0_b  vss vss vdd vdd trim0  sky130_fd_sc_hd__inv_2
+
+* ----------------------------------------------------------------------------
+* Receiver and its load
+* ----------------------------------------------------------------------------
+
+xdut      coil vdd vss vref ibias en settle clamp hold inject
++         trim0 trim1 trim2 trim3 trim4 data ravask
+xload     data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1

@@ -1,0 +1,115 @@
+ravask comparator thresholds: comparator and trim DAC at a fixed code
+* ----------------------------------------------------------------------------
+* comparator_thresholds.sp   comparator and trim DAC threshold bench
+* ----------------------------------------------------------------------------
+
+.param code=16
+.param depth=0.15
+.param rate=5e3
+.param vmid=0.9
+.param vreference=1.2
+
+* ---- supplies and references ----
+Vdd     vdd      0        {vdd}
+Vss     vss      0        0
+Vvm     vm_src   0        {vmid}
+Rvm     vm_src   vm       2k
+Vref    vref     0        {vreference}
+Icmp    vdd      ib_cmp   1u
+Idac    vdd      ib_dac   1u
+
+* ---- trim code ----
+Vt0     t0_src   0        {vdd*(code - 2*floor(code/2))}
+Vt1     t1_src   0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vt2     t2_src   0        {vdd*(floor(code/4) - 2*floor(code/8))}
+Vt3     t3_src   0        {vdd*(floor(code/8) - 2*floor(code/16))}
+Vt4     t4_src   0        {vdd*(floor(code/16) - 2*floor(code/32))}
+Rt0     t0_src   trim0    1k
+Rt1     t1_src   trim1    1k
+Rt2     t2_src   trim2    1k
+Rt3     t3_src   trim3    1k
+Rt4     t4_src   trim4    1k
+
+* ---- ramp on inp ----
+.param tdown=2u
+.param tlow={tdown + depth/rate}
+.param tup={tlow + 1u}
+.param tback={tup + depth/rate}
+Vramp   inp_src  vm_src   pwl(0 0 {tdown} 0 {tlow} {-depth} {tup} {-depth} {tback} 0)
+Rinp    inp_src  inp      10k
+
+* ---- calibration trial ----
+.param thold={tback + 2u}
+.param tsettle={thold + 2u}
+.param tinject={tsettle + 100n}
+.param tstop={tinject + 1.5u}
+Vhold   hold_src   0  pwl(0 0 {thold} 0 {thold + 1n} {vdd})
+Vsettle settle_src 0  pwl(0 0 {thold} 0 {thold + 1n} {vdd} {tsettle} {vdd} {tsettle + 1n} 0)
+Vinject inject_src 0  pwl(0 0 {tinject} 0 {tinject + 1n} {vdd})
+Rhold   hold_src   hold    1k
+Rsettle settle_src settle  1k
+Rinject inject_src inject  1k
+
+* ---- device under test ----
+Xc      vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+Xd      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
+Cload   data     0        20f
+
+* ---- event times, read back by the control block ----
+* reltol is tightened because the release otherwise moves by about 1.5 mV with the time step.
+Vtinj   time_inject  0    {tinject}
+Vtstop  time_stop    0    {tstop}
+.options reltol=1e-4
+.tran 5n {tstop} 0 20n
+
+.control
+set num_threads=1
+save v(inp) v(vm) v(data) v(xc.inpg) v(xc.inm) v(xc.decision) i(Vdd) v(vdd) v(time_inject) v(time_stop)
+run
+let tinject = v(time_inject)[0]
+let tstop = v(time_stop)[0]
+let half = v(vdd)[0]/2
+
+* thresholds at the undelayed decision
+meas tran t_fall when v(xc.decision)=$&half fall=1
+meas tran t_rise when v(xc.decision)=$&half rise=1
+meas tran inpg_fall find v(xc.inpg) at=t_fall
+meas tran vm_fall find v(vm) at=t_fall
+meas tran inpg_rise find v(xc.inpg) at=t_rise
+meas tran vm_rise find v(vm) at=t_rise
+let falling_mv = 1000*(inpg_fall - vm_fall)
+let rising_mv = 1000*(inpg_rise - vm_rise)
+let hysteresis_mv = rising_mv - falling_mv
+echo "falling_mv = $&falling_mv"
+echo "rising_mv = $&rising_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+
+* output edge delays
+meas tran t_data_fall when v(data)=$&half fall=1
+meas tran t_data_rise when v(data)=$&half rise=1
+let fall_delay_ns = 1e9*(t_data_fall - t_fall)
+let rise_delay_ns = 1e9*(t_data_rise - t_rise)
+echo "fall_delay_ns = $&fall_delay_ns"
+echo "rise_delay_ns = $&rise_delay_ns"
+
+* injected step on inm
+* The step is taken at its peak, because R_ref already takes 2 mV off it in the first 100 ns.
+let t_before = tinject - 10n
+let t_peak_end = tinject + 200n
+let t_sample = tinject + 900n
+meas tran inm_before find v(xc.inm) at=t_before
+meas tran inm_after max v(xc.inm) from=$&tinject to=$&t_peak_end
+meas tran inm_sample find v(xc.inm) at=t_sample
+meas tran data_trial min v(data) from=$&tinject to=$&tstop
+let step_mv = 1000*(inm_after - inm_before)
+let step_sample_mv = 1000*(inm_sample - inm_before)
+echo "step_mv = $&step_mv"
+echo "step_sample_mv = $&step_sample_mv"
+echo "trial_data_min_v = $&data_trial"
+
+* idle supply current, bias sources included
+meas tran idd_avg avg i(Vdd) from=0.5u to=1.5u
+let idd_ua = -1e6*idd_avg
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,20 @@
+ravask disturb: 30 us of idle carrier with a 6% 500 kHz disturbance, then a burst
+* ----------------------------------------------------------------------------
+* disturb.sp    idle immunity after calibration, disturbance from power-up
+* ----------------------------------------------------------------------------
+
+* The disturbance runs from t = 0, before enable, with its phase set so that
+* an envelope crest reaches inp when the band-pass clamp opens.
+.include $ROOT/benches/chain.inc
+.include $ROOT/tests/cases/frame_disturb.inc
+
+.control
+set num_threads=1
+save v(data) v(valid) v(xdut.inp) v(xdut.vm)
+tran 1n 67u 0 1n
+
+set wr_singlescale
+set wr_vecnames
+wrdata data.txt v(data) v(valid) v(xdut.inp)-v(xdut.vm)
+.endc
+.end

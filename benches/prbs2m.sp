@@ -1,0 +1,40 @@
+ravask prbs2m: 32-bit PRBS7 Manchester payload at 2 Mb/s, 25% depth, 2 V peak
+* ----------------------------------------------------------------------------
+* prbs2m.sp    whole receiver, one frame at twice the rate
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/chain.inc
+.include $ROOT/tests/cases/frame_2m.inc
+
+.control
+set num_threads=1
+save v(data) v(valid) v(half_supply) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 1n 47u 0 1n
+
+* calibration time from en
+meas tran valid_at when v(valid)=v(half_supply) rise=1
+let valid_us = (valid_at - 1.0005e-6) * 1e6
+echo "valid_us = $&valid_us"
+
+* supply current over calibrated idle carrier and the frame
+meas tran supply_mean avg i(vsupply) from=20u to=46u
+let supply_current_ua = -supply_mean * 1e6
+echo "supply_current_ua = $&supply_current_ua"
+
+* code found by calibration
+meas tran half find v(half_supply) at=1u
+let trim_code = 0
+foreach bit trim4 trim3 trim2 trim1 trim0
+  meas tran level find v($bit) at=25u
+  let trim_code = 2 * trim_code
+  if level > half
+    let trim_code = trim_code + 1
+  end
+end
+echo "trim_code = $&trim_code"
+
+set wr_singlescale
+set wr_vecnames
+wrdata data.txt v(data)
+.endc
+.end

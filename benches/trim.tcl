@@ -1,0 +1,281 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# trim.tcl    comparator trim search and thresholds in ngspice
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts threshold.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "trim.tcl: $name is not set"
+        exit 2
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set nominal [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+cd $env(SIGNOFF_DIR)
+
+# ----------------------------------------------------------------------------
+# Ramp plan (s, V)
+# ----------------------------------------------------------------------------
+
+# inp is ramped from V_m down to -160 mV and back to V_m, at the slow rate
+# below -40 mV, so both trip points are crossed slowly
+set ramp_slow   5e3
+set ramp_fast   50e3
+set ramp_top    -0.040
+set ramp_bottom -0.160
+set ramp_start_calibrated 24e-6
+set ramp_start_forced     24e-6
+
+proc ramp_stop {start rate} {
+    return [expr {$start + 2e-6 + (0.120 + 0.160) / $rate + 1e-6}]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# Every run is its own ngspice process from the same deck text, because the
+# Icarus model inside d_cosim does not restart on an ngspice reset. Only
+# parameter values differ, so each process draws the same mismatch.
+proc write_deck {path calibrate ramp_start ramp_rate vref_scale stop} {
+    global env root ramp_top ramp_bottom columns
+    set deck [open $path w]
+    puts $deck "ravask trim: start-up search and comparator thresholds"
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck ".include $env(SIGNOFF_NETLIST)"
+    puts $deck ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    puts $deck "
+.param calibrate=$calibrate ramp_start=$ramp_start ramp_rate=$ramp_rate vref_scale=$vref_scale
+
+* supply, reference, bias
+vsupply    supply 0 {vdd}
+rsupply    supply vdd 1
+vground    ground 0 0
+rground    ground vss 1
+ibench     vdd ibias {ibias}
+vreference reference 0 {vref * vref_scale}
+rreference reference vref 1k
+vhalf      half_supply 0 {vdd / 2}
+
+* clock and enables; the logic stays in reset while calibrate is 0
+vclock     clock_source 0 pulse(0 {vdd} 0.2u 1n 1n 146.5n 295n)
+rclock     clock_source clock 1k
+venable    enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
+renable    enable_source en 1k
+vcal       cal_source 0 pwl(0 0 1u 0 1.001u {vdd * calibrate})
+rcal       cal_source cal_en 1k
+
+* inp through a source resistance, ramped about V_m
+vramp      ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start + 2u} $ramp_top
++                 {ramp_start + 2u + [expr {-($ramp_bottom - $ramp_top)}] / ramp_rate} $ramp_bottom
++                 {ramp_start + 2u + [expr {-($ramp_bottom - $ramp_top) - $ramp_bottom}] / ramp_rate} 0)
+binp       inp_source 0 v = v(vm) + v(ramp)
+rinp       inp_source inp 10k
+
+* calibration logic; with calibrate at 0 the bench forces code 16 with
+* settle, hold and inject low
+* One threshold: a level between in_low and in_high reads as unknown, and
+* Icarus takes 0 to X and X to 1 as two rising clock edges.
+.model bridge_in  adc_bridge in_low=0.9 in_high=0.9
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+.model gate_and d_and rise_delay=0.1n fall_delay=0.1n
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/ravask_cal\"\]
+abridge_in  \[clock cal_en data cal_en\] \[clock_d cal_en_d data_d mode_d\] bridge_in
+acal        \[clock_d cal_en_d data_d\]
++           \[settle_raw clamp_d hold_raw inject_raw valid_d trim4_raw trim3_raw trim2_raw trim1_raw trim0_raw\] logic
+.model gate_or d_or rise_delay=0.1n fall_delay=0.1n
+.model gate_not d_inverter rise_delay=0.1n fall_delay=0.1n
+anot        mode_d forced_d gate_not
+asettle     \[settle_raw mode_d\] settle_d gate_and
+ahold       \[hold_raw mode_d\] hold_d gate_and
+ainject     \[inject_raw mode_d\] inject_d gate_and
+atrim4      \[trim4_raw forced_d\] trim4_d gate_or
+atrim3      \[trim3_raw mode_d\] trim3_d gate_and
+atrim2      \[trim2_raw mode_d\] trim2_d gate_and
+atrim1      \[trim1_raw mode_d\] trim1_d gate_and
+atrim0      \[trim0_raw mode_d\] trim0_d gate_and
+abridge_out \[settle_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d trim0_d\]
++           \[settle_a hold_a inject_a valid trim4_a trim3_a trim2_a trim1_a trim0_a\] bridge_out"
+    foreach signal {settle hold inject trim4 trim3 trim2 trim1 trim0} {
+    puts $deck "x${signal}_1 ${signal}_a vss vss vdd vdd ${signal}_b sky130_fd_sc_hd__inv_1"
+    puts $deck "x${signal}_2 ${signal}_b vss vss vdd vdd ${signal} sky130_fd_sc_hd__inv_2"
+}
+puts $deck "
+* blocks
+xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac bias
+xvm        vdd vss en ib_vm vm vm_buffer
+xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
+xload      data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
+"
+
+puts $deck ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save [join $columns { }]
+tran 1n $stop 0 20n
+wrdata [file rootname $path].txt [join $columns { }]
+.endc
+.end"
+close $deck
+}
+
+set columns {v(data) v(inp) v(vm) v(xslicer.inm) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision)}
+set runs [list \
+    calibrated 1 $ramp_start_calibrated $ramp_slow 1   [ramp_stop $ramp_start_calibrated $ramp_slow] \
+    forced     0 $ramp_start_forced     $ramp_slow 1   [ramp_stop $ramp_start_forced $ramp_slow]]
+if {$nominal} {
+    lappend runs \
+        fast       1 $ramp_start_calibrated $ramp_fast 1   [ramp_stop $ramp_start_calibrated $ramp_fast] \
+        small_step 1 $ramp_start_calibrated $ramp_slow 0.78 22e-6 \
+        large_step 1 $ramp_start_calibrated $ramp_slow 1.3 22e-6
+}
+
+foreach {name calibrate start rate scale stop} $runs {
+    write_deck $name.sp $calibrate $start $rate $scale $stop
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        puts stderr "trim.tcl: ngspice failed on $name.sp: $message (see $name.log)"
+        exit 1
+    }
+}
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+proc load {path} {
+    if {![file readable $path]} { error "ngspice wrote no $path" }
+    set handle [open $path]
+    gets $handle
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 13} { error "$path: unexpected line '$line'" }
+        lappend rows $line
+    }
+    close $handle
+    if {[llength $rows] < 10} { error "$path holds too few samples" }
+    return $rows
+}
+
+# columns: time data inp vm inm inject valid trim4..trim0
+proc trim_code {rows vdd time} {
+    set code 0
+    foreach index {7 8 9 10 11} {
+        set code [expr {2 * $code + ([threshold::sample_before $rows $index $time] > $vdd / 2)}]
+    }
+    return $code
+}
+
+# each trial: residue on inm before inject, the step 30 ns after the edge and
+# its largest excursion while inject is high
+proc trials {rows vdd} {
+    set result {}
+    set inject_high 0
+    set previous {}
+    foreach row $rows {
+        lassign $row time data inp vm inm inject
+        set high [expr {$inject > $vdd / 2}]
+        if {$high && !$inject_high} {
+            set residue [expr {[lindex $previous 4] - [lindex $previous 3]}]
+            set peak 0.0
+            set edge $time
+            set step {}
+        }
+        if {$high} {
+            set excursion [expr {$inm - $vm}]
+            if {$excursion > $peak} { set peak $excursion }
+            if {$step eq "" && $time >= $edge + 30e-9} { set step $excursion }
+        }
+        if {!$high && $inject_high} {
+            if {$step eq ""} { error "no sample 30 ns into the step at [format %.3g $edge] s" }
+            lappend result [list $residue $step $peak]
+        }
+        set inject_high $high
+        set previous $row
+    }
+    if {[llength $result] != 5} { error "expected 5 trials, found [llength $result]" }
+    return $result
+}
+
+proc ramp_rows {rows start} {
+    set result {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $start} { lappend result [lrange $row 0 3] }
+    }
+    return $result
+}
+
+# the undelayed decision in place of data
+proc decision_rows {rows start} {
+    set result {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $start} { lappend result [list [lindex $row 0] [lindex $row 12] [lindex $row 2] [lindex $row 3]] }
+    }
+    return $result
+}
+
+proc valid_time {rows vdd} {
+    foreach row $rows {
+        if {[lindex $row 6] > $vdd / 2} { return [lindex $row 0] }
+    }
+    error "valid never rose"
+}
+
+if {[catch {
+    set calibrated [load calibrated.txt]
+    set forced [load forced.txt]
+
+    set valid_at [valid_time $calibrated $vdd]
+    if {$valid_at >= $ramp_start_calibrated} { error "valid rose after the ramp started" }
+    set code [trim_code $calibrated $vdd $ramp_start_calibrated]
+    set trial_list [trials $calibrated $vdd]
+    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] falling rising
+    lassign [threshold::trip_points [decision_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] decision_falling decision_rising
+    lassign [threshold::trip_points [ramp_rows $forced $ramp_start_forced] [expr {$vdd / 2}]] pretrim
+    if {[trim_code $forced $vdd $ramp_start_forced] != 16} { error "the forced run did not hold code 16" }
+
+    if {$nominal} {
+        set fast [load fast.txt]
+        lassign [threshold::trip_points [ramp_rows $fast $ramp_start_calibrated] [expr {$vdd / 2}]] fast_falling fast_rising
+        foreach name {small_step large_step} {
+            set rows [load $name.txt]
+            set extra($name) [list [trim_code $rows $vdd 21e-6] [trials $rows $vdd]]
+        }
+    }
+} message]} {
+    puts stderr "trim.tcl: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+puts [format "pretrim_mv = %.2f" [expr {$pretrim * 1e3}]]
+puts [format "threshold_mv = %.2f" [expr {$falling * 1e3}]]
+puts [format "release_mv = %.2f" [expr {$rising * 1e3}]]
+puts [format "hysteresis_mv = %.2f" [expr {($rising - $falling) * 1e3}]]
+puts [format "hysteresis_decision_mv = %.2f" [expr {($decision_rising - $decision_falling) * 1e3}]]
+puts "trim_code = $code"
+foreach trial $trial_list {
+    lassign $trial residue settled peak
+    puts [format "residue_mv = %.3f" [expr {$residue * 1e3}]]
+    puts [format "step_mv = %.2f" [expr {-$settled * 1e3}]]
+    puts [format "step_peak_mv = %.2f" [expr {-$peak * 1e3}]]
+}
+if {$nominal} {
+    puts [format "hysteresis_fast_mv = %.2f" [expr {($fast_rising - $fast_falling) * 1e3}]]
+    foreach name {small_step large_step} {
+        lassign $extra($name) forced_code forced_trials
+        puts "${name}_code = $forced_code"
+        foreach trial $forced_trials {
+            puts [format "${name}_residue_mv = %.3f" [expr {[lindex $trial 0] * 1e3}]]
+        }
+    }
+}

@@ -1,0 +1,40 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# prbs_post.tcl    bit errors and chip widths of a prbs run
+# ----------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here manchester.tcl]
+source [file join $here frame_read.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: prbs_post.tcl FRAME ?DATA?"
+    exit 2
+}
+set frame_path [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set data_path [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set data_path [file join $env(SIGNOFF_DIR) data.txt]
+} else {
+    puts stderr "prbs_post.tcl: no data file and no SIGNOFF_DIR"
+    exit 2
+}
+
+if {[catch {
+    set frame [frame_read $frame_path]
+    set rows [manchester::read_columns $data_path 2]
+    set result [manchester::measure $rows [frame_threshold] [dict get $frame bits] \
+                    [dict get $frame start] [dict get $frame chip]]
+} message]} {
+    puts stderr "prbs_post.tcl: $message"
+    exit 1
+}
+
+lassign [manchester::range [dict get $result width_errors]] least greatest
+puts "bit_errors = [dict get $result bit_errors]"
+puts [format "chip_width_error_ns = %.2f" [expr {$least * 1e9}]]
+puts [format "chip_width_error_ns = %.2f" [expr {$greatest * 1e9}]]
+puts [format "latency_ns = %.2f" [expr {[dict get $result latency] * 1e9}]]
+puts "missing_edges = [dict get $result missing]"
+puts "extra_edges = [dict get $result extra]"

@@ -1,0 +1,281 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# run_tests.tcl    tests of the measurement scripts
+# ----------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts manchester.tcl]
+source [file join $root scripts frame_read.tcl]
+source [file join $root scripts threshold.tcl]
+
+set passed 0
+set failed 0
+set misses {}
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ravask_tests_[pid]]
+file mkdir $scratch
+set env(SIGNOFF_VDD) 1.8
+
+proc check {name condition {detail ""}} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+        puts "pass  $name"
+    } else {
+        incr ::failed
+        lappend ::misses $name
+        puts "FAIL  $name $detail"
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# expects a Tcl error from script
+proc fails {name script} {
+    if {[catch {uplevel 1 $script}]} { check $name 1 } else { check $name 0 "(no error)" }
+}
+
+# ----------------------------------------------------------------------------
+# Synthetic receiver outputs
+# ----------------------------------------------------------------------------
+
+set start 26e-6
+set chip 500e-9
+set bits [manchester::prbs7 32]
+
+# output levels {time level} with 2 ns edges, from sent transitions moved by
+# latency, falling edges by fall_shift and rising edges by rise_shift
+proc waveform {transitions latency fall_shift rise_shift {end 70e-6}} {
+    set rows [list [list 0.0 1.8]]
+    set level 1.8
+    foreach transition $transitions {
+        lassign $transition time direction
+        set at [expr {$time + $latency + ($direction eq "rise" ? $rise_shift : $fall_shift)}]
+        set next [expr {$direction eq "rise" ? 1.8 : 0.0}]
+        lappend rows [list $at $level] [list [expr {$at + 2e-9}] $next]
+        set level $next
+    }
+    lappend rows [list $end $level]
+    return $rows
+}
+
+proc frame_transitions {bits start chip} {
+    return [manchester::transitions [manchester::chips [concat [manchester::preamble] $bits]] $start $chip]
+}
+
+proc write_rows {path rows} {
+    set handle [open $path w]
+    puts $handle "time v(data)"
+    foreach row $rows { puts $handle [join $row " "] }
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+
+check "prbs7 starts 0000001 from the all-ones seed" {[join [lrange [manchester::prbs7 8] 0 6] ""] eq "0000001"}
+set long [manchester::prbs7 254]
+check "prbs7 repeats after 127 bits" {[lrange $long 0 126] eq [lrange $long 127 253]}
+check "prbs7 has 64 ones in a period" {[tcl::mathop::+ {*}[lrange $long 0 126]] == 64}
+check "a 1 is full carrier then dip" {[manchester::chips {1 0}] eq {1 0 0 1}}
+fails "a bit that is not 0 or 1 fails" { manchester::chips {1 2} }
+set sent [manchester::transitions {1 0 0 1} 0.0 1.0]
+check "transitions of 1 0 0 1: fall at 1, rise at 3" {$sent eq {{1.0 fall} {3.0 rise}}}
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+set edges [manchester::edges {{0 0} {1 1.8} {2 1.8} {3 0}} 0.9]
+check "rising edge found first at 0.5" {[lindex $edges 0 1] eq "rise" && [near [lindex $edges 0 0] 0.5 1e-12]}
+check "falling edge found second at 2.5" {[lindex $edges 1 1] eq "fall" && [near [lindex $edges 1 0] 2.5 1e-12]}
+fails "time going backwards fails" { manchester::edges {{0 0} {2 1.8} {1 0}} 0.9 }
+check "range picks least and greatest (ascending input)" {[manchester::range {-3 5 1}] eq {-3 5}}
+check "range picks least and greatest (descending input)" {[manchester::range {5 1 -3}] eq {-3 5}}
+
+# ----------------------------------------------------------------------------
+# Frame measures
+# ----------------------------------------------------------------------------
+
+set transitions [frame_transitions $bits $start $chip]
+
+set result [manchester::measure [waveform $transitions 300e-9 0 0] 0.9 $bits $start $chip]
+lassign [manchester::range [dict get $result width_errors]] least greatest
+check "clean output: no bit error" {[dict get $result bit_errors] == 0}
+check "clean output: widths within 0.1 ns" {[near $least 0 1e-10] && [near $greatest 0 1e-10]}
+check "clean output: latency 301 ns (mid-edge)" {[near [dict get $result latency] 301e-9 1e-10]} [dict get $result latency]
+
+# low chips 100 ns short: falling edges 50 ns late, rising 50 ns early
+set result [manchester::measure [waveform $transitions 300e-9 50e-9 -50e-9] 0.9 $bits $start $chip]
+lassign [manchester::range [dict get $result width_errors]] least greatest
+check "short low chips give -100 ns" {[near $least -100e-9 1e-9]} $least
+check "long high chips give +100 ns" {[near $greatest 100e-9 1e-9]} $greatest
+check "shifted edges: no bit error" {[dict get $result bit_errors] == 0}
+
+# runt: a 110 ns high glitch in the middle of a 1000 ns low interval
+set runt {}
+set done 0
+for {set k 0} {$k < [llength $transitions] - 1} {incr k} {
+    lassign [lindex $transitions $k] time direction
+    lappend runt [lindex $transitions $k]
+    set next [lindex $transitions $k+1 0]
+    if {!$done && $direction eq "fall" && $time > $start + 8e-6 && abs($next - $time - 1e-6) < 1e-12} {
+        lappend runt [list [expr {$time + 445e-9}] rise] [list [expr {$time + 555e-9}] fall]
+        set done 1
+    }
+}
+lappend runt [lindex $transitions end]
+set result [manchester::measure [waveform $runt 300e-9 0 0] 0.9 $bits $start $chip]
+lassign [manchester::range [dict get $result width_errors]] least greatest
+check "runt glitch shows as -555 ns" {[near $least -555e-9 2e-9]} $least
+check "runt glitch counted as two extra edges" {[dict get $result extra] == 2} [dict get $result extra]
+
+# a 500 ns chip stretched to 900 ns and its neighbour cut to 100 ns
+set stretched {}
+set done 0
+for {set k 0} {$k < [llength $transitions]} {incr k} {
+    lassign [lindex $transitions $k] time direction
+    if {!$done && $k > 0 && $time > $start + 8e-6 && $k + 2 < [llength $transitions]} {
+        set previous [lindex $transitions $k-1 0]
+        set next [lindex $transitions $k+1 0]
+        if {abs($time - $previous - 500e-9) < 1e-12 && abs($next - $time - 500e-9) < 1e-12} {
+            lappend stretched [list [expr {$time + 400e-9}] $direction]
+            set done 1
+            continue
+        }
+    }
+    lappend stretched [lindex $transitions $k]
+}
+set result [manchester::measure [waveform $stretched 300e-9 0 0] 0.9 $bits $start $chip]
+lassign [manchester::range [dict get $result width_errors]] least greatest
+check "stretched chip gives +400 ns" {[near $greatest 400e-9 2e-9]} $greatest
+check "cut chip gives -400 ns" {[near $least -400e-9 2e-9]} $least
+
+# one payload bit inverted
+set flipped $bits
+lset flipped 20 [expr {1 - [lindex $bits 20]}]
+set result [manchester::measure [waveform [frame_transitions $flipped $start $chip] 300e-9 0 0] 0.9 $bits $start $chip]
+check "one inverted bit gives one bit error" {[dict get $result bit_errors] == 1} [dict get $result bit_errors]
+
+# output stuck high after the preamble
+set stuck [waveform [lrange $transitions 0 7] 300e-9 0 0]
+set result [manchester::measure $stuck 0.9 $bits $start $chip]
+lassign [manchester::range [dict get $result width_errors]] least greatest
+check "stuck output: every bit in error" {[dict get $result bit_errors] == 32} [dict get $result bit_errors]
+check "stuck output: huge width error" {$greatest > 10e-6} $greatest
+
+fails "no preamble at the output fails" { manchester::measure {{0 1.8} {70e-6 1.8}} 0.9 $bits $start $chip }
+
+# ----------------------------------------------------------------------------
+# Post scripts as commands
+# ----------------------------------------------------------------------------
+
+set frame [file join $root tests cases frame_1m.inc]
+set good [file join $scratch good.txt]
+write_rows $good [waveform $transitions 300e-9 20e-9 -20e-9]
+set output [exec tclsh [file join $root scripts prbs_post.tcl] $frame $good]
+check "prbs_post prints least -40 ns" {[regexp {chip_width_error_ns = (-40\.\d+)} $output]} $output
+check "prbs_post prints greatest +40 ns" {[regexp {chip_width_error_ns = (40\.\d+)} $output]} $output
+check "prbs_post prints zero bit errors" {[regexp {bit_errors = 0\n} $output]} $output
+
+foreach {name data frame_file} [list \
+        "missing data file fails"     [file join $scratch nothing.txt]            $frame \
+        "garbled data file fails"     [file join $root tests cases garbled_data.txt] $frame \
+        "short data row fails"        [file join $root tests cases short_row_data.txt] $frame \
+        "frame without frame line fails" $good [file join $root tests cases no_frame_line.inc]] {
+    check "prbs_post: $name" {[catch {exec tclsh [file join $root scripts prbs_post.tcl] $frame_file $data} ]}
+}
+
+unset env(SIGNOFF_VDD)
+check "prbs_post without SIGNOFF_VDD fails" {[catch {exec tclsh [file join $root scripts prbs_post.tcl] $frame $good}]}
+set env(SIGNOFF_VDD) 1.8
+
+# disturb_post: idle window then a clean burst
+proc disturb_rows {data_rows valid_at offset_low offset_at} {
+    set rows {}
+    foreach row $data_rows {
+        lassign $row time value
+        set valid [expr {$time >= $valid_at ? 1.8 : 0.0}]
+        set offset [expr {abs($time - $offset_at) < 1e-12 ? $offset_low : -0.02}]
+        lappend rows [list $time $value $valid $offset]
+    }
+    return $rows
+}
+set burst_frame [file join $root tests cases frame_burst.inc]
+set burst_info [frame_read $burst_frame]
+set burst_bits [dict get $burst_info bits]
+set burst_start [dict get $burst_info start]
+set burst_edges [frame_transitions $burst_bits $burst_start $chip]
+set base [waveform $burst_edges 300e-9 0 0 [expr {$burst_start + 20e-6}]]
+set base [linsert $base 1 {10e-6 1.8} {18e-6 1.8} {18.000001e-6 1.8} {30e-6 1.8}]
+set rows [disturb_rows $base 18e-6 -0.084 30e-6]
+set path [file join $scratch disturb.txt]
+set handle [open $path w]
+puts $handle "time v(data) v(valid) offset"
+foreach row $rows { puts $handle [join $row " "] }
+close $handle
+set output [exec tclsh [file join $root scripts disturb_post.tcl] $burst_frame $path]
+check "disturb_post: no transition in a quiet window" {[regexp {transitions = 0\n?} $output]} $output
+check "disturb_post: lowest offset -84 mV" {[regexp {lowest_inp_mv = -84\.00} $output]} $output
+
+# two glitches inside the window
+set glitch [linsert $base 4 {25e-6 1.8} {25.002e-6 0.0} {25.2e-6 0.0} {25.202e-6 1.8}]
+set rows [disturb_rows $glitch 18e-6 -0.120 25.1e-6]
+set handle [open $path w]
+puts $handle "time v(data) v(valid) offset"
+foreach row $rows { puts $handle [join $row " "] }
+close $handle
+set output [exec tclsh [file join $root scripts disturb_post.tcl] $burst_frame $path]
+check "disturb_post: a glitch counts as two transitions" {[regexp {transitions = 2} $output]} $output
+
+# burst lost: transitions must not be printed
+set dead [disturb_rows [list {0 1.8} {10e-6 1.8} [list [expr {$burst_start + 20e-6}] 1.8]] 18e-6 -0.05 30e-6]
+set handle [open $path w]
+puts $handle "time v(data) v(valid) offset"
+foreach row $dead { puts $handle [join $row " "] }
+close $handle
+set code [catch {exec tclsh [file join $root scripts disturb_post.tcl] $burst_frame $path 2>@1} output]
+check "disturb_post: no transitions line when the burst is lost" {![regexp {transitions =} $output]} $output
+
+check "disturb_post: missing data file fails" {[catch {exec tclsh [file join $root scripts disturb_post.tcl] $burst_frame [file join $scratch none.txt]}]}
+
+# ----------------------------------------------------------------------------
+# Threshold crossings of the trim search
+# ----------------------------------------------------------------------------
+
+# inp ramps down then up around vm = 0.9 V; decision falls at -100 mV, rises at -62 mV
+set rows {}
+for {set i 0} {$i <= 300} {incr i} {
+    set time [expr {$i * 1e-7}]
+    if {$i <= 150} { set offset [expr {-0.001 * $i}] } else { set offset [expr {-0.150 + 0.001 * ($i - 150)}] }
+    set decision [expr {$i <= 150 ? ($offset > -0.100 ? 1.8 : 0.0) : ($offset >= -0.062 ? 1.8 : 0.0)}]
+    lappend rows [list $time $decision [expr {0.9 + $offset}] 0.9]
+}
+set trip [threshold::trip_points $rows 0.9]
+check "falling threshold -100 mV" {[near [lindex $trip 0] -0.100 0.0011]} $trip
+check "release -62 mV" {[near [lindex $trip 1] -0.062 0.0011]} $trip
+check "hysteresis is release less falling threshold" {[near [expr {[lindex $trip 1] - [lindex $trip 0]}] 0.038 0.0015]}
+fails "no output edge fails" { threshold::trip_points {{0 1.8 0.9 0.9} {1e-6 1.8 0.8 0.9}} 0.9 }
+
+# ----------------------------------------------------------------------------
+
+file delete -force $scratch
+
+# known misses are listed, one name a line, and do not fail the run
+set known {}
+set known_path [file join $root tests known_misses.txt]
+if {[file exists $known_path]} {
+    set handle [open $known_path]
+    foreach line [split [read $handle] "\n"] {
+        if {[string trim $line] ne "" && ![string match "#*" $line]} { lappend known [string trim $line] }
+    }
+    close $handle
+}
+set unexpected {}
+foreach miss $misses {
+    if {$miss in $known} { puts "known miss: $miss" } else { lappend unexpected $miss }
+}
+foreach name $unexpected { puts "unexpected miss: $name" }
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unexpected] > 0}]
