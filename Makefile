@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := divider peak_detector bandpass vm_buffer comparator trim_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 FRAMES   := tests/cases/frame_1m.inc tests/cases/frame_2m.inc tests/cases/frame_burst.inc \
-            tests/cases/frame_disturb.inc
+            tests/cases/frame_disturb.inc tests/cases/frame_disturb_opposite.inc
 
 .PHONY: all netlists rtl frames test demo signoff clean
 
@@ -46,8 +46,11 @@ frames:
 	tclsh scripts/frame.tcl -start 50e-6 -bits 8 tests/cases/frame_burst.inc
 	tclsh scripts/frame.tcl -start 50e-6 -bits 8 -disturb 0.06 -phase $(DISTURB_PHASE) \
 	    tests/cases/frame_disturb.inc
+	tclsh scripts/frame.tcl -start 50e-6 -bits 8 -disturb 0.06 -phase $(DISTURB_OPPOSITE) \
+	    tests/cases/frame_disturb_opposite.inc
 
 DISTURB_PHASE ?= 100
+DISTURB_OPPOSITE ?= 280
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -56,7 +59,9 @@ DISTURB_PHASE ?= 100
 test:
 	tclsh tests/run_tests.tcl
 
-demo: all
+demo:
+	bash scripts/setup.sh
+	$(MAKE) all
 	signoff sim signoff/ravask.toml prbs --corner tt
 
 signoff: all

@@ -131,7 +131,7 @@ set runs [list \
 if {$nominal} {
     lappend runs \
         fast       1 $ramp_start_calibrated $ramp_fast 1   [ramp_stop $ramp_start_calibrated $ramp_fast] \
-        small_step 1 $ramp_start_calibrated $ramp_slow 0.78 22e-6 \
+        small_step 1 $ramp_start_calibrated $ramp_slow 0.85 22e-6 \
         large_step 1 $ramp_start_calibrated $ramp_slow 1.3 22e-6
 }
 
@@ -235,14 +235,17 @@ if {[catch {
     if {$valid_at >= $ramp_start_calibrated} { error "valid rose after the ramp started" }
     set code [trim_code $calibrated $vdd $ramp_start_calibrated]
     set trial_list [trials $calibrated $vdd]
-    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] falling rising
-    lassign [threshold::trip_points [decision_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] decision_falling decision_rising
-    lassign [threshold::trip_points [ramp_rows $forced $ramp_start_forced] [expr {$vdd / 2}]] pretrim
+    # Trip points are read at the undelayed decision. By the time data rises,
+    # the feedback switching has kicked inp by up to 30 mV through the hold
+    # switch, so an edge of data reads a kicked input.
+    lassign [threshold::trip_points [decision_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] falling rising
+    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] data_falling data_rising
+    lassign [threshold::trip_points [decision_rows $forced $ramp_start_forced] [expr {$vdd / 2}]] pretrim
     if {[trim_code $forced $vdd $ramp_start_forced] != 16} { error "the forced run did not hold code 16" }
 
     if {$nominal} {
         set fast [load fast.txt]
-        lassign [threshold::trip_points [ramp_rows $fast $ramp_start_calibrated] [expr {$vdd / 2}]] fast_falling fast_rising
+        lassign [threshold::trip_points [decision_rows $fast $ramp_start_calibrated] [expr {$vdd / 2}]] fast_falling fast_rising
         foreach name {small_step large_step} {
             set rows [load $name.txt]
             set extra($name) [list [trim_code $rows $vdd 21e-6] [trials $rows $vdd]]
@@ -261,7 +264,7 @@ puts [format "pretrim_mv = %.2f" [expr {$pretrim * 1e3}]]
 puts [format "threshold_mv = %.2f" [expr {$falling * 1e3}]]
 puts [format "release_mv = %.2f" [expr {$rising * 1e3}]]
 puts [format "hysteresis_mv = %.2f" [expr {($rising - $falling) * 1e3}]]
-puts [format "hysteresis_decision_mv = %.2f" [expr {($decision_rising - $decision_falling) * 1e3}]]
+puts [format "hysteresis_data_mv = %.2f" [expr {($data_rising - $data_falling) * 1e3}]]
 puts "trim_code = $code"
 foreach trial $trial_list {
     lassign $trial residue settled peak

@@ -245,16 +245,16 @@ C {devices/lab_pin.sym} 960 100 0 0 {name=l98 lab=mirror}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l100 lab=vdd}
 T {gain 4 sets the trim step} 920 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MSN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MSD W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l101 lab=mirror}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l102 lab=decision}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l103 lab=feedback}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l104 lab=vss}
-T {feedback switch, about 1 uA} 1140 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 100 0 0 {name=MSP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l246 lab=feedback}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l247 lab=decision_b}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l248 lab=dump}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l249 lab=vdd}
+T {steers feedback to dump} 1140 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 100 0 0 {name=MSP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -262,8 +262,53 @@ C {devices/lab_pin.sym} 1440 130 0 1 {name=l105 lab=feedback}
 C {devices/lab_pin.sym} 1400 100 0 0 {name=l106 lab=decision_n}
 C {devices/lab_pin.sym} 1440 70 0 1 {name=l107 lab=mirror}
 C {devices/lab_pin.sym} 1440 100 0 1 {name=l108 lab=vdd}
-T {feedback switch} 1360 140 0 0 0.2 0.2 {}
-T {The idle feedback drains float while decision is low. A keeper to tail was tried and made the falling edge oscillate at code 0, because its charge starves the inm side.} 100 190 0 0 0.2 0.2 {}
+T {steers feedback to mirror} 1360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 100 0 0 {name=MDD W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1660 130 0 1 {name=l250 lab=dump}
+C {devices/lab_pin.sym} 1620 100 0 0 {name=l251 lab=dump}
+C {devices/lab_pin.sym} 1660 70 0 1 {name=l252 lab=vdd}
+C {devices/lab_pin.sym} 1660 100 0 1 {name=l253 lab=vdd}
+T {dump load, near mirror level} 1580 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 100 0 0 {name=MUP W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 130 0 1 {name=l254 lab=returned}
+C {devices/lab_pin.sym} 1840 100 0 0 {name=l255 lab=dump}
+C {devices/lab_pin.sym} 1880 70 0 1 {name=l256 lab=vdd}
+C {devices/lab_pin.sym} 1880 100 0 1 {name=l257 lab=vdd}
+T {copies dump current} 1800 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 100 0 0 {name=MUD W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 70 0 1 {name=l258 lab=returned}
+C {devices/lab_pin.sym} 2060 100 0 0 {name=l259 lab=returned}
+C {devices/lab_pin.sym} 2100 130 0 1 {name=l260 lab=vss}
+C {devices/lab_pin.sym} 2100 100 0 1 {name=l261 lab=vss}
+T {return diode} 2020 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MUS W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2320 70 0 1 {name=l262 lab=tail}
+C {devices/lab_pin.sym} 2280 100 0 0 {name=l263 lab=returned}
+C {devices/lab_pin.sym} 2320 130 0 1 {name=l264 lab=vss}
+C {devices/lab_pin.sym} 2320 100 0 1 {name=l265 lab=vss}
+T {adds dump current to tail} 2240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=MTD W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 70 0 1 {name=l266 lab=dump}
+C {devices/lab_pin.sym} 2500 100 0 0 {name=l267 lab=ib_cmp}
+C {devices/lab_pin.sym} 2540 130 0 1 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 2540 100 0 1 {name=l269 lab=vss}
+T {about 0.25 uA, holds dump} 2460 140 0 0 0.2 0.2 {}
+T {While decision is low the feedback units run into the dump load instead of floating, so their drains stay near the mirror level and do not kick inpg on the rising edge. MUP, MUD and MUS sink the dump current from the tail again, which keeps the inp-side share and so the hysteresis independent of the trim code. MTD holds the dump node biased while decision is high.} 100 190 0 0 0.2 0.2 {}
 T {---- second stage and decision ----} 100 290 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 350 0 0 {name=MS2 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -310,6 +355,24 @@ C {devices/lab_pin.sym} 960 350 0 0 {name=l126 lab=decision}
 C {devices/lab_pin.sym} 1000 380 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l128 lab=vss}
 T {switch drive} 920 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MBP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 380 0 1 {name=l270 lab=decision_b}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=l271 lab=decision_n}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l273 lab=vdd}
+T {steering drive} 1140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 350 0 0 {name=MBN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1440 320 0 1 {name=l274 lab=decision_b}
+C {devices/lab_pin.sym} 1400 350 0 0 {name=l275 lab=decision_n}
+C {devices/lab_pin.sym} 1440 380 0 1 {name=l276 lab=vss}
+C {devices/lab_pin.sym} 1440 350 0 1 {name=l277 lab=vss}
+T {steering drive} 1360 390 0 0 0.2 0.2 {}
 T {---- rising-edge delay ----} 100 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 600 0 0 {name=RD W=0.35 L=415 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 570 0 1 {name=l129 lab=decision}

@@ -32,22 +32,28 @@ it. Bench names are those of ``signoff/ravask.toml``.
      - ``trim`` prints ``residue_mv`` before each trial at every corner, and
        at nominal mismatch repeats the search with the step scaled by 0.7 and
        1.3 (``small_step_residue_mv``, ``large_step_residue_mv``), which moves
-       the end code away from mid-scale.
+       the end code away from mid-scale. In the whole sign-off run the searches
+       ended on codes 6, 20 and 28 at tt, 2, 17 and 25 at slow_cold, and 13, 26
+       and 31 at fast_hot, and no residue exceeded 0.99 mV.
    * - 2
      - With injection on inp, the step divided against the high-pass
        capacitor in series with the second low-pass capacitor and overshot
        to -340 mV, so every code tripped.
      - serious
      - The step is injected on inm, which carries no signal.
-     - ``trim`` prints ``step_mv`` (settled) beside ``step_peak_mv`` (largest
-       excursion) for each trial at every corner.
+     - ``trim`` prints ``step_mv`` (30 ns after the edge) beside
+       ``step_peak_mv`` (largest excursion) for each trial at every corner.
+       They agree within 1.5 mV at fast_hot. At slow_cold they differ by up
+       to 3.9 mV in the trials that trip, where the comparator's own switching
+       kicks inm after the step. This misses the 2 mV bound and is listed.
    * - 3
      - A 1 MOhm divider acts as a distributed RC line at 13.56 MHz: ratio
        0.52 at -42 degrees and low chips 196 ns short.
      - serious
      - Divider of 100 kOhm in 50 equal units.
      - ``divider_ac`` prints the ratio and phase at 13.56 MHz with every
-       unit's edge capacitance, at every corner (res high and low).
+       unit's edge capacitance. The project row ``divider_ratio`` holds it
+       within 2% of 0.8 at every corner (res high and low).
    * - 4
      - The detector sink was sized for the hold capacitor alone, so env fell
        at under 2 mV/ns against an envelope falling at 5.3 mV/ns. The chip
@@ -55,8 +61,10 @@ it. Bench names are those of ``signoff/ravask.toml``.
      - serious
      - Sink of 6 uA for the whole capacitance on env. Rising-edge delay of
        res_high_po and MIM. Budget restated term by term.
-     - ``droop`` prints ``fall_rate_mv_per_ns`` with the band-pass attached;
-       ``prbs`` was run at slow_cold (recorded in the design notes).
+     - ``droop`` prints ``fall_rate_mv_per_ns`` with the band-pass attached,
+       held at 3 mV/ns or more by the project row ``droop_rate``. ``prbs``
+       at slow_cold gave the widest chip-width errors (see the design
+       notes).
    * - 5
      - The disturbance was taken as 24% of the data swing instead of 30%,
        which left no margin to the trimmed threshold.
@@ -79,7 +87,11 @@ it. Bench names are those of ``signoff/ravask.toml``.
      - minor
      - inp is ramped at 5 mV/us near the thresholds.
      - ``trim`` prints ``hysteresis_fast_mv`` (50 mV/us) beside
-       ``hysteresis_mv`` (5 mV/us) at every corner.
+       ``hysteresis_mv`` (5 mV/us) at every corner, both read at the
+       undelayed decision, and the data-edge value ``hysteresis_data_mv``.
+       At tt they read 38.4, 35.4 and 37.1 mV. The 3.0 mV gap between the
+       two rates comes from the comparator's own delay and misses the 1 mV
+       bound, so it is listed.
    * - 8
      - Keeping a bit while comp stays high ends one code below the code at
        which the comparator just trips.
@@ -128,8 +140,9 @@ through against this design, and the first two changed the block's pins.
      - New pin hold: while calibration runs, the comparator's input gate is
        disconnected from inp and held at V_m, so no carrier reaches it.
      - ``prbs`` prints the code that calibration found in the whole chain
-       (``trim_code``) for comparison with the ``trim`` bench at the same
-       corner.
+       (``trim_code``). In the whole sign-off run it was 20, 17 and 26 at tt,
+       slow_cold and fast_hot, the same codes that the quiet ``trim`` bench
+       found at nominal mismatch.
    * - 12
      - Clamping the band-pass between trials stored whatever the 500 kHz
        disturbance held at the last release, up to 45 mV, and the next
@@ -140,7 +153,10 @@ through against this design, and the first two changed the block's pins.
        (3 us) before valid, about 12 us in all, so a stored offset decays
        below 4 mV.
      - ``disturb`` starts the disturbance at power-up, with its phase set so
-       that a crest reaches inp when the clamp opens.
+       that a crest reaches inp when the clamp opens, and the project row
+       ``disturbance_opposite`` repeats it with a trough there. Both gave no
+       transition at every corner, with the lowest inp at -82.0 mV
+       (fast_hot).
    * - 13
      - The chip-width error was the width less the nearest multiple of
        500 ns, so a runt that split a 1000 ns chip into 445, 110 and 445 ns

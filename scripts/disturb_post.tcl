@@ -9,19 +9,7 @@ source [file join $here frame_read.tcl]
 
 set window 30e-6
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: disturb_post.tcl FRAME ?DATA?"
-    exit 2
-}
-set frame_path [lindex $argv 0]
-if {[llength $argv] == 2} {
-    set data_path [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set data_path [file join $env(SIGNOFF_DIR) data.txt]
-} else {
-    puts stderr "disturb_post.tcl: no data file and no SIGNOFF_DIR"
-    exit 2
-}
+lassign [post_arguments disturb_post.tcl $argv] frame_path data_path
 
 proc column {rows index} {
     set result {}

@@ -23,3 +23,19 @@ proc frame_threshold {} {
     }
     return [expr {$::env(SIGNOFF_VDD) / 2.0}]
 }
+
+# FRAME ?DATA?, the data file defaulting to data.txt in the run folder
+proc post_arguments {script arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: $script FRAME ?DATA?"
+        exit 2
+    }
+    if {[llength $arguments] == 2} {
+        return $arguments
+    }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "$script: no data file and no SIGNOFF_DIR"
+        exit 2
+    }
+    return [list [lindex $arguments 0] [file join $::env(SIGNOFF_DIR) data.txt]]
+}

@@ -7,19 +7,7 @@ set here [file dirname [info script]]
 source [file join $here manchester.tcl]
 source [file join $here frame_read.tcl]
 
-if {[llength $argv] < 1 || [llength $argv] > 2} {
-    puts stderr "usage: prbs_post.tcl FRAME ?DATA?"
-    exit 2
-}
-set frame_path [lindex $argv 0]
-if {[llength $argv] == 2} {
-    set data_path [lindex $argv 1]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set data_path [file join $env(SIGNOFF_DIR) data.txt]
-} else {
-    puts stderr "prbs_post.tcl: no data file and no SIGNOFF_DIR"
-    exit 2
-}
+lassign [post_arguments prbs_post.tcl $argv] frame_path data_path
 
 if {[catch {
     set frame [frame_read $frame_path]

@@ -1,0 +1,53 @@
+# ravask design notes
+
+Each entry is a design failure met on the way, with its cause and the fix. Figures name the run that produced them.
+
+## 1. Envelope too low with a 0.75 divider
+
+The first divider ratio of 0.75 gave a detected envelope of only 1.07 V peak at full carrier with the native follower (droop bench, tt). The follower drops about 0.4 V at its charging current. The ratio was raised to 0.8 (10 units over 40 of 2 kOhm each), which gives 1.16 V peak at A and 0.63 V at B, and the dip envelope stays above 0.26 V so the sink stays saturated.
+
+## 2. Thick-oxide follower threshold
+
+An nfet_g5v0d10v5 follower has about 1 V of threshold with body effect at a 1.2 V source, which pushed the dip envelope down to about 0.2 V. The follower is the native nfet_05v0_nvt (W 10, L 1, two fingers), which drops about 0.4 V and still takes the -1.6 V tap swing on its 5 V gate oxide.
+
+## 3. Detector droop below 3 mV/ns
+
+With a 1 pF hold capacitor and the band-pass attached, env fell at only 3.15 mV/ns (droop bench, tt). The hold capacitor was cut to 0.8 pF, which gives 3.69 mV/ns at tt, 3.71 at slow_cold and 3.66 at fast_hot. The sink is 6 uA (six unit copies of a 1 uA diode).
+
+## 4. Ripple above the plan
+
+The detector recharges once per carrier period, so with 6 uA into 0.8 pF plus the low-pass load the ripple on env is about 415 mV p-p, against 220 mV in the plan. After the two low-pass sections the ripple at lp2 is 31 mV p-p (droop bench, tt), against 16 to 19 mV planned. This eats into the disturbance margin and widens chip-width spread. It is left open: a third low-pass section or a larger hold capacitor with a larger sink are the candidate fixes.
+
+## 5. V_m buffer headroom
+
+A plain pfet_01v8 follower needs about 0.92 V of gate-source voltage at the FVF currents, which leaves no headroom at 1.62 V. The follower and its replica diodes are pfet_01v8_lvt with the bulk tied to the source. Devices with nf above 1 and an nfet at L = 1 hit fatal model-bin errors in ngspice ("Pclm negative"), so every device is nf = 1 and the shunt device has L = 1.2.
+
+## 6. Comparator headroom and gain
+
+Regular-threshold pair and mirror devices left the tail too close to vss at slow_cold, so both are lvt devices. The first stage has a gain of only about 30 because the inm-side units sit in triode at low trim current, so its thresholds move by 1.5 to 2.5 mV with the simulator tolerance. That sensitivity is still open.
+
+## 7. Double clock edges into the calibration logic
+
+The first whole-chain and trim runs calibrated in half the expected time. The adc_bridge reads an input between in_low and in_high as unknown, and Icarus takes 0 to X and X to 1 as two rising edges, so every clock period gave two clock edges to ravask_cal. The bridges now use one threshold (in_low = in_high = 0.9 V). Bridge thresholds given as expressions ({0.3 * vdd}) hid the fault because some step sizes happened to skip the unknown band.
+
+## 8. Icarus does not restart on an ngspice reset
+
+In the trim bench a second transient after alterparam and reset kept the logic in the state where the first run left it. Each trim run is therefore its own ngspice process from the same deck text, with only parameter values changed.
+
+## 9. Forced-code run started before inm settled
+
+The pre-trim threshold was first read 3 us after en, while inm was still following V_m through the 4.8 us R_ref C_ref. It read -99.6 mV at code 16 against -104.0 mV once inm had settled. The forced run now starts its ramp at 24 us, like the calibrated run.
+
+## 10. Deck parameters overriding corners
+
+Block benches carried `.param vdd=1.8`, which would override the corner's supply under sign-off. Supply values now come from the corner alone.
+
+## 11. Kickback read as hysteresis, and its fix
+
+The trim bench first read the thresholds at the edges of data. At fast_hot this gave 39.2 mV of hysteresis, but the undelayed decision released at -29.7 mV, not -55.5 mV. When decision rose, the feedback units' drains, which floated near the tail while their series switch was off, swung by about 1.2 V and kicked inp down by about 33 mV through the hold switch and the 10 kOhm source, and data rose about 80 ns later on the kicked input. The true hysteresis at fast_hot was 65.1 mV, above the 55 mV limit (trim bench, fast_hot, nominal).
+
+The bench now reads every trip point at the decision net and prints the data-edge hysteresis beside it (hysteresis_data_mv). In the comparator, the series switch became a steering pair: while decision is low the feedback units run into a dump diode held near the mirror level, and a mirror takes the same current from the tail again, so the inp side keeps its share of the tail current and the drains no longer swing. The kick on inp fell to 1.3 to 6 mV on a block bench, and the hysteresis became 35.4 mV at tt, 33.8 mV at slow_cold and 38.8 mV at fast_hot (trim bench, nominal). This was the first attempt on the row.
+
+## 12. Chip widths at slow_cold
+
+The chip-width row is the tightest, so prbs was run at slow_cold. In the whole sign-off run of the first landing (SIGNOFF OPEN) the chip-width errors were -110.4 to +99.5 ns at slow_cold, against -93.1 to +72.2 ns at tt and -75.4 to +53.4 ns at fast_hot, with an output latency of 330, 300 and 265 ns. Low chips come out short at every corner, which is the expected sign with both thresholds below V_m. The slow_cold margin to the 125 ns limit is 15 ns, and the ripple of note 4 is one of its terms.
