@@ -30,7 +30,8 @@ set ramp_start_calibrated 24e-6
 set ramp_start_forced     24e-6
 
 proc ramp_stop {start rate} {
-    return [expr {$start + 2e-6 + (0.120 + 0.160) / $rate + 1e-6}]
+    global ramp_top ramp_bottom
+    return [expr {$start + 2e-6 + ($ramp_top - 2 * $ramp_bottom) / $rate + 1e-6}]
 }
 
 # ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ A plain pfet_01v8 follower needs about 0.92 V of gate-source voltage at the FVF 
 
 ## 6. Comparator headroom and gain
 
-Regular-threshold pair and mirror devices left the tail too close to vss at slow_cold, so both are lvt devices. The first stage has a gain of only about 30 because the inm-side units sit in triode at low trim current, so its thresholds move by 1.5 to 2.5 mV with the simulator tolerance. That sensitivity is still open.
+Regular-threshold pair and mirror devices left the tail too close to vss at slow_cold, so both are lvt devices. The first stage has a gain of only about 30 because the inm-side units sit in triode at low trim current, and on the first cut its thresholds moved by 1.5 to 2.5 mV with the simulator tolerance (block bench, tt). That sensitivity has not been measured again on the steered design of note 11 and is still open.
 
 ## 7. Double clock edges into the calibration logic
 
