@@ -6,8 +6,6 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := divider peak_detector bandpass vm_buffer comparator trim_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-FRAMES   := tests/cases/frame_1m.inc tests/cases/frame_2m.inc tests/cases/frame_burst.inc \
-            tests/cases/frame_disturb.inc tests/cases/frame_disturb_opposite.inc
 
 .PHONY: all netlists rtl frames test demo signoff clean
 

@@ -26,8 +26,7 @@ set ramp_slow   5e3
 set ramp_fast   50e3
 set ramp_top    -0.040
 set ramp_bottom -0.160
-set ramp_start_calibrated 24e-6
-set ramp_start_forced     24e-6
+set ramp_start  24e-6
 
 proc ramp_stop {start rate} {
     global ramp_top ramp_bottom
@@ -127,13 +126,13 @@ close $deck
 
 set columns {v(data) v(inp) v(vm) v(xslicer.inm) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision)}
 set runs [list \
-    calibrated 1 $ramp_start_calibrated $ramp_slow 1   [ramp_stop $ramp_start_calibrated $ramp_slow] \
-    forced     0 $ramp_start_forced     $ramp_slow 1   [ramp_stop $ramp_start_forced $ramp_slow]]
+    calibrated 1 $ramp_start $ramp_slow 1   [ramp_stop $ramp_start $ramp_slow] \
+    forced     0 $ramp_start $ramp_slow 1   [ramp_stop $ramp_start $ramp_slow]]
 if {$nominal} {
     lappend runs \
-        fast       1 $ramp_start_calibrated $ramp_fast 1   [ramp_stop $ramp_start_calibrated $ramp_fast] \
-        small_step 1 $ramp_start_calibrated $ramp_slow 0.85 22e-6 \
-        large_step 1 $ramp_start_calibrated $ramp_slow 1.3 22e-6
+        fast       1 $ramp_start $ramp_fast 1   [ramp_stop $ramp_start $ramp_fast] \
+        small_step 1 $ramp_start $ramp_slow 0.85 22e-6 \
+        large_step 1 $ramp_start $ramp_slow 1.3 22e-6
 }
 
 foreach {name calibrate start rate scale stop} $runs {
@@ -204,19 +203,14 @@ proc trials {rows vdd} {
     return $result
 }
 
-proc ramp_rows {rows start} {
+# {time output inp vm} from the ramp start, the output being data (column 1)
+# or the undelayed decision (column 12)
+proc ramp_rows {rows start {output 1}} {
     set result {}
     foreach row $rows {
-        if {[lindex $row 0] >= $start} { lappend result [lrange $row 0 3] }
-    }
-    return $result
-}
-
-# the undelayed decision in place of data
-proc decision_rows {rows start} {
-    set result {}
-    foreach row $rows {
-        if {[lindex $row 0] >= $start} { lappend result [list [lindex $row 0] [lindex $row 12] [lindex $row 2] [lindex $row 3]] }
+        if {[lindex $row 0] >= $start} {
+            lappend result [list [lindex $row 0] [lindex $row $output] [lindex $row 2] [lindex $row 3]]
+        }
     }
     return $result
 }
@@ -233,20 +227,19 @@ if {[catch {
     set forced [load forced.txt]
 
     set valid_at [valid_time $calibrated $vdd]
-    if {$valid_at >= $ramp_start_calibrated} { error "valid rose after the ramp started" }
-    set code [trim_code $calibrated $vdd $ramp_start_calibrated]
+    if {$valid_at >= $ramp_start} { error "valid rose after the ramp started" }
+    set code [trim_code $calibrated $vdd $ramp_start]
     set trial_list [trials $calibrated $vdd]
-    # Trip points are read at the undelayed decision. By the time data rises,
-    # the feedback switching has kicked inp by up to 30 mV through the hold
-    # switch, so an edge of data reads a kicked input.
-    lassign [threshold::trip_points [decision_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] falling rising
-    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start_calibrated] [expr {$vdd / 2}]] data_falling data_rising
-    lassign [threshold::trip_points [decision_rows $forced $ramp_start_forced] [expr {$vdd / 2}]] pretrim
-    if {[trim_code $forced $vdd $ramp_start_forced] != 16} { error "the forced run did not hold code 16" }
+    # Trip points are read at the undelayed decision, because feedback
+    # switching can kick inp through the hold switch before data rises.
+    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start 12] [expr {$vdd / 2}]] falling rising
+    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start] [expr {$vdd / 2}]] data_falling data_rising
+    lassign [threshold::trip_points [ramp_rows $forced $ramp_start 12] [expr {$vdd / 2}]] pretrim
+    if {[trim_code $forced $vdd $ramp_start] != 16} { error "the forced run did not hold code 16" }
 
     if {$nominal} {
         set fast [load fast.txt]
-        lassign [threshold::trip_points [decision_rows $fast $ramp_start_calibrated] [expr {$vdd / 2}]] fast_falling fast_rising
+        lassign [threshold::trip_points [ramp_rows $fast $ramp_start 12] [expr {$vdd / 2}]] fast_falling fast_rising
         foreach name {small_step large_step} {
             set rows [load $name.txt]
             set extra($name) [list [trim_code $rows $vdd 21e-6] [trials $rows $vdd]]

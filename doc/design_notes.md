@@ -12,11 +12,11 @@ An nfet_g5v0d10v5 follower has about 1 V of threshold with body effect at a 1.2 
 
 ## 3. Detector droop below 3 mV/ns
 
-With a 1 pF hold capacitor and the band-pass attached, env fell at only 3.15 mV/ns (droop bench, tt). The hold capacitor was cut to 0.8 pF, which gives 3.69 mV/ns at tt, 3.71 at slow_cold and 3.66 at fast_hot. The sink is 6 uA (six unit copies of a 1 uA diode).
+With a 1 pF hold capacitor and the band-pass attached, env fell at only 3.15 mV/ns (droop bench, tt). The hold capacitor was cut to 0.8 pF, which gives 3.69 mV/ns at tt, 3.49 at slow_cold and 3.66 at fast_hot (droop bench in the final CI run of the first landing). The sink is 6 uA (six unit copies of a 1 uA diode).
 
 ## 4. Ripple above the plan
 
-The detector recharges once per carrier period, so with 6 uA into 0.8 pF plus the low-pass load the ripple on env is about 415 mV p-p, against 220 mV in the plan. After the two low-pass sections the ripple at lp2 is 31 mV p-p (droop bench, tt), against 16 to 19 mV planned. This eats into the disturbance margin and widens chip-width spread. It is left open: a third low-pass section or a larger hold capacitor with a larger sink are the candidate fixes.
+The detector recharges once per carrier period, so with 6 uA into 0.8 pF plus the low-pass load the ripple on env is about 415 mV p-p, against 220 mV in the plan. After the two low-pass sections the ripple at lp2 is 31 mV p-p at tt, 20 mV at slow_cold and 48 mV at fast_hot (droop bench in the final CI run of the first landing), against 16 to 19 mV planned. This eats into the disturbance margin and widens chip-width spread. It is left open: a third low-pass section or a larger hold capacitor with a larger sink are the candidate fixes.
 
 ## 5. V_m buffer headroom
 
