@@ -54,7 +54,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-One whole-chain prbs run at tt (`signoff sim signoff/ravask.toml prbs --corner tt`) took 2 min 6 s of wall time on one core. The whole CI run (`bash .ci/run` in a clean clone, SIGNOFF OPEN) took 11 min 42 s of wall time and 80 min of CPU time on 8 cores.
+One whole-chain prbs run at tt (`signoff sim signoff/ravask.toml prbs --corner tt`) took 2 min 6 s of wall time on one core. The whole CI run (`bash .ci/run` in a clean clone, SIGNOFF OPEN) took 11 min 42 s to 13 min 37 s of wall time over the three clean-clone runs of this landing, the last being 13 min 37 s, with about 80 min of CPU time on 8 cores.
 
 ## 3. Pins
 
