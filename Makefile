@@ -6,10 +6,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := divider peak_detector bandpass vm_buffer comparator trim_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN    := comparator trim_dac
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl frames test demo signoff clean
+.PHONY: all netlists rtl layout frames test demo signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -22,6 +24,17 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Layouts of the drawn cells, by their Magic scripts
+# ----------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@
 
 # ----------------------------------------------------------------------------

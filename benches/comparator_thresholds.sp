@@ -64,7 +64,7 @@ Vtstop  time_stop    0    {tstop}
 
 .control
 set num_threads=1
-save v(inp) v(vm) v(data) v(xc.inpg) v(xc.inm) v(xc.decision) i(Vdd) v(vdd) v(time_inject) v(time_stop)
+save v(inp) v(vm) v(data) v(xc.inpg) v(xc.inm) v(xc.held) v(xc.decision) i(Vdd) v(vdd) v(time_inject) v(time_stop)
 run
 let tinject = v(time_inject)[0]
 let tstop = v(time_stop)[0]
@@ -92,17 +92,16 @@ let rise_delay_ns = 1e9*(t_data_rise - t_rise)
 echo "fall_delay_ns = $&fall_delay_ns"
 echo "rise_delay_ns = $&rise_delay_ns"
 
-* injected step on inm
-* The step is taken at its peak, because R_ref already takes 2 mV off it in the first 100 ns.
+* injected step on the held gate
 let t_before = tinject - 10n
 let t_peak_end = tinject + 200n
 let t_sample = tinject + 900n
-meas tran inm_before find v(xc.inm) at=t_before
-meas tran inm_after max v(xc.inm) from=$&tinject to=$&t_peak_end
-meas tran inm_sample find v(xc.inm) at=t_sample
+meas tran held_before find v(xc.held) at=t_before
+meas tran held_after min v(xc.held) from=$&tinject to=$&t_peak_end
+meas tran held_sample find v(xc.held) at=t_sample
 meas tran data_trial min v(data) from=$&tinject to=$&tstop
-let step_mv = 1000*(inm_after - inm_before)
-let step_sample_mv = 1000*(inm_sample - inm_before)
+let step_mv = 1000*(held_after - held_before)
+let step_sample_mv = 1000*(held_sample - held_before)
 echo "step_mv = $&step_mv"
 echo "step_sample_mv = $&step_sample_mv"
 echo "trial_data_min_v = $&data_trial"

@@ -33,7 +33,8 @@ Xdetector vdd_pd 0 ib_pd tap env peak_detector
 *--------------------------------------------------------------
 * band-pass load
 *--------------------------------------------------------------
-Xfilter vdd 0 env clamp vm inp bandpass
+Xfilter vdd 0 env clamp vm inp ib_bp bandpass
+Ifloor  vdd      ib_bp    1u
 Vclamp  clamp    0        0
 Vvm     vm       0        0.9
 
@@ -43,7 +44,7 @@ Vvm     vm       0        0.9
 
 .control
 set num_threads=1
-save v(env) v(tap) v(xfilter.lp2) i(Vsense)
+save v(env) v(tap) v(xfilter.lp2) v(inp) i(Vsense)
 tran 0.1n 5.6u 0 0.5n
 
 * settled windows, whole carrier periods
@@ -60,6 +61,8 @@ meas tran lp2_a avg v(xfilter.lp2) from=$&a_start to=$&a_stop
 meas tran lp2_b avg v(xfilter.lp2) from=$&b_start to=$&b_stop
 meas tran lp2_max max v(xfilter.lp2) from=$&a_start to=$&a_stop
 meas tran lp2_min min v(xfilter.lp2) from=$&a_start to=$&a_stop
+meas tran inp_max max v(inp) from=$&a_start to=$&a_stop
+meas tran inp_min min v(inp) from=$&a_start to=$&a_stop
 meas tran idd avg i(Vsense) from=$&a_start to=$&a_stop
 meas tran env_b_top max v(env) from=$&b_start to=$&b_stop
 meas tran env_b_low min v(env) from=$&b_start to=$&b_stop
@@ -93,6 +96,7 @@ let tap_fall_mv_per_ns = fall_tap*1e-6
 let ripple_mv = (env_max - env_min)*1e3
 let swing_mv = (lp2_a - lp2_b)*1e3
 let lp2_ripple_mv = (lp2_max - lp2_min)*1e3
+let inp_ripple_mv = (inp_max - inp_min)*1e3
 let idd_ua = idd*1e6
 echo "fall_rate_mv_per_ns = $&fall_rate_mv_per_ns"
 echo "tap_fall_mv_per_ns = $&tap_fall_mv_per_ns"
@@ -101,6 +105,7 @@ echo "env_b_v = $&env_b_v"
 echo "ripple_mv = $&ripple_mv"
 echo "swing_mv = $&swing_mv"
 echo "lp2_ripple_mv = $&lp2_ripple_mv"
+echo "inp_ripple_mv = $&inp_ripple_mv"
 echo "env_a_peak_v = $&env_max"
 echo "env_b_peak_v = $&env_b_top"
 echo "env_b_min_v = $&env_b_low"

@@ -28,20 +28,39 @@ set ramp_top    -0.040
 set ramp_bottom -0.160
 set ramp_start  24e-6
 
-proc ramp_stop {start rate} {
+# code 0 trips below -160 mV at fast_hot
+set code0_bottom -0.260
+
+proc ramp_stop {start rate {bottom {}}} {
     global ramp_top ramp_bottom
-    return [expr {$start + 2e-6 + ($ramp_top - 2 * $ramp_bottom) / $rate + 1e-6}]
+    if {$bottom eq ""} { set bottom $ramp_bottom }
+    return [expr {$start + 2e-6 + ($ramp_top - 2 * $bottom) / $rate + 1e-6}]
 }
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
+# trim bits: the logic's own, or the forced code's ones ORed in
+proc forced_bits {code} {
+    set lines {}
+    foreach bit {4 3 2 1 0} {
+        if {($code >> $bit) & 1} {
+            lappend lines "atrim$bit      \[trim${bit}_raw forced_d\] trim${bit}_d gate_or"
+        } else {
+            lappend lines "atrim$bit      \[trim${bit}_raw mode_d\] trim${bit}_d gate_and"
+        }
+    }
+    return [join $lines \n]
+}
+
 # Every run is its own ngspice process from the same deck text, because the
 # Icarus model inside d_cosim does not restart on an ngspice reset. Only
 # parameter values differ, so each process draws the same mismatch.
-proc write_deck {path calibrate ramp_start ramp_rate vref_scale stop} {
-    global env root ramp_top ramp_bottom columns
+proc write_deck {path code ramp_start ramp_rate vref_scale ripple stop {ramp_bottom {}}} {
+    global env root ramp_top columns
+    if {$ramp_bottom eq ""} { set ramp_bottom $::ramp_bottom }
+    set calibrate [expr {$code < 0}]
     set deck [open $path w]
     puts $deck "ravask trim: start-up search and comparator thresholds"
     puts $deck ".include $env(SIGNOFF_HEADER)"
@@ -49,9 +68,10 @@ proc write_deck {path calibrate ramp_start ramp_rate vref_scale stop} {
     puts $deck ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     puts $deck "
 .param calibrate=$calibrate ramp_start=$ramp_start ramp_rate=$ramp_rate vref_scale=$vref_scale
+.param ripple=$ripple
 
-* supply, reference, bias
-vsupply    supply 0 {vdd}
+* supply with an optional 1 MHz ripple, reference, bias
+vsupply    supply 0 sin({vdd} {ripple / 2} 1e6)
 rsupply    supply vdd 1
 vground    ground 0 0
 rground    ground vss 1
@@ -75,7 +95,7 @@ vramp      ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start + 2u} $ramp_top
 binp       inp_source 0 v = v(vm) + v(ramp)
 rinp       inp_source inp 10k
 
-* calibration logic; with calibrate at 0 the bench forces code 16 with
+* calibration logic; with calibrate at 0 the bench forces the code with
 * settle, hold and inject low
 * One threshold: a level between in_low and in_high reads as unknown, and
 * Icarus takes 0 to X and X to 1 as two rising clock edges.
@@ -92,11 +112,7 @@ anot        mode_d forced_d gate_not
 asettle     \[settle_raw mode_d\] settle_d gate_and
 ahold       \[hold_raw mode_d\] hold_d gate_and
 ainject     \[inject_raw mode_d\] inject_d gate_and
-atrim4      \[trim4_raw forced_d\] trim4_d gate_or
-atrim3      \[trim3_raw mode_d\] trim3_d gate_and
-atrim2      \[trim2_raw mode_d\] trim2_d gate_and
-atrim1      \[trim1_raw mode_d\] trim1_d gate_and
-atrim0      \[trim0_raw mode_d\] trim0_d gate_and
+[forced_bits [expr {max($code, 0)}]]
 abridge_out \[settle_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d trim0_d\]
 +           \[settle_a hold_a inject_a valid trim4_a trim3_a trim2_a trim1_a trim0_a\] bridge_out"
     foreach signal {settle hold inject trim4 trim3 trim2 trim1 trim0} {
@@ -105,7 +121,8 @@ abridge_out \[settle_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d t
 }
 puts $deck "
 * blocks
-xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac bias
+xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
+rfloor     ib_bp vss 300k
 xvm        vdd vss en ib_vm vm vm_buffer
 xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
 xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
@@ -124,19 +141,22 @@ wrdata [file rootname $path].txt [join $columns { }]
 close $deck
 }
 
-set columns {v(data) v(inp) v(vm) v(xslicer.inm) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision)}
+set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision)}
 set runs [list \
-    calibrated 1 $ramp_start $ramp_slow 1   [ramp_stop $ramp_start $ramp_slow] \
-    forced     0 $ramp_start $ramp_slow 1   [ramp_stop $ramp_start $ramp_slow]]
+    calibrated -1 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow] \
+    forced     16 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow]]
 if {$nominal} {
     lappend runs \
-        fast       1 $ramp_start $ramp_fast 1   [ramp_stop $ramp_start $ramp_fast] \
-        small_step 1 $ramp_start $ramp_slow 0.85 22e-6 \
-        large_step 1 $ramp_start $ramp_slow 1.3 22e-6
+        fast       -1 $ramp_start $ramp_fast 1    0     [ramp_stop $ramp_start $ramp_fast] \
+        small_step -1 $ramp_start $ramp_slow 0.85 0     22e-6 \
+        large_step -1 $ramp_start $ramp_slow 1.3  0     22e-6 \
+        rippled    -1 $ramp_start $ramp_slow 1    0.05  22e-6 \
+        code0       0 $ramp_start $ramp_slow 1    0     [ramp_stop $ramp_start $ramp_slow $code0_bottom] \
+        code31     31 $ramp_start $ramp_slow 1    0     [ramp_stop $ramp_start $ramp_slow]
 }
 
-foreach {name calibrate start rate scale stop} $runs {
-    write_deck $name.sp $calibrate $start $rate $scale $stop
+foreach {name code start rate scale ripple stop} $runs {
+    write_deck $name.sp $code $start $rate $scale $ripple $stop [expr {$name eq "code0" ? $code0_bottom : ""}]
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         puts stderr "trim.tcl: ngspice failed on $name.sp: $message (see $name.log)"
         exit 1
@@ -163,7 +183,7 @@ proc load {path} {
     return $rows
 }
 
-# columns: time data inp vm inm inject valid trim4..trim0
+# columns: time data inp vm held inject valid trim4..trim0
 proc trim_code {rows vdd time} {
     set code 0
     foreach index {7 8 9 10 11} {
@@ -172,14 +192,14 @@ proc trim_code {rows vdd time} {
     return $code
 }
 
-# each trial: residue on inm before inject, the step 30 ns after the edge and
-# its largest excursion while inject is high
+# each trial: residue of the held gate before inject, its step 30 ns after
+# the edge and its largest excursion before the read
 proc trials {rows vdd} {
     set result {}
     set inject_high 0
     set previous {}
     foreach row $rows {
-        lassign $row time data inp vm inm inject
+        lassign $row time data inp vm held inject
         set high [expr {$inject > $vdd / 2}]
         if {$high && !$inject_high} {
             set residue [expr {[lindex $previous 4] - [lindex $previous 3]}]
@@ -187,9 +207,14 @@ proc trials {rows vdd} {
             set edge $time
             set step {}
         }
+        # the peak is taken up to the synchroniser's read, two clock periods
+        # in, because settle's edge at the end of inject kicks held
+        if {$high && $time <= $edge + 590e-9} {
+            set excursion [expr {$held - $vm}]
+            if {$excursion < $peak} { set peak $excursion }
+        }
         if {$high} {
-            set excursion [expr {$inm - $vm}]
-            if {$excursion > $peak} { set peak $excursion }
+            set excursion [expr {$held - $vm}]
             if {$step eq "" && $time >= $edge + 30e-9} { set step $excursion }
         }
         if {!$high && $inject_high} {
@@ -199,7 +224,9 @@ proc trials {rows vdd} {
         set inject_high $high
         set previous $row
     }
-    if {[llength $result] != 5} { error "expected 5 trials, found [llength $result]" }
+    if {[llength $result] < 5 || [llength $result] > 6} {
+        error "expected 5 or 6 trials, found [llength $result]"
+    }
     return $result
 }
 
@@ -244,6 +271,13 @@ if {[catch {
             set rows [load $name.txt]
             set extra($name) [list [trim_code $rows $vdd 21e-6] [trials $rows $vdd]]
         }
+        set rippled_code [trim_code [load rippled.txt] $vdd 21e-6]
+        foreach name {code0 code31} forced_code {0 31} {
+            set rows [load $name.txt]
+            if {[trim_code $rows $vdd $ramp_start] != $forced_code} { error "the $name run did not hold code $forced_code" }
+            lassign [threshold::trip_points [ramp_rows $rows $ramp_start 12] [expr {$vdd / 2}]] code_falling code_rising
+            set forced_hysteresis($name) [expr {$code_rising - $code_falling}]
+        }
     }
 } message]} {
     puts stderr "trim.tcl: $message"
@@ -263,11 +297,14 @@ puts "trim_code = $code"
 foreach trial $trial_list {
     lassign $trial residue settled peak
     puts [format "residue_mv = %.3f" [expr {$residue * 1e3}]]
-    puts [format "step_mv = %.2f" [expr {-$settled * 1e3}]]
-    puts [format "step_peak_mv = %.2f" [expr {-$peak * 1e3}]]
+    puts [format "step_mv = %.2f" [expr {$settled * 1e3}]]
+    puts [format "step_peak_mv = %.2f" [expr {$peak * 1e3}]]
 }
 if {$nominal} {
     puts [format "hysteresis_fast_mv = %.2f" [expr {($fast_rising - $fast_falling) * 1e3}]]
+    puts "trim_code_rippled = $rippled_code"
+    puts [format "hysteresis_code0_mv = %.2f" [expr {$forced_hysteresis(code0) * 1e3}]]
+    puts [format "hysteresis_code31_mv = %.2f" [expr {$forced_hysteresis(code31) * 1e3}]]
     foreach name {small_step large_step} {
         lassign $extra($name) forced_code forced_trials
         puts "${name}_code = $forced_code"

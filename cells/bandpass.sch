@@ -11,6 +11,7 @@ C {devices/ipin.sym} 280 -460 0 0 {name=p3 lab=env}
 C {devices/ipin.sym} 420 -460 0 0 {name=p4 lab=clamp}
 C {devices/iopin.sym} 560 -460 0 0 {name=p5 lab=vm}
 C {devices/opin.sym} 700 -460 0 0 {name=p6 lab=inp}
+C {devices/ipin.sym} 840 -460 0 0 {name=p7 lab=ib_bp}
 T {Low-pass, 30 ns each} -40 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=R1 W=0.35 L=59 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l1 lab=env}
@@ -103,3 +104,145 @@ C {devices/lab_pin.sym} 520 670 0 0 {name=l48 lab=clampb}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l49 lab=clamp}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l51 lab=vss}
+T {---- floor clamp at 0.7 V_m ----} 0 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RF1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 670 0 1 {name=l52 lab=vm}
+C {devices/lab_pin.sym} 0 730 0 1 {name=l53 lab=fd1}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l54 lab=vss}
+T {floor divider unit} -60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l55 lab=fd1}
+C {devices/lab_pin.sym} 220 730 0 1 {name=l56 lab=fd2}
+C {devices/lab_pin.sym} 200 700 0 0 {name=l57 lab=vss}
+T {floor divider unit} 160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 700 0 0 {name=RF3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 670 0 1 {name=l58 lab=fd2}
+C {devices/lab_pin.sym} 440 730 0 1 {name=l59 lab=floor}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l60 lab=vss}
+T {floor divider unit} 380 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 700 0 0 {name=RF4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 670 0 1 {name=l61 lab=floor}
+C {devices/lab_pin.sym} 660 730 0 1 {name=l62 lab=fd4}
+C {devices/lab_pin.sym} 640 700 0 0 {name=l63 lab=vss}
+T {floor divider unit} 600 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 700 0 0 {name=RF5 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 880 670 0 1 {name=l64 lab=fd4}
+C {devices/lab_pin.sym} 880 730 0 1 {name=l65 lab=fd5}
+C {devices/lab_pin.sym} 860 700 0 0 {name=l66 lab=vss}
+T {floor divider unit} 820 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 700 0 0 {name=RF6 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 670 0 1 {name=l67 lab=fd5}
+C {devices/lab_pin.sym} 1100 730 0 1 {name=l68 lab=fd6}
+C {devices/lab_pin.sym} 1080 700 0 0 {name=l69 lab=vss}
+T {floor divider unit} 1040 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 700 0 0 {name=RF7 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l70 lab=fd6}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l71 lab=fd7}
+C {devices/lab_pin.sym} 1300 700 0 0 {name=l72 lab=vss}
+T {floor divider unit} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1540 700 0 0 {name=RF8 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 670 0 1 {name=l73 lab=fd7}
+C {devices/lab_pin.sym} 1540 730 0 1 {name=l74 lab=fd8}
+C {devices/lab_pin.sym} 1520 700 0 0 {name=l75 lab=vss}
+T {floor divider unit} 1480 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1760 700 0 0 {name=RF9 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1760 670 0 1 {name=l76 lab=fd8}
+C {devices/lab_pin.sym} 1760 730 0 1 {name=l77 lab=fd9}
+C {devices/lab_pin.sym} 1740 700 0 0 {name=l78 lab=vss}
+T {floor divider unit} 1700 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1980 700 0 0 {name=RF10 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1980 670 0 1 {name=l79 lab=fd9}
+C {devices/lab_pin.sym} 1980 730 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1960 700 0 0 {name=l81 lab=vss}
+T {floor divider unit} 1920 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 920 0 0 {name=MFA W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 950 0 1 {name=l82 lab=sense}
+C {devices/lab_pin.sym} -20 920 0 0 {name=l83 lab=inp}
+C {devices/lab_pin.sym} 20 890 0 1 {name=l84 lab=ib_bp}
+C {devices/lab_pin.sym} 20 920 0 1 {name=l85 lab=vdd}
+T {inp side, tail from ib_bp} -60 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 920 0 0 {name=MFB W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 240 950 0 1 {name=l86 lab=below}
+C {devices/lab_pin.sym} 200 920 0 0 {name=l87 lab=floor}
+C {devices/lab_pin.sym} 240 890 0 1 {name=l88 lab=ib_bp}
+C {devices/lab_pin.sym} 240 920 0 1 {name=l89 lab=vdd}
+T {floor side} 160 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 920 0 0 {name=MFLA W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 460 890 0 1 {name=l90 lab=sense}
+C {devices/lab_pin.sym} 420 920 0 0 {name=l91 lab=sense}
+C {devices/lab_pin.sym} 460 950 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 460 920 0 1 {name=l93 lab=vss}
+T {mirror diode} 380 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 920 0 0 {name=MFLB W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 890 0 1 {name=l94 lab=below}
+C {devices/lab_pin.sym} 640 920 0 0 {name=l95 lab=sense}
+C {devices/lab_pin.sym} 680 950 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 680 920 0 1 {name=l97 lab=vss}
+T {low while inp is under the floor} 600 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 920 0 0 {name=MFP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 900 950 0 1 {name=l98 lab=below_n}
+C {devices/lab_pin.sym} 860 920 0 0 {name=l99 lab=below}
+C {devices/lab_pin.sym} 900 890 0 1 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 900 920 0 1 {name=l101 lab=vdd}
+T {long L, slow input} 820 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 920 0 0 {name=MFN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 890 0 1 {name=l102 lab=below_n}
+C {devices/lab_pin.sym} 1080 920 0 0 {name=l103 lab=below}
+C {devices/lab_pin.sym} 1120 950 0 1 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 1120 920 0 1 {name=l105 lab=vss}
+T {long L, slow input} 1040 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 920 0 0 {name=MFP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1340 950 0 1 {name=l106 lab=lift_n}
+C {devices/lab_pin.sym} 1300 920 0 0 {name=l107 lab=below_n}
+C {devices/lab_pin.sym} 1340 890 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1340 920 0 1 {name=l109 lab=vdd}
+T {injector drive} 1260 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 920 0 0 {name=MFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 890 0 1 {name=l110 lab=lift_n}
+C {devices/lab_pin.sym} 1520 920 0 0 {name=l111 lab=below_n}
+C {devices/lab_pin.sym} 1560 950 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1560 920 0 1 {name=l113 lab=vss}
+T {injector drive} 1480 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 920 0 0 {name=MFS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1780 950 0 1 {name=l114 lab=lift}
+C {devices/lab_pin.sym} 1740 920 0 0 {name=l115 lab=clamp}
+C {devices/lab_pin.sym} 1780 890 0 1 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 1780 920 0 1 {name=l117 lab=vdd}
+T {off while clamp is high} 1700 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 920 0 0 {name=MFI W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2000 950 0 1 {name=l118 lab=inp}
+C {devices/lab_pin.sym} 1960 920 0 0 {name=l119 lab=lift_n}
+C {devices/lab_pin.sym} 2000 890 0 1 {name=l120 lab=lift}
+C {devices/lab_pin.sym} 2000 920 0 1 {name=l121 lab=vdd}
+T {about 1 uA into inp} 1920 960 0 0 0.2 0.2 {}
+T {The floor comparator senses inp at a gate and drives a switched source, so no current reaches inp while it stays above the floor. clamp is high while en is low, which keeps the injector off when the comparator has no bias.} 0 1030 0 0 0.2 0.2 {}

@@ -28,3 +28,6 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=env dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=clamp dir=in}
 B 5 77.5 37.5 82.5 42.5 {name=vm dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=inp dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=ib_bp dir=in}
+L 4 -80 40 -60 40 {}
+T {ib_bp} -55 34 0 0 0.15 0.15 {}

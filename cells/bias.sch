@@ -13,6 +13,7 @@ C {devices/opin.sym} 560 -460 0 0 {name=p5 lab=ib_pd}
 C {devices/opin.sym} 700 -460 0 0 {name=p6 lab=ib_vm}
 C {devices/opin.sym} 840 -460 0 0 {name=p7 lab=ib_cmp}
 C {devices/opin.sym} 980 -460 0 0 {name=p8 lab=ib_dac}
+C {devices/opin.sym} 1120 -460 0 0 {name=p9 lab=ib_bp}
 T {Input diode and master branch} -40 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN1A W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -210,3 +211,22 @@ C {devices/lab_pin.sym} 760 650 0 0 {name=l89 lab=pc}
 C {devices/lab_pin.sym} 720 620 0 0 {name=l90 lab=en}
 C {devices/lab_pin.sym} 760 590 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 760 620 0 0 {name=l92 lab=vdd}
+T {---- band-pass floor output ----} -40 920 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPO_BP W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l93 lab=po_bp}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l94 lab=pb}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l96 lab=vdd}
+T {1 uA unit} -60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 1000 0 0 {name=MPCO_BP W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 240 1030 0 1 {name=l97 lab=ib_bp}
+C {devices/lab_pin.sym} 200 1000 0 0 {name=l98 lab=pc}
+C {devices/lab_pin.sym} 240 970 0 1 {name=l99 lab=po_bp}
+C {devices/lab_pin.sym} 240 1000 0 1 {name=l100 lab=vdd}
+T {cascode} 160 1040 0 0 0.2 0.2 {}

@@ -34,3 +34,6 @@ B 5 77.5 57.5 82.5 62.5 {name=ib_pd dir=out}
 B 5 77.5 77.5 82.5 82.5 {name=ib_vm dir=out}
 B 5 77.5 97.5 82.5 102.5 {name=ib_cmp dir=out}
 B 5 77.5 117.5 82.5 122.5 {name=ib_dac dir=out}
+B 5 77.5 137.5 82.5 142.5 {name=ib_bp dir=out}
+L 4 60 140 80 140 {}
+T {ib_bp} 55 134 0 1 0.15 0.15 {}

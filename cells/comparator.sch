@@ -374,21 +374,16 @@ C {devices/lab_pin.sym} 1440 380 0 1 {name=l276 lab=vss}
 C {devices/lab_pin.sym} 1440 350 0 1 {name=l277 lab=vss}
 T {steering drive} 1360 390 0 0 0.2 0.2 {}
 T {---- rising-edge delay ----} 100 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 600 0 0 {name=RD W=0.35 L=415 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 570 0 1 {name=l129 lab=decision}
-C {devices/lab_pin.sym} 100 630 0 1 {name=l130 lab=delay_rc}
-C {devices/lab_pin.sym} 80 600 0 0 {name=l131 lab=vss}
-T {about 420 kOhm} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l132 lab=delay_rc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l132 lab=ramp}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l133 lab=vss}
-T {0.5 pF, 100 ns rising delay} 260 640 0 0 0.2 0.2 {}
+T {ramp capacitor} 260 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 600 0 0 {name=MRP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 560 630 0 1 {name=l134 lab=delay_n}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l135 lab=delay_rc}
+C {devices/lab_pin.sym} 560 630 0 1 {name=l134 lab=delayed}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l135 lab=ramp}
 C {devices/lab_pin.sym} 560 570 0 1 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} 560 600 0 1 {name=l137 lab=vdd}
 T {long L, slow input} 480 640 0 0 0.2 0.2 {}
@@ -396,29 +391,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 600 0 0 {name=MRN W=0.5 L=0.5 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 780 570 0 1 {name=l138 lab=delay_n}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l139 lab=delay_rc}
+C {devices/lab_pin.sym} 780 570 0 1 {name=l138 lab=delayed}
+C {devices/lab_pin.sym} 740 600 0 0 {name=l139 lab=ramp}
 C {devices/lab_pin.sym} 780 630 0 1 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 1 {name=l141 lab=vss}
 T {long L, slow input} 700 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 600 0 0 {name=MQP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l142 lab=delayed}
-C {devices/lab_pin.sym} 960 600 0 0 {name=l143 lab=delay_n}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l144 lab=vdd}
-C {devices/lab_pin.sym} 1000 600 0 1 {name=l145 lab=vdd}
-T {restore} 920 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MQN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l146 lab=delayed}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l147 lab=delay_n}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l148 lab=vss}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l149 lab=vss}
-T {restore} 1140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 600 0 0 {name=MAP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -496,7 +473,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 850 0 0 {name=MHN2 W=1 L=0.5 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 560 820 0 1 {name=l182 lab=vm}
+C {devices/lab_pin.sym} 560 820 0 1 {name=l182 lab=held}
 C {devices/lab_pin.sym} 520 850 0 0 {name=l183 lab=hold}
 C {devices/lab_pin.sym} 560 880 0 1 {name=l184 lab=inpg}
 C {devices/lab_pin.sym} 560 850 0 1 {name=l185 lab=vss}
@@ -507,7 +484,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 780 880 0 1 {name=l186 lab=inpg}
 C {devices/lab_pin.sym} 740 850 0 0 {name=l187 lab=hold_n}
-C {devices/lab_pin.sym} 780 820 0 1 {name=l188 lab=vm}
+C {devices/lab_pin.sym} 780 820 0 1 {name=l188 lab=held}
 C {devices/lab_pin.sym} 780 850 0 1 {name=l189 lab=vdd}
 T {vm to inpg, lvt at 0.9 V} 700 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 850 0 0 {name=MTN W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -564,24 +541,6 @@ C {devices/lab_pin.sym} 2060 850 0 0 {name=l211 lab=hold}
 C {devices/lab_pin.sym} 2100 880 0 1 {name=l212 lab=vss}
 C {devices/lab_pin.sym} 2100 850 0 1 {name=l213 lab=vss}
 T {complement} 2020 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 850 0 0 {name=MCP3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2320 880 0 1 {name=l214 lab=inject_n}
-C {devices/lab_pin.sym} 2280 850 0 0 {name=l215 lab=inject}
-C {devices/lab_pin.sym} 2320 820 0 1 {name=l216 lab=vdd}
-C {devices/lab_pin.sym} 2320 850 0 1 {name=l217 lab=vdd}
-T {complement} 2240 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 850 0 0 {name=MCN3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2540 820 0 1 {name=l218 lab=inject_n}
-C {devices/lab_pin.sym} 2500 850 0 0 {name=l219 lab=inject}
-C {devices/lab_pin.sym} 2540 880 0 1 {name=l220 lab=vss}
-C {devices/lab_pin.sym} 2540 850 0 1 {name=l221 lab=vss}
-T {complement} 2460 890 0 0 0.2 0.2 {}
 T {---- inm network ----} 100 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1100 0 0 {name=RR1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1070 0 1 {name=l222 lab=vm}
@@ -608,7 +567,7 @@ C {devices/lab_pin.sym} 980 1070 0 1 {name=l234 lab=inm}
 C {devices/lab_pin.sym} 980 1130 0 1 {name=l235 lab=vss}
 T {C_ref 4 pF, 4.8 us with R_ref} 920 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=CI model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1070 0 1 {name=l236 lab=inm}
+C {devices/lab_pin.sym} 1200 1070 0 1 {name=l236 lab=held}
 C {devices/lab_pin.sym} 1200 1130 0 1 {name=l237 lab=injection}
 T {C_inj, 100 mV step} 1140 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1100 0 0 {name=MJP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -616,7 +575,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1440 1130 0 1 {name=l238 lab=injection}
-C {devices/lab_pin.sym} 1400 1100 0 0 {name=l239 lab=inject_n}
+C {devices/lab_pin.sym} 1400 1100 0 0 {name=l239 lab=inject}
 C {devices/lab_pin.sym} 1440 1070 0 1 {name=l240 lab=vref}
 C {devices/lab_pin.sym} 1440 1100 0 1 {name=l241 lab=vref}
 T {lvt, on from 1.2 V} 1360 1140 0 0 0.2 0.2 {}
@@ -625,7 +584,59 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1660 1070 0 1 {name=l242 lab=injection}
-C {devices/lab_pin.sym} 1620 1100 0 0 {name=l243 lab=inject_n}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=l243 lab=inject}
 C {devices/lab_pin.sym} 1660 1130 0 1 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 1660 1100 0 1 {name=l245 lab=vss}
 T {driver from vref} 1580 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPRE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l282 lab=ramp}
+C {devices/lab_pin.sym} 80 600 0 0 {name=l283 lab=decision}
+C {devices/lab_pin.sym} 120 570 0 1 {name=l284 lab=vdd}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l285 lab=vdd}
+T {precharge while decision is low} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 600 0 0 {name=MRW W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1000 570 0 1 {name=l286 lab=ramp}
+C {devices/lab_pin.sym} 960 600 0 0 {name=l287 lab=decision}
+C {devices/lab_pin.sym} 1000 630 0 1 {name=l288 lab=ramp_sink}
+C {devices/lab_pin.sym} 1000 600 0 1 {name=l289 lab=vss}
+T {starts the ramp} 920 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MRI W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l290 lab=ramp_sink}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l291 lab=ib_cmp}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l292 lab=vss}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l293 lab=vss}
+T {1 uA ramp current} 1140 640 0 0 0.2 0.2 {}
+T {The ramp capacitor is precharged to vdd while decision is low and discharged by a copy of the bias current once it rises, so the delay is C (vdd - V_inv) / I and starts from the same level after every low.} 100 700 0 0 0.2 0.2 {}
+T {---- held node ----} 100 1240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=CH model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1270 0 1 {name=l294 lab=held}
+C {devices/lab_pin.sym} 100 1330 0 1 {name=l295 lab=vss}
+T {with C_inj sets the 100 mV step} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1300 0 0 {name=MTN2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 1270 0 1 {name=l296 lab=vm}
+C {devices/lab_pin.sym} 300 1300 0 0 {name=l297 lab=settle}
+C {devices/lab_pin.sym} 340 1330 0 1 {name=l298 lab=held}
+C {devices/lab_pin.sym} 340 1300 0 1 {name=l299 lab=vss}
+T {settles held with inm} 260 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1300 0 0 {name=MTP2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 560 1330 0 1 {name=l300 lab=held}
+C {devices/lab_pin.sym} 520 1300 0 0 {name=l301 lab=settle_n}
+C {devices/lab_pin.sym} 560 1270 0 1 {name=l302 lab=vm}
+C {devices/lab_pin.sym} 560 1300 0 1 {name=l303 lab=vdd}
+T {settles held with inm} 480 1340 0 0 0.2 0.2 {}
+T {While hold is high the input gate sits on held, which settle ties to vm together with inm. held then floats, and inject steps it down by about 100 mV, so the trial meets the pair at the common mode of operation and the step does not decay.} 100 1410 0 0 0.2 0.2 {}

@@ -113,8 +113,7 @@ module ravask_cal (
             phase  <= '0;
             settle <= 1'b0;
             if (bit_index == 3'd0) begin
-              state  <= StateFinish;
-              settle <= 1'b1;
+              state <= StateFinish;
             end else begin
               bit_index            <= bit_index - 3'd1;
               trim[bit_index - 1]  <= 1'b1;
@@ -122,11 +121,30 @@ module ravask_cal (
           end
         end
 
-        // lowest tripping code, one above the last code that held
+        // The search ends on the highest code that held, so the next code
+        // up is the lowest that trips. Code 0 was never tried, so when every
+        // trial tripped it gets a trial of its own and stays if it trips.
         StateFinish: begin
-          if (trim != 5'd31) trim <= trim + 5'd1;
-          state <= StateWait;
-          count <= '0;
+          if (trim != 5'd0 && phase == 3'd0) begin
+            if (trim != 5'd31) trim <= trim + 5'd1;
+            state <= StateWait;
+            count <= '0;
+            settle <= 1'b1;
+          end else begin
+            phase <= phase + 3'd1;
+            if (phase + 3'd1 == PhaseStep) inject <= 1'b1;
+
+            if (phase + 3'd1 == PhaseSample) begin
+              inject <= 1'b0;
+              settle <= 1'b1;
+              if (comp_sync) trim <= 5'd1;
+            end
+
+            if (phase == 3'(TrialCycles - 1)) begin
+              state <= StateWait;
+              count <= '0;
+            end
+          end
         end
 
         StateWait: begin

@@ -246,8 +246,38 @@ proc manchester::measure {rows threshold bits start chip} {
         incr index
     }
 
+    # class of each pulse: sent width, level, and whether it starts within
+    # the first eight payload bits
+    set early_end [expr {$payload_start + 16 * $chip - 1e-12}]
+    set classes {}
+    for {set k 0} {$k < [llength $payload_sent] - 1} {incr k} {
+        lassign [lindex $payload_sent $k] time direction
+        set sent_width [expr {[lindex $payload_sent $k+1 0] - $time}]
+        set width_ns [expr {round($sent_width * 1e9)}]
+        set level [expr {$direction eq "rise" ? "high" : "low"}]
+        if {$time < $early_end} {
+            lappend classes first8
+        } else {
+            lappend classes ${width_ns}_$level
+        }
+    }
+
     return [dict create bit_errors $bit_errors width_errors $errors latency $delay \
-                missing $missing extra $extra]
+                missing $missing extra $extra classes $classes]
+}
+
+# worst (largest magnitude, sign kept) width error of each pulse class
+proc manchester::class_worst {errors classes} {
+    if {[llength $errors] != [llength $classes]} {
+        error "[llength $errors] width errors against [llength $classes] classes"
+    }
+    set worst [dict create]
+    foreach error $errors class $classes {
+        if {![dict exists $worst $class] || abs($error) > abs([dict get $worst $class])} {
+            dict set worst $class $error
+        }
+    }
+    return $worst
 }
 
 proc manchester::range {values} {

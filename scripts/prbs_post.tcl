@@ -26,3 +26,14 @@ puts [format "chip_width_error_ns = %.2f" [expr {$greatest * 1e9}]]
 puts [format "latency_ns = %.2f" [expr {[dict get $result latency] * 1e9}]]
 puts "missing_edges = [dict get $result missing]"
 puts "extra_edges = [dict get $result extra]"
+
+# chip classes of a 1 Mb/s or 2 Mb/s frame
+set chip_ns [expr {round([dict get $frame chip] * 1e9)}]
+set worst [manchester::class_worst [dict get $result width_errors] [dict get $result classes]]
+foreach class [list ${chip_ns}_low ${chip_ns}_high [expr {2 * $chip_ns}]_low [expr {2 * $chip_ns}]_high first8] {
+    if {![dict exists $worst $class]} {
+        puts stderr "prbs_post.tcl: the payload has no pulse of class $class"
+        exit 1
+    }
+    puts [format "chip_error_%s_ns = %.2f" $class [expr {[dict get $worst $class] * 1e9}]]
+}

@@ -8,7 +8,7 @@
 * signal path
 xdivider  coil tap vss                                   divider
 xdetector vdd vss ib_pd tap env                          peak_detector
-xfilter   vdd vss env clamp vm inp                       bandpass
+xfilter   vdd vss env clamp vm inp ib_bp                 bandpass
 xvm       vdd vss en ib_vm vm                            vm_buffer
 
 * slicer and trim
@@ -16,6 +16,6 @@ xslicer   vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
 xtrim     vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 
 * bias
-xbias     vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac     bias
+xbias     vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
 
 .ends ravask

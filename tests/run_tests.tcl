@@ -167,6 +167,27 @@ check "stuck output: huge width error" {$greatest > 10e-6} $greatest
 
 fails "no preamble at the output fails" { manchester::measure {{0 1.8} {70e-6 1.8}} 0.9 $bits $start $chip }
 
+# chip classes: lows 60 ns long (rises late), highs 60 ns short
+set result [manchester::measure [waveform $transitions 300e-9 0 60e-9] 0.9 $bits $start $chip]
+set worst [manchester::class_worst [dict get $result width_errors] [dict get $result classes]]
+check "classes: five classes in a PRBS7 frame" {[lsort [dict keys $worst]] eq {1000_high 1000_low 500_high 500_low first8}} [dict keys $worst]
+check "classes: 500 ns lows +60 ns" {[near [dict get $worst 500_low] 60e-9 1e-9]} [dict get $worst 500_low]
+check "classes: 1000 ns lows +60 ns" {[near [dict get $worst 1000_low] 60e-9 1e-9]} [dict get $worst 1000_low]
+check "classes: 500 ns highs -60 ns" {[near [dict get $worst 500_high] -60e-9 1e-9]} [dict get $worst 500_high]
+check "classes: 1000 ns highs -60 ns" {[near [dict get $worst 1000_high] -60e-9 1e-9]} [dict get $worst 1000_high]
+set early 0
+foreach transition $transitions {
+    set at [expr {([lindex $transition 0] - $start) / $chip}]
+    if {$at > 15.5 && $at < 31.5} { incr early }
+}
+set classes [dict get $result classes]
+check "classes: the first eight bits' pulses are first8" {$early > 8 && [lsearch -all $classes first8] eq [lsearch -all [lrange $classes 0 [expr {$early - 1}]] *]} $early
+check "classes: last pulse is not first8" {[lindex [dict get $result classes] end] ne "first8"}
+check "class worst keeps sign, negative last" {[manchester::class_worst {10 -30} {a a}] eq {a -30}}
+check "class worst keeps sign, negative first" {[manchester::class_worst {-30 10} {a a}] eq {a -30}}
+check "class worst picks the positive one" {[manchester::class_worst {-10 30 5} {a a a}] eq {a 30}}
+fails "class worst with unequal lists fails" { manchester::class_worst {1 2} {a} }
+
 # ----------------------------------------------------------------------------
 # Post scripts as commands
 # ----------------------------------------------------------------------------
@@ -178,6 +199,8 @@ set output [exec tclsh [file join $root scripts prbs_post.tcl] $frame $good]
 check "prbs_post prints least -40 ns" {[regexp {chip_width_error_ns = (-40\.\d+)} $output]} $output
 check "prbs_post prints greatest +40 ns" {[regexp {chip_width_error_ns = (40\.\d+)} $output]} $output
 check "prbs_post prints zero bit errors" {[regexp {bit_errors = 0\n} $output]} $output
+check "prbs_post prints the 500 ns low class at -40 ns" {[regexp {chip_error_500_low_ns = -40\.\d+} $output]} $output
+check "prbs_post prints the 1000 ns high class at +40 ns" {[regexp {chip_error_1000_high_ns = 40\.\d+} $output]} $output
 
 foreach {name data frame_file} [list \
         "missing data file fails"     [file join $scratch nothing.txt]            $frame \
