@@ -37,6 +37,8 @@ Rt4     t4_src   trim4    1k
 .param tback={tup + depth/rate}
 Vramp   inp_src  vm_src   pwl(0 0 {tdown} 0 {tlow} {-depth} {tup} {-depth} {tback} 0)
 Rinp    inp_src  inp      10k
+* inp's load in the chain, C_HP in series with the last low-pass capacitor
+Cinp    inp      0        0.45p
 
 * ---- calibration trial ----
 .param thold={tback + 2u}

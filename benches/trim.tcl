@@ -94,6 +94,8 @@ vramp      ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start + 2u} $ramp_top
 +                 {ramp_start + 2u + [expr {-($ramp_bottom - $ramp_top) - $ramp_bottom}] / ramp_rate} 0)
 binp       inp_source 0 v = v(vm) + v(ramp)
 rinp       inp_source inp 10k
+* inp's load in the chain, C_HP in series with the last low-pass capacitor
+cinp       inp 0 0.45p
 
 * calibration logic; with calibrate at 0 the bench forces the code with
 * settle, hold and inject low
@@ -141,7 +143,7 @@ wrdata [file rootname $path].txt [join $columns { }]
 close $deck
 }
 
-set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision)}
+set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision) v(xslicer.inm)}
 set runs [list \
     calibrated -1 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow] \
     forced     16 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow]]
@@ -175,7 +177,7 @@ proc load {path} {
     set rows {}
     while {[gets $handle line] >= 0} {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 13} { error "$path: unexpected line '$line'" }
+        if {[llength $line] != 14} { error "$path: unexpected line '$line'" }
         lappend rows $line
     }
     close $handle
@@ -183,7 +185,7 @@ proc load {path} {
     return $rows
 }
 
-# columns: time data inp vm held inject valid trim4..trim0
+# columns: time data inp vm held inject valid trim4..trim0 decision inm
 proc trim_code {rows vdd time} {
     set code 0
     foreach index {7 8 9 10 11} {
@@ -192,8 +194,8 @@ proc trim_code {rows vdd time} {
     return $code
 }
 
-# each trial: residue of the held gate before inject, its step 30 ns after
-# the edge and its largest excursion before the read
+# each trial: residue of the held gate against inm before inject, its step
+# 30 ns after the edge and its largest excursion before the read
 proc trials {rows vdd} {
     set result {}
     set inject_high 0
@@ -202,7 +204,7 @@ proc trials {rows vdd} {
         lassign $row time data inp vm held inject
         set high [expr {$inject > $vdd / 2}]
         if {$high && !$inject_high} {
-            set residue [expr {[lindex $previous 4] - [lindex $previous 3]}]
+            set residue [expr {[lindex $previous 4] - [lindex $previous 13]}]
             set peak 0.0
             set edge $time
             set step {}

@@ -162,8 +162,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l82 lab=sense}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l83 lab=inp}
 C {devices/lab_pin.sym} 20 890 0 1 {name=l84 lab=ib_bp}
-C {devices/lab_pin.sym} 20 920 0 1 {name=l85 lab=vdd}
-T {inp side, tail from ib_bp} -60 960 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 920 0 1 {name=l85 lab=ib_bp}
+T {inp side, body on its source} -60 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 920 0 0 {name=MFB W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,7 +171,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 240 950 0 1 {name=l86 lab=below}
 C {devices/lab_pin.sym} 200 920 0 0 {name=l87 lab=floor}
 C {devices/lab_pin.sym} 240 890 0 1 {name=l88 lab=ib_bp}
-C {devices/lab_pin.sym} 240 920 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 240 920 0 1 {name=l89 lab=ib_bp}
 T {floor side} 160 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 920 0 0 {name=MFLA W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -374,7 +374,7 @@ C {devices/lab_pin.sym} 1440 380 0 1 {name=l276 lab=vss}
 C {devices/lab_pin.sym} 1440 350 0 1 {name=l277 lab=vss}
 T {steering drive} 1360 390 0 0 0.2 0.2 {}
 T {---- rising-edge delay ----} 100 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l132 lab=ramp}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l133 lab=vss}
 T {ramp capacitor} 260 640 0 0 0.2 0.2 {}
@@ -640,3 +640,21 @@ C {devices/lab_pin.sym} 560 1270 0 1 {name=l302 lab=vm}
 C {devices/lab_pin.sym} 560 1300 0 1 {name=l303 lab=vdd}
 T {settles held with inm} 480 1340 0 0 0.2 0.2 {}
 T {While hold is high the input gate sits on held, which settle ties to vm together with inm. held then floats, and inject steps it down by about 100 mV, so the trial meets the pair at the common mode of operation and the step does not decay.} 100 1410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -400 0 0 {name=MB3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1660 -430 0 1 {name=l304 lab=stage2}
+C {devices/lab_pin.sym} 1620 -400 0 0 {name=l305 lab=ib_cmp}
+C {devices/lab_pin.sym} 1660 -370 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 1660 -400 0 1 {name=l307 lab=vss}
+T {second stage load, 1 uA} 1580 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 600 0 0 {name=MRI2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2980 570 0 1 {name=l308 lab=ramp_sink}
+C {devices/lab_pin.sym} 2940 600 0 0 {name=l309 lab=ib_cmp}
+C {devices/lab_pin.sym} 2980 630 0 1 {name=l310 lab=vss}
+C {devices/lab_pin.sym} 2980 600 0 1 {name=l311 lab=vss}
+T {1 uA ramp current} 2900 640 0 0 0.2 0.2 {}

@@ -21,12 +21,12 @@ module ravask_cal (
   // ------------------------------------------------------------------------
 
   localparam int SettleCycles = 16;
-  localparam int TrialCycles  = 6;
+  localparam int TrialCycles  = 8;
   localparam int WaitCycles   = 10;
 
   // trial phases
   localparam logic [2:0] PhaseStep   = 3'd1;
-  localparam logic [2:0] PhaseSample = 3'd5;
+  localparam logic [2:0] PhaseSample = 3'd7;
 
   typedef enum logic [2:0] {
     StateSettle,
@@ -97,8 +97,10 @@ module ravask_cal (
           end
         end
 
-        // phase 0 holds the trial code with inm free, 1 to 4 step inm,
-        // 5 returns inm to V_m
+        // Phase 0 holds the trial code with held free, 1 to 6 step held
+        // and 7 returns it to V_m. comp is read four cycles into the step,
+        // because the drawn comparator takes up to 0.8 us on a small
+        // overdrive and held does not decay.
         StateTrial: begin
           phase <= phase + 3'd1;
           if (phase + 3'd1 == PhaseStep) inject <= 1'b1;

@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# trim_dac.tcl    layout of the 5-bit comparator trim DAC
+# ----------------------------------------------------------------------------
+
+# start empty, not from the last run's view
+file delete -force trim_dac.mag
+load trim_dac
+catch {cellname delete (UNNAMED)}
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+# Unit sinks by row, top row first: D is a diode unit, 0 to 4 the bit
+# served. Every group is point symmetric about the centre unit.
+set map {
+    {4 3 4 4 4 3 4}
+    {3 4 1 D 2 4 3}
+    {4 2 D 0 D 2 4}
+    {3 4 2 D 1 4 3}
+    {4 3 4 4 4 3 4}
+}
+set rows    [llength $map]
+set columns [expr {[llength [lindex $map 0]] + 2}]
+
+set pitch_x     5.0
+set pitch_y     4.4
+set track_pitch 0.5
+set wall        0.41
+
+# unit offsets from the generated cell's origin
+set stripe_x    2.145
+set stripe_low  -1.155
+set stripe_high 0.845
+set bus_low     0.99
+set bus_high    1.25
+set vss_track   -0.6
+
+set x_end   [expr {($columns - 1) * $pitch_x}]
+set centre  [expr {($columns - 1) / 2 * $pitch_x}]
+set ring_x0 [expr {-2.29 - 0.6 - $wall}]
+set ring_x1 [expr {$x_end + 2.29 + 0.6 + $wall}]
+set ring_y0 [expr {-2.2 - $wall}]
+set ring_y1 [expr {($rows - 1) * $pitch_y + 2.0 + $wall}]
+
+set trunk_x0    [expr {$ring_x1 + 0.7}]
+set trunk_pitch 0.8
+set switch_x    [expr {$trunk_x0 + 4 * $trunk_pitch + 1.2}]
+set itrim_x     [expr {$switch_x + 1.2}]
+set edge_x      [expr {$itrim_x + 0.7 + $wall}]
+set cell_x1     [expr {$edge_x + 0.5}]
+set vdd_y0      [expr {$ring_y1 + 0.3}]
+set cell_y1     [expr {$vdd_y0 + 0.5}]
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+# Wires end 0.215 um past a via centre, which gives the 0.085 um end
+# enclosure that the via rules ask for on the wire's own axis.
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2   [expr {$x - 0.25}] [expr {$y - 0.19}] [expr {$x + 0.25}] [expr {$y + 0.19}]
+    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.19}] [expr {$x + 0.2}]  [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc hwire {layer x0 x1 y {width 0.26}} {
+    rect $layer $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y0 y1 {width 0.26}} {
+    rect $layer [expr {$x - $width / 2}] $y0 [expr {$x + $width / 2}] $y1
+}
+
+# kit nfet centred on (x, y), gate contact on top only
+proc device {name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$args \
+        nf 1 guard 0 topc 1 botc 0
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set scale [magic::i2u 1]
+    move to [expr {$x - ($x1 - $x0) * $scale / 2}]um [expr {$y - ($y1 - $y0) * $scale / 2}]um
+    select clear
+}
+
+# substrate tap ring, outer edges given
+proc ring {x0 y0 x1 y1} {
+    global wall
+    set sides [list \
+        $x0 $y0 $x1 [expr {$y0 + $wall}] \
+        $x0 [expr {$y1 - $wall}] $x1 $y1 \
+        $x0 $y0 [expr {$x0 + $wall}] $y1 \
+        [expr {$x1 - $wall}] $y0 $x1 $y1]
+    foreach {a b c d} $sides {
+        rect psd $a $b $c $d
+        rect li  $a $b $c $d
+        rect m1  [expr {$a + 0.06}] [expr {$b + 0.06}] [expr {$c - 0.06}] [expr {$d - 0.06}]
+    }
+    foreach {a b c d} $sides {
+        rect psc  [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect mcon [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+}
+
+proc pin {name index layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $index
+}
+
+proc trunk_x {bit} {
+    global trunk_x0 trunk_pitch
+    return [expr {$trunk_x0 + $bit * $trunk_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Unit array
+# ----------------------------------------------------------------------------
+
+array set count {D 0 0 0 1 0 2 0 3 0 4 0}
+
+for {set row 0} {$row < $rows} {incr row} {
+    set y     [expr {$row * $pitch_y}]
+    set codes [lindex $map [expr {$rows - 1 - $row}]]
+    set bits  [lsort -unique [lsearch -all -inline -not $codes D]]
+
+    # dummies, every terminal on vss through the ring
+    device DUMMY_${row}_W 0 $y w 2 l 4
+    device DUMMY_${row}_E $x_end $y w 2 l 4
+    rect m1 [expr {$ring_x0 + 0.3}] [expr {$y + $stripe_low}] 2.26 [expr {$y + $bus_high}]
+    rect m1 [expr {$x_end - 2.26}] [expr {$y + $stripe_low}] [expr {$ring_x1 - 0.3}] [expr {$y + $bus_high}]
+
+    # gate bus and vss track
+    rect m1 [expr {$pitch_x - $stripe_x - 0.13}] [expr {$y + $bus_low}] \
+        [expr {$x_end - $pitch_x + $stripe_x + 0.13}] [expr {$y + $bus_high}]
+    hwire m2 -0.215 [expr {$x_end + 0.215}] [expr {$y + $vss_track}]
+    via1 0 [expr {$y + $vss_track}]
+    via1 $x_end [expr {$y + $vss_track}]
+
+    set column 1
+    foreach code $codes {
+        set x [expr {$column * $pitch_x}]
+        incr count($code)
+        if {$code eq "D"} {
+            set name MD$count(D)
+        } else {
+            set name MU${code}_$count($code)
+        }
+        device $name $x $y w 2 l 4
+
+        # source to vss
+        set source [expr {$x + $stripe_x}]
+        vwire m1 $source [expr {$y + $vss_track - 0.215}] [expr {$y + $stripe_high}]
+        via1 $source [expr {$y + $vss_track}]
+
+        # drain to the gate bus or to its bit track
+        set drain [expr {$x - $stripe_x}]
+        if {$code eq "D"} {
+            vwire m1 $drain [expr {$y + $stripe_low}] [expr {$y + $bus_high}]
+        } else {
+            set track [expr {$y + $vss_track - $track_pitch * (1 + [lsearch $bits $code])}]
+            vwire m1 $drain [expr {$track - 0.215}] [expr {$y + $stripe_high}]
+            via1 $drain $track
+            if {![info exists west($row,$code)]} { set west($row,$code) $drain }
+        }
+        incr column
+    }
+
+    # bit tracks out to their trunks
+    foreach bit $bits {
+        set track [expr {$y + $vss_track - $track_pitch * (1 + [lsearch $bits $bit])}]
+        hwire m2 [expr {$west($row,$bit) - 0.215}] [expr {[trunk_x $bit] + 0.25}] $track
+        via2 [trunk_x $bit] $track
+        lappend reach($bit) $track
+    }
+
+    # gate bus up to the ib_dac trunk
+    via1 $centre [expr {$y + 1.12}]
+    rect m2 [expr {$centre - 0.19}] [expr {$y + 0.53}] [expr {$centre + 0.19}] [expr {$y + $bus_high}]
+    via2 $centre [expr {$y + 0.72}]
+}
+
+vwire m3 $centre [expr {0.72 - 0.3}] $cell_y1 0.4
+
+# ----------------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------------
+
+# Each switch sits in the free band of its own row, between that row's
+# tracks and the next row's, because its bit stub crosses the trunk field.
+foreach bit {0 1 2 3 4} width {1 1 1 1 2} {
+    set stub [expr {$bit * $pitch_y + 0.6}]
+    set y    [expr {$stub - $width / 2.0 + 0.37}]
+    device MS$bit $switch_x $y w $width l 0.15
+    set low  [expr {$y - $width / 2.0 - 0.155}]
+    set high [expr {$y + $width / 2.0 - 0.155}]
+    set gate [expr {$y + $width / 2.0 + 0.005}]
+
+    # bit side
+    vwire m1 [expr {$switch_x - 0.22}] $low $high
+    via1 [expr {$switch_x - 0.22}] $stub
+    rect m2 [expr {$switch_x - 0.35}] [expr {$stub - 0.16}] [expr {$switch_x - 0.09}] [expr {$stub + 0.16}]
+    hwire m2 [expr {[trunk_x $bit] - 0.25}] [expr {$switch_x - 0.09}] $stub
+    via2 [trunk_x $bit] $stub
+    lappend reach($bit) $stub
+
+    # itrim side
+    vwire m1 [expr {$switch_x + 0.22}] $low $high
+    via1 [expr {$switch_x + 0.22}] $stub
+    rect m2 [expr {$switch_x + 0.09}] [expr {$stub - 0.16}] [expr {$switch_x + 0.35}] [expr {$stub + 0.16}]
+    hwire m2 [expr {$switch_x + 0.09}] [expr {$itrim_x + 0.25}] $stub
+    via2 $itrim_x $stub
+
+    # gate out to the east edge
+    vwire m1 $switch_x $gate [expr {$gate + 0.615}] 0.29
+    via1 $switch_x [expr {$gate + 0.4}]
+    hwire m2 [expr {$switch_x - 0.215}] $cell_x1 [expr {$gate + 0.4}]
+    set trim_y($bit) [expr {$gate + 0.4}]
+}
+
+foreach bit {0 1 2 3 4} {
+    set ys [lsort -real $reach($bit)]
+    vwire m3 [trunk_x $bit] [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.4
+}
+vwire m3 $itrim_x [expr {0.6 - 0.3}] $cell_y1 0.4
+
+# ----------------------------------------------------------------------------
+# Guard rings, vdd rail and pins
+# ----------------------------------------------------------------------------
+
+ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+ring [expr {$ring_x1 - $wall}] $ring_y0 $edge_x $ring_y1
+rect m1 $ring_x0 $vdd_y0 $cell_x1 $cell_y1
+
+set mid_y [expr {($ring_y0 + $ring_y1) / 2}]
+pin vdd    1 m1 [expr {$ring_x0 + 1.0}] [expr {$vdd_y0 + 0.25}]
+pin vss    2 m1 [expr {$ring_x0 + 0.09}] $mid_y
+pin ib_dac 3 m3 $centre [expr {$cell_y1 - 0.2}]
+foreach bit {0 1 2 3 4} {
+    pin trim$bit [expr {4 + $bit}] m2 [expr {$cell_x1 - 0.2}] $trim_y($bit)
+}
+pin itrim  9 m3 $itrim_x [expr {$cell_y1 - 0.2}]
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write trim_dac
+quit -noprompt

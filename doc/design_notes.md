@@ -51,3 +51,25 @@ The bench now reads every trip point at the decision net and prints the data-edg
 ## 12. Chip widths at slow_cold
 
 The chip-width row is the tightest, so prbs was run at slow_cold. In the whole sign-off run of the first landing (SIGNOFF OPEN) the chip-width errors were -110.4 to +99.5 ns at slow_cold, against -93.1 to +72.2 ns at tt and -75.4 to +53.4 ns at fast_hot, with an output latency of 330, 300 and 265 ns. Low chips come out short at every corner, which is the expected sign with both thresholds below V_m. The slow_cold margin to the 125 ns limit is 15 ns, and the ripple of note 4 is one of its terms.
+
+## 13. Rising-edge delay with memory
+
+The delay RC charged and discharged through one res_high_po, so a short low left the capacitor partly charged. The block bench `delay` (comparator and trim DAC, code 16, 300 ns and 900 ns lows of +-200 mV) gave 39.2 ns and 139.7 ns at slow_cold on the first landing's comparator. A switch that empties the capacitor while decision is low made both 149.6 ns (same bench, slow_cold). The RC itself still moved by 1.27 times between corners (117.6 ns at tt, 149.6 ns at slow_cold), while the delay that centres the chip widths barely moves, because the tank sets the edge asymmetry. The RC was replaced by a current ramp: the capacitor is precharged to vdd while decision is low and discharged by a copy of the bias current after it rises, and an inverter reads it. The delay is then C (vdd - V_inv) / I and spreads by about +-10% over the corners. The delay after a 300 ns and a 900 ns low agrees within 0.01 ns at every corner (`delay`, project row `delay_memory`).
+
+## 14. Baseline after idle carrier
+
+After idle carrier inp sits at V_m, so the first preamble dips reached V_m - 408 mV and the high-pass baseline started 200 mV low (prbs at slow_cold on the first landing). The first 500 ns low chips of the payload came out up to +123 ns long once the delay had no memory. A floor clamp now holds inp above 0.7 V_m (V_m - 255 to -285 mV over the corners). A first version with the floor set by 1 uA through 300 kOhm and an NMOS pair was rejected before it was built, because the floor moved with the absolute resistor (+-12%) and the NMOS pair had no headroom at slow_cold. The built one takes the floor from a 3 MOhm divider off vm and compares it with inp in a PMOS pair whose tail is the bias block's fifth output (ib_bp). Two inverters switch a long PMOS that sources about 1 uA into inp, and a switch on clamp keeps it off while en is low. The first dip now stops at -288 to -322 mV, the injector is on only during the first preamble dips, and the mean of inp - V_m over the first 4 us of payload is -2 to -7 mV (whole-chain runs on the schematic at the three corners). The chip-width error of the first eight payload bits fell from +123 ns to within +-46 ns.
+
+The PMOS pair's bodies were first tied to vdd. At slow_cold its tail then sat at up to 1.586 V, so the cascoded ib_bp output had 34 mV left and its current collapsed during idle carrier. The bodies now sit on the tail.
+
+## 15. Trimmed threshold against corner
+
+The trimmed threshold mean moved from -99.8 mV at slow_cold to -93.9 mV at fast_hot on the first landing. The step was injected on inm, so the pair sat 100 mV higher in common mode during the trial than in operation, and the held gate saw V_m unfiltered. The step now goes on the held gate instead. hold connects the input gate to a node held (4 pF MIM with the 0.36 pF injection capacitor), settle ties held and inm to vm, and inject pulls held down by about 100 mV. A copy of the inm network (R_ref and C_ref) was planned for held, but its 4.1 to 5.8 us decay would have biased the read, so held floats during the trial and its step is flat within 0.5 mV until the read. Trim bench at nominal mismatch on the schematic: -98.8, -99.3 and -98.0 mV at tt, slow_cold and fast_hot, and the code with 50 mV p-p supply ripple at 1 MHz equal to the quiet code at every corner (it moved by 2 LSB before).
+
+## 16. Finish step at code 0
+
+The finish step added one to the last code that held, which is wrong when every trial trips, because code 0 is never tried. When the search ends on code 0, a sixth trial now tries it and keeps it if it trips; otherwise the code goes up by one, saturating at 31. An Icarus run of the logic against a comparator model that trips at every code from a given one found the lowest tripping code for each of 0 to 31, and 31 when no code trips.
+
+## 17. Drawn comparator slower than its schematic
+
+With the drawn comparator extracted, the output delay rose from 121.7 ns to 201 ns at tt, held and inm carried about 240 fF of wiring each, and at fast_hot the calibration ended 7 mV high (-91.3 mV, trim bench at nominal mismatch). The ramp node carries 70 fF of wiring, the second stage's output 48 fF, and that node fell with only the 1 uA of its load, so the rising decision came 40 to 53 ns later than on the schematic and the comparator took up to 0.8 us to trip on a small overdrive. The search read comp 0.59 us after the step and missed such trips. The fixes were a second 1 uA unit on the second stage and on the ramp, a ramp capacitor resized for the drawn wiring, and a read four clock cycles into the step, which is safe because held does not decay. valid now rises 20.1 us after en.
