@@ -42,10 +42,10 @@ it. Bench names are those of ``signoff/ravask.toml``.
      - serious
      - The step is injected on inm, which carries no signal.
      - ``trim`` prints ``step_mv`` (30 ns after the edge) beside
-       ``step_peak_mv`` (largest excursion) for each trial at every corner.
-       They agree within 1.5 mV at fast_hot. At slow_cold they differ by up
-       to 3.9 mV in the trials that trip, where the comparator's own switching
-       kicks inm after the step. This misses the 2 mV bound and is listed.
+       ``step_peak_mv`` (largest excursion up to the read) for each trial
+       at every corner. Since the step moved to the held gate (finding 19)
+       they agree within 1.6 mV at every corner on the extracted slicer
+       (nominal mismatch, slow_cold worst).
    * - 3
      - A 1 MOhm divider acts as a distributed RC line at 13.56 MHz: ratio
        0.52 at -42 degrees and low chips 196 ns short.
@@ -89,9 +89,10 @@ it. Bench names are those of ``signoff/ravask.toml``.
      - ``trim`` prints ``hysteresis_fast_mv`` (50 mV/us) beside
        ``hysteresis_mv`` (5 mV/us) at every corner, both read at the
        undelayed decision, and the data-edge value ``hysteresis_data_mv``.
-       At tt they read 38.4, 35.4 and 37.1 mV. The 3.0 mV gap between the
-       two rates comes from the comparator's own delay and misses the 1 mV
-       bound, so it is listed.
+       On the extracted slicer at tt they read 47.7 and 37.4 mV. The drawn
+       comparator is slower than its schematic (design notes, section 17),
+       so the gap grew from 3.0 to 10.3 mV. It misses the 1 mV bound and is
+       listed.
    * - 8
      - Keeping a bit while comp stays high ends one code below the code at
        which the comparator just trips.
@@ -105,8 +106,11 @@ it. Bench names are those of ``signoff/ravask.toml``.
        48 mV at 85 C.
      - minor
      - Designed for about 37 mV at 27 C.
-     - ``trim`` prints ``hysteresis_mv`` at every corner. The run at
-       fast_hot with codes 0 and 31 forced is not built yet and is listed.
+     - ``trim`` prints ``hysteresis_mv`` at every corner, and at nominal
+       mismatch repeats the ramp with codes 0 and 31 forced
+       (``hysteresis_code0_mv``, ``hysteresis_code31_mv``). On the extracted
+       slicer at fast_hot they read 36.0 and 41.7 mV, against 41.3 mV at
+       the calibrated code.
    * - 10
      - The CI estimate left out the fault reruns and the sub-ns steps of the
        detector.
@@ -169,5 +173,187 @@ through against this design, and the first two changed the block's pins.
      - ``tests/run_tests.tcl`` cases "runt glitch", "stretched chip" and
        "cut chip".
 
-The pin changes of items 11 and 12 have not yet had a review of their own by
-readers outside the design.
+The plan given to the first review of section 4 contained the hold and clamp
+pins of items 11 and 12, and that review reported no fault in them.
+
+3. Review of the built design
+=============================
+
+A reading of the first landing's netlists and waveforms found the cases below.
+Figures in the last column come from ``signoff sim`` runs of the named bench
+on this landing's sources, with the comparator and trim DAC extracted from
+their layouts, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The rising-edge delay had memory: 65 ns after a 325 ns low and
+       139 ns after an 860 ns low (slow_cold), so short low chips lost
+       delay.
+     - serious
+     - The delay capacitor is precharged while decision is low and ramped
+       by a mirrored current after it rises, so every rise starts from the
+       same level.
+     - ``delay`` prints the delay after a 300 ns and a 900 ns low. They
+       agree within 0.01 ns at every corner, held by the project row
+       ``delay_memory`` (+-5 ns). ``prbs`` prints the chip classes.
+   * - 15
+     - A longer delay alone pushes the early payload low chips past
+       +125 ns.
+     - serious
+     - The delay was re-centred only with the memory removed and the
+       baseline bounded.
+     - ``prbs`` at every corner prints ``chip_error_first8_ns`` apart from
+       the four chip classes: +41.4, +47.1 and +42.1 ns at tt, slow_cold
+       and fast_hot.
+   * - 16
+     - A fast-settle gear shift of the high-pass leaves a residue that
+       depends on the clock phase.
+     - serious
+     - Rejected.
+     - None.
+   * - 17
+     - A 10 us high-pass leaves the disturbance stored at the clamp's
+       release, or puts valid near 31 us.
+     - serious
+     - The high-pass stays near 5 us.
+     - ``disturb`` and ``disturb_opposite`` at every corner.
+   * - 18
+     - Faster envelope edges do not close the gap between chip classes,
+       and a doubled sink doubles the ripple.
+     - serious
+     - Rejected. Droop is not traded for ripple.
+     - ``droop`` prints ``inp_ripple_mv`` beside the fall rate. The ripple
+       target of half the hysteresis is missed (design notes, section 18)
+       and listed.
+   * - 19
+     - The trimmed threshold mean moved with the corner, -99.8 to
+       -93.9 mV, because the step on inm raised the pair's common mode.
+     - serious
+     - The step moved to the held gate, a 4 pF node that settle ties to
+       vm and that floats during the trial.
+     - ``trim`` with 30 samples at every corner (row ``threshold``). At
+       nominal mismatch -99.2, -99.9 and -97.3 mV at tt, slow_cold and
+       fast_hot.
+   * - 20
+     - The held gate saw V_m unfiltered, so 50 mV p-p of 1 MHz supply
+       ripple moved the code by 2 LSB.
+     - minor
+     - held and inm are released by settle at the same instant, and held
+       then floats.
+     - ``trim`` prints ``trim_code_rippled`` beside ``trim_code``: 21, 18
+       and 26 against 21, 18 and 27.
+   * - 21
+     - The disturbance bench tries two clamp-release phases only.
+     - minor
+     - No change.
+     - ``disturb`` and ``disturb_opposite`` at every corner.
+   * - 22
+     - When every trial trips, code 0 is never tried and the finish step
+       writes 1.
+     - minor
+     - A sixth trial tries code 0 when the search ends there. Other codes
+       go up by one at once.
+     - An Icarus run of the logic against a comparator model for every
+       lowest tripping code from 0 to 32 (design notes, section 16). The
+       self-checking logic bench is not built yet and is listed.
+
+4. Reviews of the changes of this landing
+==========================================
+
+Two reviewers who had no part in the design each got the specification and the
+changed plan only, the first before the delay, floor clamp, held gate and
+finish step were built, the second after the first fixes. They worked cases by
+hand, with behavioural models and with small ngspice decks of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - A floor of V_m - 1 uA x R_F moves from -264 to -337 mV with the
+       resistor corner, and at -337 mV the clamp lifts the first dip by
+       only 41 mV.
+     - serious
+     - The floor is 0.7 V_m from a divider off vm.
+     - Whole-chain runs: floor at -255 to -285 mV, first dip stopped at
+       -288 to -322 mV (design notes, section 14).
+   * - 24
+     - The RC delay moves by 1.27 times between corners while the delay
+       that centres the chips barely moves.
+     - serious
+     - Current ramp from the bias current (design notes, section 13).
+     - ``delay`` and ``prbs`` at every corner: chip widths -37.3 to
+       +41.4 ns (tt), -42.3 to +47.1 ns (slow_cold), -50.8 to +58.5 ns
+       (fast_hot).
+   * - 25
+     - An NMOS floor pair near 0.51 V has its tail at 51 mV at slow_cold.
+     - minor
+     - PMOS pair. Its bodies were moved from vdd to the tail after the
+       second review showed the tail at up to 1.58 V (design notes,
+       section 14).
+     - Whole-chain run at slow_cold, tail voltage read from the waveform.
+   * - 26
+     - A held node copied from the inm network decays with 4.1 to 5.8 us,
+       24 mV/us at fast_hot, which biases the read.
+     - minor
+     - held has no resistor and floats during the trial.
+     - ``trim`` prints the step and its peak up to the read.
+   * - 27
+     - Re-testing the final code lets noise keep a code that only just
+       trips, so quantisation becomes two-sided.
+     - minor
+     - The extra trial runs only when the search ends on code 0.
+     - Icarus run of design notes, section 16.
+   * - 28
+     - The budget sums were wrong (chip width 95 ns, not 75), and the
+       calibration time was 21 to 22 us, not 19 us.
+     - minor
+     - Budgets taken from the runs.
+     - ``prbs`` prints ``valid_us``: 20.1 us at every corner.
+   * - 29
+     - With en low the floor comparator has no bias and its injector may
+       be on.
+     - minor
+     - A switch on clamp, which is high while en is low, is in series
+       with the injector.
+     - ``prbs`` and ``disturb`` start from en low.
+   * - 30
+     - A third low-pass section centres the chips badly and loses chips
+       at 2 Mb/s.
+     - minor
+     - The third section was not kept (design notes, section 18).
+     - ``prbs`` at every corner with three sections gave -133.5 to
+       +124.3 ns at slow_cold on the schematic.
+   * - 31
+     - The ramp delay follows vdd (-14% at ff, 85 C, 1.62 V against
+       1.98 V).
+     - minor
+     - None. The drawn wiring on the ramp node makes the spread smaller
+       than in the reviewer's model.
+     - Corner crossings in the design notes.
+   * - 32
+     - A disturbance that starts during idle carrier after the baseline
+       has settled reaches -108 to -126 mV at its first dips.
+     - minor
+     - None in the circuit. The disturbance row applies it from power-up,
+       and the datasheet will state the limit.
+     - ``disturb`` and ``disturb_opposite``. A bench with the
+       disturbance switched on during idle is not built and is listed.
+   * - 33
+     - The trim code saturates at 0 or 31 with no flag.
+     - minor
+     - None yet. A flag needs a logic pin.
+     - Listed in ``signoff/pending``.
