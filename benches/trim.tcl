@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts threshold.tcl]
+source [file join $root scripts trim_measure.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -170,114 +171,33 @@ foreach {name code start rate scale ripple stop} $runs {
 # Measures
 # ----------------------------------------------------------------------------
 
-proc load {path} {
-    if {![file readable $path]} { error "ngspice wrote no $path" }
-    set handle [open $path]
-    gets $handle
-    set rows {}
-    while {[gets $handle line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 14} { error "$path: unexpected line '$line'" }
-        lappend rows $line
-    }
-    close $handle
-    if {[llength $rows] < 10} { error "$path holds too few samples" }
-    return $rows
-}
-
-# columns: time data inp vm held inject valid trim4..trim0 decision inm
-proc trim_code {rows vdd time} {
-    set code 0
-    foreach index {7 8 9 10 11} {
-        set code [expr {2 * $code + ([threshold::sample_before $rows $index $time] > $vdd / 2)}]
-    }
-    return $code
-}
-
-# each trial: residue of the held gate against inm before inject, its step
-# 30 ns after the edge and its largest excursion before the read
-proc trials {rows vdd} {
-    set result {}
-    set inject_high 0
-    set previous {}
-    foreach row $rows {
-        lassign $row time data inp vm held inject
-        set high [expr {$inject > $vdd / 2}]
-        if {$high && !$inject_high} {
-            set residue [expr {[lindex $previous 4] - [lindex $previous 13]}]
-            set peak 0.0
-            set edge $time
-            set step {}
-        }
-        # the peak is taken up to the synchroniser's read, two clock periods
-        # in, because settle's edge at the end of inject kicks held
-        if {$high && $time <= $edge + 590e-9} {
-            set excursion [expr {$held - $vm}]
-            if {$excursion < $peak} { set peak $excursion }
-        }
-        if {$high} {
-            set excursion [expr {$held - $vm}]
-            if {$step eq "" && $time >= $edge + 30e-9} { set step $excursion }
-        }
-        if {!$high && $inject_high} {
-            if {$step eq ""} { error "no sample 30 ns into the step at [format %.3g $edge] s" }
-            lappend result [list $residue $step $peak]
-        }
-        set inject_high $high
-        set previous $row
-    }
-    if {[llength $result] < 5 || [llength $result] > 6} {
-        error "expected 5 or 6 trials, found [llength $result]"
-    }
-    return $result
-}
-
-# {time output inp vm} from the ramp start, the output being data (column 1)
-# or the undelayed decision (column 12)
-proc ramp_rows {rows start {output 1}} {
-    set result {}
-    foreach row $rows {
-        if {[lindex $row 0] >= $start} {
-            lappend result [list [lindex $row 0] [lindex $row $output] [lindex $row 2] [lindex $row 3]]
-        }
-    }
-    return $result
-}
-
-proc valid_time {rows vdd} {
-    foreach row $rows {
-        if {[lindex $row 6] > $vdd / 2} { return [lindex $row 0] }
-    }
-    error "valid never rose"
-}
-
 if {[catch {
-    set calibrated [load calibrated.txt]
-    set forced [load forced.txt]
+    set calibrated [trim::load calibrated.txt]
+    set forced [trim::load forced.txt]
 
-    set valid_at [valid_time $calibrated $vdd]
+    set valid_at [trim::valid_time $calibrated $vdd]
     if {$valid_at >= $ramp_start} { error "valid rose after the ramp started" }
-    set code [trim_code $calibrated $vdd $ramp_start]
-    set trial_list [trials $calibrated $vdd]
+    set code [trim::code $calibrated $vdd $ramp_start]
+    set trial_list [trim::trials $calibrated $vdd]
     # Trip points are read at the undelayed decision, because feedback
     # switching can kick inp through the hold switch before data rises.
-    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start 12] [expr {$vdd / 2}]] falling rising
-    lassign [threshold::trip_points [ramp_rows $calibrated $ramp_start] [expr {$vdd / 2}]] data_falling data_rising
-    lassign [threshold::trip_points [ramp_rows $forced $ramp_start 12] [expr {$vdd / 2}]] pretrim
-    if {[trim_code $forced $vdd $ramp_start] != 16} { error "the forced run did not hold code 16" }
+    lassign [threshold::trip_points [trim::ramp_rows $calibrated $ramp_start 12] [expr {$vdd / 2}]] falling rising
+    lassign [threshold::trip_points [trim::ramp_rows $calibrated $ramp_start] [expr {$vdd / 2}]] data_falling data_rising
+    lassign [threshold::trip_points [trim::ramp_rows $forced $ramp_start 12] [expr {$vdd / 2}]] pretrim
+    if {[trim::code $forced $vdd $ramp_start] != 16} { error "the forced run did not hold code 16" }
 
     if {$nominal} {
-        set fast [load fast.txt]
-        lassign [threshold::trip_points [ramp_rows $fast $ramp_start 12] [expr {$vdd / 2}]] fast_falling fast_rising
+        set fast [trim::load fast.txt]
+        lassign [threshold::trip_points [trim::ramp_rows $fast $ramp_start 12] [expr {$vdd / 2}]] fast_falling fast_rising
         foreach name {small_step large_step} {
-            set rows [load $name.txt]
-            set extra($name) [list [trim_code $rows $vdd 21e-6] [trials $rows $vdd]]
+            set rows [trim::load $name.txt]
+            set extra($name) [list [trim::code $rows $vdd 21e-6] [trim::trials $rows $vdd]]
         }
-        set rippled_code [trim_code [load rippled.txt] $vdd 21e-6]
+        set rippled_code [trim::code [trim::load rippled.txt] $vdd 21e-6]
         foreach name {code0 code31} forced_code {0 31} {
-            set rows [load $name.txt]
-            if {[trim_code $rows $vdd $ramp_start] != $forced_code} { error "the $name run did not hold code $forced_code" }
-            lassign [threshold::trip_points [ramp_rows $rows $ramp_start 12] [expr {$vdd / 2}]] code_falling code_rising
+            set rows [trim::load $name.txt]
+            if {[trim::code $rows $vdd $ramp_start] != $forced_code} { error "the $name run did not hold code $forced_code" }
+            lassign [threshold::trip_points [trim::ramp_rows $rows $ramp_start 12] [expr {$vdd / 2}]] code_falling code_rising
             set forced_hysteresis($name) [expr {$code_rising - $code_falling}]
         }
     }

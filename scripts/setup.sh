@@ -15,7 +15,7 @@ if [ ${#packages[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${packages[@]}"
 fi
 
-for tool in ngspice xschem iverilog signoff tclsh make patch; do
+for tool in ngspice xschem iverilog magic klayout signoff tclsh make patch; do
     command -v "$tool" >/dev/null || { echo "setup.sh: missing tool $tool" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup.sh: no SKY130 kit under PDK_ROOT" >&2; exit 1; }

@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts manchester.tcl]
 source [file join $root scripts frame_read.tcl]
 source [file join $root scripts threshold.tcl]
+source [file join $root scripts trim_measure.tcl]
 
 set passed 0
 set failed 0
@@ -280,6 +281,62 @@ check "falling threshold -100 mV" {[near [lindex $trip 0] -0.100 0.0011]} $trip
 check "release -62 mV" {[near [lindex $trip 1] -0.062 0.0011]} $trip
 check "hysteresis is release less falling threshold" {[near [expr {[lindex $trip 1] - [lindex $trip 0]}] 0.038 0.0015]}
 fails "no output edge fails" { threshold::trip_points {{0 1.8 0.9 0.9} {1e-6 1.8 0.8 0.9}} 0.9 }
+
+# ----------------------------------------------------------------------------
+# Trim runs: trials and codes
+# ----------------------------------------------------------------------------
+
+# one row: time data inp vm held inject valid trim4..trim0 decision inm
+proc trim_row {time held inject {code 16}} {
+    set bits {}
+    foreach bit {4 3 2 1 0} { lappend bits [expr {($code >> $bit) & 1 ? 1.8 : 0.0}] }
+    return [list $time 1.8 0.9 0.9 $held $inject 0.0 {*}$bits 1.8 0.9]
+}
+
+# count trials: held 0.5 mV above inm before each, -100 mV 30 ns into the
+# step, -102 mV at 200 ns, and a -117 mV kick at 1.1 us after the read
+proc trial_rows {count} {
+    set rows [list [trim_row 0.0 0.9 0.0]]
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {1e-6 + $k * 2e-6}]
+        lappend rows [trim_row [expr {$edge - 10e-9}] 0.9005 0.0]
+        lappend rows [trim_row $edge 0.9005 1.8]
+        lappend rows [trim_row [expr {$edge + 30e-9}] 0.800 1.8]
+        lappend rows [trim_row [expr {$edge + 200e-9}] 0.798 1.8]
+        lappend rows [trim_row [expr {$edge + 1.1e-6}] 0.783 1.8]
+        lappend rows [trim_row [expr {$edge + 1.18e-6}] 0.9 0.0]
+    }
+    return $rows
+}
+
+set trial_list [trim::trials [trial_rows 6] 1.8]
+check "trim trials: six found" {[llength $trial_list] == 6} [llength $trial_list]
+lassign [lindex $trial_list 0] residue step peak
+check "trim trials: residue +0.5 mV against inm" {[near $residue 0.0005 1e-6]} $residue
+check "trim trials: step -100 mV" {[near $step -0.100 1e-6]} $step
+check "trim trials: peak -102 mV, the kick after the read left out" {[near $peak -0.102 1e-6]} $peak
+fails "trim trials: four trials fail" { trim::trials [trial_rows 4] 1.8 }
+set short_inject [trial_rows 5]
+lappend short_inject [trim_row 11e-6 0.9 1.8] [trim_row 11.02e-6 0.8 1.8] [trim_row 11.025e-6 0.9 0.0]
+fails "trim trials: an inject shorter than 30 ns fails" { trim::trials $short_inject 1.8 }
+
+set code_rows [list [trim_row 0 0.9 0 21] [trim_row 1e-6 0.9 0 21] [trim_row 2e-6 0.9 0 10] [trim_row 3e-6 0.9 0 10]]
+check "trim code 21 before the change" {[trim::code $code_rows 1.8 1.5e-6] == 21}
+check "trim code 10 after the change" {[trim::code $code_rows 1.8 3.5e-6] == 10}
+fails "trim code before any sample fails" { trim::code $code_rows 1.8 0.0 }
+
+set path [file join $scratch trim.txt]
+set handle [open $path w]
+puts $handle "time columns"
+foreach row [trial_rows 6] { puts $handle [join $row " "] }
+close $handle
+check "trim load reads every row" {[llength [trim::load $path]] == [llength [trial_rows 6]]}
+fails "trim load of a missing file fails" { trim::load [file join $scratch none.txt] }
+set handle [open $path a]
+puts $handle "1e-5 1.8 0.9"
+close $handle
+fails "trim load of a short row fails" { trim::load $path }
+fails "trim valid_time without valid fails" { trim::valid_time [trial_rows 6] 1.8 }
 
 # ----------------------------------------------------------------------------
 

@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# trim_measure.tcl    trial steps, codes and trip points of trim runs
+# ----------------------------------------------------------------------------
+
+namespace eval trim {}
+
+# ngspice wrdata with wr_singlescale, 14 columns:
+# time data inp vm held inject valid trim4..trim0 decision inm
+
+proc trim::load {path} {
+    if {![file readable $path]} { error "ngspice wrote no $path" }
+    set handle [open $path]
+    gets $handle
+    set rows {}
+    while {[gets $handle line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 14} { error "$path: unexpected line '$line'" }
+        lappend rows $line
+    }
+    close $handle
+    if {[llength $rows] < 10} { error "$path holds too few samples" }
+    return $rows
+}
+
+proc trim::code {rows vdd time} {
+    set code 0
+    foreach index {7 8 9 10 11} {
+        set code [expr {2 * $code + ([threshold::sample_before $rows $index $time] > $vdd / 2)}]
+    }
+    return $code
+}
+
+# each trial: residue of the held gate against inm before inject, its step
+# 30 ns after the edge and its largest excursion before the read
+proc trim::trials {rows vdd} {
+    set result {}
+    set inject_high 0
+    set previous {}
+    foreach row $rows {
+        lassign $row time data inp vm held inject
+        set high [expr {$inject > $vdd / 2}]
+        if {$high && !$inject_high} {
+            set residue [expr {[lindex $previous 4] - [lindex $previous 13]}]
+            set peak 0.0
+            set edge $time
+            set step {}
+        }
+        # the peak is taken up to the synchroniser's read, two clock periods
+        # in, because settle's edge at the end of inject kicks held
+        if {$high && $time <= $edge + 590e-9} {
+            set excursion [expr {$held - $vm}]
+            if {$excursion < $peak} { set peak $excursion }
+        }
+        if {$high} {
+            set excursion [expr {$held - $vm}]
+            if {$step eq "" && $time >= $edge + 30e-9} { set step $excursion }
+        }
+        if {!$high && $inject_high} {
+            if {$step eq ""} { error "no sample 30 ns into the step at [format %.3g $edge] s" }
+            lappend result [list $residue $step $peak]
+        }
+        set inject_high $high
+        set previous $row
+    }
+    if {[llength $result] < 5 || [llength $result] > 6} {
+        error "expected 5 or 6 trials, found [llength $result]"
+    }
+    return $result
+}
+
+# {time output inp vm} from the ramp start, the output being data (column 1)
+# or the undelayed decision (column 12)
+proc trim::ramp_rows {rows start {output 1}} {
+    set result {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $start} {
+            lappend result [list [lindex $row 0] [lindex $row $output] [lindex $row 2] [lindex $row 3]]
+        }
+    }
+    return $result
+}
+
+proc trim::valid_time {rows vdd} {
+    foreach row $rows {
+        if {[lindex $row 6] > $vdd / 2} { return [lindex $row 0] }
+    }
+    error "valid never rose"
+}

@@ -1,14 +1,14 @@
 # ravask
 
-ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output. At power-up the calibration logic ravask_cal steps the comparator's reference input by a capacitive division of the bench reference and searches a 5-bit current trim for the code at which the comparator just trips.
+ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.7 V_m, so the first dips after idle carrier cannot drag the high-pass baseline far down. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. The comparator and the trim DAC (the slicer) are drawn by Magic scripts and every transistor bench simulates them from their extracted layouts.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
-                                                 | clamp          |  inm: R_ref to vm,  ^
-                                         vm -----+----------------+  C_ref, C_inj       |
+                                           floor clamp | clamp    |  inm: R_ref, C_ref  ^
+                                         vm -----+----------------+  held: C_H, C_inj   |
                                           ^                       |  settle, inject     +-[trim_dac]- trim[4:0]
                                    [vm_buffer]             vref --+
- ibias -[bias]- cascoded outputs to peak_detector, vm_buffer, comparator, trim_dac
+ ibias -[bias]- cascoded outputs to peak_detector, vm_buffer, comparator, trim_dac, bandpass
 
  [ravask_cal]  clk, en, comp  ->  settle, clamp, hold, inject, trim[4:0], valid
 ```
@@ -67,10 +67,10 @@ The block's pins are listed below. Logic levels are 0 and vdd.
 | vref | analog in | 1.2 V bench reference, loaded only by the injection driver |
 | ibias | current in | 2 uA bench bias current, sourced into the pin from vdd |
 | en | in | enable; all currents are off while low |
-| clamp | in | from ravask_cal; clamps inp to V_m in the first settle step |
-| hold | in | from ravask_cal; holds the comparator input at V_m, apart from inp, until calibration is done |
-| settle | in | from ravask_cal; shorts inm to V_m |
-| inject | in | from ravask_cal; raises inm by 100 mV |
+| clamp | in | from ravask_cal; clamps inp to V_m in the first settle step, and keeps the floor clamp off |
+| hold | in | from ravask_cal; connects the comparator's input gate to the held node instead of inp until calibration is done |
+| settle | in | from ravask_cal; ties inm and the held node to V_m |
+| inject | in | from ravask_cal; steps the held node down by 100 mV |
 | trim0 to trim4 | in | from ravask_cal; comparator trim code |
 | data | out | recovered chips, 1 for full carrier |
 
@@ -83,10 +83,11 @@ A bit of 1 is sent as a full-carrier chip followed by a dip chip, and a 0 as the
 | Folder | Contents |
 |---|---|
 | cells | xschem schematics and symbols of the seven leaf cells |
+| layout | Magic scripts that draw the comparator and the trim DAC |
 | spice | upper level `ravask.spice` |
 | rtl | `ravask_cal.sv`, the calibration logic |
-| benches | ngspice decks, the shared whole-chain fixture and the trim search |
+| benches | ngspice decks, the shared whole-chain fixture, the trim search and the corner-crossing configuration |
 | scripts | frame generator and the measurement scripts (Tcl) |
 | tests | measurement tests, generated stimuli in `cases`, planted faults in `faults` |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review table and design notes |
+| signoff | sign-off configurations (`ravask.toml` for the whole receiver, `slicer.toml` for the drawn cells), the locked limits and the pending list |
+| doc | design review table, design notes and layout plots (made by `scripts/layout_png.py`) |

@@ -73,3 +73,41 @@ The finish step added one to the last code that held, which is wrong when every 
 ## 17. Drawn comparator slower than its schematic
 
 With the drawn comparator extracted, the output delay rose from 121.7 ns to 201 ns at tt, held and inm carried about 240 fF of wiring each, and at fast_hot the calibration ended 7 mV high (-91.3 mV, trim bench at nominal mismatch). The ramp node carries 70 fF of wiring, the second stage's output 48 fF, and that node fell with only the 1 uA of its load, so the rising decision came 40 to 53 ns later than on the schematic and the comparator took up to 0.8 us to trip on a small overdrive. The search read comp 0.59 us after the step and missed such trips. The fixes were a second 1 uA unit on the second stage and on the ramp, a ramp capacitor resized for the drawn wiring, and a read four clock cycles into the step, which is safe because held does not decay. valid now rises 20.1 us after en.
+
+## 18. Ripple at inp against the hysteresis
+
+The half-wave detector's ripple is its droop times the 73.7 ns carrier period, and the droop must stay at 3 mV/ns or more. With two low-pass sections the ripple at inp at full carrier is 32.9, 21.1 and 51.7 mV p-p at tt, slow_cold and fast_hot (`droop`, schematic), against half the hysteresis of 18.7, 18.1 and 20.6 mV (`trim`, extracted slicer, nominal mismatch). Three attempts were run with the droop unchanged.
+
+| Attempt | Ripple at inp (tt, slow_cold, fast_hot) | Chip-width error, whole chain | Result |
+|---|---|---|---|
+| third 59 kOhm, 0.51 pF section (30 ns) | 10.4, 5.8, 18.6 mV | -114.8 to +118.1 ns (tt), -133.5 to +124.3 ns (slow_cold), schematic slicer | ripple met, chip widths near the +-125 ns row |
+| third section of 0.26 pF (15 ns) | 15.7, 9.0, 27.2 mV | -76.9 to +79.3 ns (tt), -87.6 to +78.3 ns (slow_cold), schematic slicer | both missed |
+| third section of 0.37 pF (22 ns), delay re-centred | 12.8, 7.2, 22.6 mV | at best +-64.9, +-82.4 and +-52.8 ns with the delay moved by +35, +31 and +24 ns, extracted slicer | both missed at slow_cold and fast_hot |
+
+The third pole slows both envelope edges, and because both thresholds sit below V_m the 500 ns chips spread by 70 to 94 ns within their class. A shorter section does not remove enough of the 13.56 MHz ripple at fast_hot. The design keeps two sections. The ripple has produced no extra output edge in any run, and the lowest idle inp under the disturbance stays 18.5 mV or more above the trimmed threshold. The target stays open in `signoff/pending` with the two-section figures. A full-wave detector would halve the ripple, but the single-ended coil pin gives no opposite phase to drive it.
+
+## 19. Benches changed with the design
+
+- The forced code 0 trips below -160 mV at fast_hot, so its ramp in `trim` goes down to -260 mV.
+- The step's peak in `trim` is taken up to the synchroniser's read, because settle's edge at the end of inject kicks held by up to 17 mV after the read.
+- `trim` and `comparator_thresholds` load inp with 0.45 pF, C_HP in series with the last low-pass capacitor. With the 10 kOhm source alone, the drawn comparator's output kicked inp by 5 mV and data chattered at a 5 mV/us crossing at fast_hot.
+- valid now rises at 21.1 us, so the burst that follows the 30 us idle window of `disturb` starts at 52 us, and the run lasts 70 us.
+
+## 20. Corner crossings
+
+Each block's shortest bench was run once outside CI at four crossings of the specification's ranges, with `signoff sim benches/crossings.toml BENCH --corner NAME` and the slicer extracted from its layout. The whole-chain prbs was run there too. The divider and V_m buffer runs were made before the floor clamp and the held node were added, which changed neither cell.
+
+| Block, bench, figure | ss, 1.62 V, 0 C, res and cap high | ff, 1.62 V, 85 C | ss, 1.62 V, 0 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
+|---|---|---|---|---|
+| divider, divider_ac, ratio | 0.8024 | 0.8032 | 0.8017 | 0.8037 |
+| vm_buffer, vmloop, phase margin | 73.7 deg | 66.0 deg | 63.0 deg | 68.3 deg |
+| peak_detector and bandpass, droop, fall rate | 3.49 mV/ns | 3.65 mV/ns | 3.71 mV/ns | 3.49 mV/ns |
+| same, ripple at inp | 21.2 mV | 32.6 mV | 53.1 mV | 21.6 mV |
+| comparator, delay, rising delay | 127.2 ns | 100.4 ns | 108.2 ns | 123.8 ns |
+| comparator and trim_dac, comparator_thresholds, hysteresis at code 16 | 34.7 mV | 37.2 mV | 34.6 mV | 40.0 mV |
+| bias to trim_dac, trim, threshold after trim | -99.9 mV | -98.8 mV | -97.9 mV | -99.3 mV |
+| same, hysteresis | 36.2 mV | 41.4 mV | 36.3 mV | 41.0 mV |
+| whole chain, prbs, bit errors | 0 | 0 | 0 | 0 |
+| same, chip-width error | -42.3 to +47.1 ns | -45.7 to +49.6 ns | -34.4 to +41.3 ns | -88.5 to +97.7 ns |
+
+No block stopped working and no row of the specification was missed. At ff, 1.98 V, 85 C with res and cap high, the high-pass is slowest and the first eight payload bits carry the +97.7 ns. This meets the +-125 ns row but not the +-75 ns target that applies at the three corners. With res and cap low the low-pass sections are fastest and pass the most ripple (53.1 mV).
