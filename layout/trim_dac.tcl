@@ -2,6 +2,8 @@
 # trim_dac.tcl    layout of the 5-bit comparator trim DAC
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # start empty, not from the last run's view
 file delete -force trim_dac.mag
 load trim_dac
@@ -56,31 +58,11 @@ set cell_y1     [expr {$vdd_y0 + 0.5}]
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-# Wires end 0.215 um past a via centre, which gives the 0.085 um end
-# enclosure that the via rules ask for on the wire's own axis.
 
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
 
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 
-proc via2 {x y} {
-    rect m2   [expr {$x - 0.25}] [expr {$y - 0.19}] [expr {$x + 0.25}] [expr {$y + 0.19}]
-    rect m3   [expr {$x - 0.2}]  [expr {$y - 0.19}] [expr {$x + 0.2}]  [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
-proc hwire {layer x0 x1 y {width 0.26}} {
-    rect $layer $x0 [expr {$y - $width / 2}] $x1 [expr {$y + $width / 2}]
-}
 
-proc vwire {layer x y0 y1 {width 0.26}} {
-    rect $layer [expr {$x - $width / 2}] $y0 [expr {$x + $width / 2}] $y1
-}
 
 # kit nfet centred on (x, y), gate contact on top only
 proc device {name x y args} {
@@ -94,30 +76,7 @@ proc device {name x y args} {
     select clear
 }
 
-# substrate tap ring, outer edges given
-proc ring {x0 y0 x1 y1} {
-    global wall
-    set sides [list \
-        $x0 $y0 $x1 [expr {$y0 + $wall}] \
-        $x0 [expr {$y1 - $wall}] $x1 $y1 \
-        $x0 $y0 [expr {$x0 + $wall}] $y1 \
-        [expr {$x1 - $wall}] $y0 $x1 $y1]
-    foreach {a b c d} $sides {
-        rect psd $a $b $c $d
-        rect li  $a $b $c $d
-        rect m1  [expr {$a + 0.06}] [expr {$b + 0.06}] [expr {$c - 0.06}] [expr {$d - 0.06}]
-    }
-    foreach {a b c d} $sides {
-        rect psc  [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
-        rect mcon [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
-    }
-}
 
-proc pin {name index layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
 
 proc trunk_x {bit} {
     global trunk_x0 trunk_pitch
@@ -239,8 +198,8 @@ vwire m3 $itrim_x [expr {0.6 - 0.3}] $cell_y1 0.4
 # Guard rings, vdd rail and pins
 # ----------------------------------------------------------------------------
 
-ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
-ring [expr {$ring_x1 - $wall}] $ring_y0 $edge_x $ring_y1
+ring p $ring_x0 $ring_y0 $ring_x1 $ring_y1
+ring p [expr {$ring_x1 - $wall}] $ring_y0 $edge_x $ring_y1
 rect m1 $ring_x0 $vdd_y0 $cell_x1 $cell_y1
 
 set mid_y [expr {($ring_y0 + $ring_y1) / 2}]
