@@ -268,8 +268,8 @@ their layouts, unless they say otherwise.
 4. Reviews of the changes of this landing
 ==========================================
 
-Two reviewers who had no part in the design each got the specification and the
-changed plan only, the first before the delay, floor clamp, held gate and
+Two reviews independent of the design each worked from the specification and
+the changed plan only, the first before the delay, floor clamp, held gate and
 finish step were built, the second after the first fixes. They worked cases by
 hand, with behavioural models and with small ngspice decks of their own.
 
@@ -342,7 +342,7 @@ hand, with behavioural models and with small ngspice decks of their own.
        1.98 V).
      - minor
      - None. The drawn wiring on the ramp node makes the spread smaller
-       than in the reviewer's model.
+       than in the review's model.
      - Corner crossings in the design notes.
    * - 32
      - A disturbance that starts during idle carrier after the baseline

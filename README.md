@@ -15,46 +15,63 @@ ravask is the downlink ASK demodulator of an inductively powered implant SoC on 
 
 ## 1. Results
 
-The table below is the specification table of `signoff run signoff/ravask.toml` run on 2026-12-22 on the sources of this landing, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists of the seven leaf cells in ngspice, with ravask_cal in Icarus through d_cosim. No block is drawn yet, so no figure is from an extracted layout.
+The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on 2026-12-23 on the sources of this landing, which ended SIGNOFF OPEN. The comparator and the trim DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the other five leaf cells from their schematic netlists, with ravask_cal in Icarus through d_cosim. signoff writes "on the schematic" for a row whose bench holds any schematic cell, so the View column says which cells were extracted.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
+| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, transistors with the extracted core | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
+| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -96.37 | mV | fast_hot sample 28 | -101.65 | -96.37 | met on the schematic | slicer extracted, rest schematic |
+| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -114.08 | mV | tt sample 1 | -132.71 | -92.22 | measured on the schematic (stretch) | slicer extracted, rest schematic |
+| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 36.17 | mV | slow_cold | 36.17 | 41.25 | met on the schematic | slicer extracted, rest schematic |
+| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 58.48 | ns | fast_hot | -50.77 | 58.48 | met on the schematic | slicer extracted, rest schematic |
+| Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
+| Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met on the schematic | slicer extracted, rest schematic |
+| Supply current, bench bias included | at most 70 | 35.881 | uA | tt | 35.881 | 35.881 | met on the schematic | slicer extracted, rest schematic |
+| Phase margin of the flipped-voltage-follower loop | at least 45 | 60.17 | deg | fast_hot | 60.17 | 73.747 | met on the schematic | schematic |
+| Model chip-width error against the transistors at the same corner | at most 40 |  | ns |  |  |  | not measured |  |
+| Self-checking bench of the calibration logic around the model | at most 0 |  | checks |  |  |  | not measured |  |
+| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |  |
+| Worst setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Detailed-route and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |  |
+| Bit errors at 15% depth, from the model | at most 0 |  | bits |  |  |  | not measured (stretch) |  |
+| Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 5 | bits | tt | 5 | 5 | missed on the schematic (stretch) | slicer extracted, rest schematic |
+| Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
+| Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80259 |  | fast_hot | 0.80242 | 0.80259 | met on the schematic | schematic |
+| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.492 | mV/ns | slow_cold | 3.492 | 3.694 | met on the schematic | schematic |
+| Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | 0.0043 | ns | fast_hot | -0.003 | 0.0043 | met | extracted |
+
+The drawn cells are judged alone by `signoff run signoff/slicer.toml`, which ended SIGNOFF PASS in the same run: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match and the extracted netlist for both cells (comparator 28,123 um2, trim DAC 1,286 um2), the planted layout fault caught, and the row below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, transistors with the extracted core | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -92.14 | mV | fast_hot sample 17 | -100.93 | -92.14 | met on the schematic |
-| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -104.59 | mV | tt sample 1 | -127.43 | -89.9 | measured on the schematic (stretch) |
-| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 33.82 | mV | slow_cold | 33.82 | 38.75 | met on the schematic |
-| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | -110.4 | ns | slow_cold | -110.4 | 99.45 | met on the schematic |
-| Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Calibration done and data valid after enable, transistors with the logic | at most 25 | 17.197 | us | tt | 17.197 | 17.197 | met on the schematic |
-| Supply current, bench bias included | at most 70 | 33.717 | uA | tt | 33.717 | 33.717 | met on the schematic |
-| Phase margin of the flipped-voltage-follower loop | at least 45 | 60.17 | deg | fast_hot | 60.17 | 73.747 | met on the schematic |
-| Model chip-width error against the transistors at the same corner | at most 40 |  | ns |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model | at most 0 |  | checks |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
-| Bit errors at 15% depth, from the model | at most 0 |  | bits |  |  |  | not measured (stretch) |
-| Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 5 | bits | tt | 5 | 5 | missed on the schematic (stretch) |
-| Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80259 |  | fast_hot | 0.80242 | 0.80259 | met on the schematic |
-| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.491 | mV/ns | slow_cold | 3.491 | 3.6938 | met on the schematic |
+| Hysteresis of the extracted comparator with the extracted trim DAC at mid-code | at least 25, at most 55 | 34.692 | mV | slow_cold | 34.692 | 39.808 | met |
 
-Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The main gaps are the real-number model, the logic's bench, reset test and OpenROAD flow, and the layouts of the comparator and trim DAC, so the rows that name the extracted core are met on the schematic only. The stretch row at 2 Mb/s is missed with 5 bit errors.
+The same run printed the figures below, which the design targets and the review findings use.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| worst chip-width error of the first eight payload bits | +41.4 ns | +47.1 ns | +42.1 ns |
+| trimmed threshold, 30 mismatch samples | -100.36 to -98.37 mV | -101.65 to -99.68 mV | -100.70 to -96.37 mV |
+| lowest inp under the 6% disturbance | -71.5 mV | -66.0 mV | -78.8 mV |
+| trim code without and with 50 mV p-p of 1 MHz supply ripple | 21, 21 | 18, 18 | 27, 26 |
+| hysteresis with codes 0 and 31 forced | 34.1, 38.5 mV | 32.9, 37.7 mV | 36.0, 41.7 mV |
+
+Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The main gaps are the real-number model, the logic's bench, reset test and OpenROAD flow, the model and logic faults, and the datasheet. The stretch row at 2 Mb/s is missed with 5 bit errors, and the ripple at inp stays above half the hysteresis after three attempts (`doc/design_notes.md`, section 18).
 
 ## 2. Set-up and commands
 
-The two commands below do all set-up on a fresh machine of the project's kind. The first installs what is missing, builds the netlists and the logic, and runs the whole chain at the typical corner. The second runs what CI runs: the measurement tests and the whole sign-off.
+The two commands below do all set-up on a fresh machine of the project's kind. The first installs what is missing, builds the netlists, the layouts and the logic, and runs the whole chain at the typical corner. The second runs what CI runs: the measurement tests and the whole sign-off of both configurations.
 
 ```
 make demo
 bash .ci/run
 ```
 
-`signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-One whole-chain prbs run at tt (`signoff sim signoff/ravask.toml prbs --corner tt`) took 2 min 6 s of wall time on one core. The whole CI run (`bash .ci/run` in a clean clone, SIGNOFF OPEN) took 11 min 42 s to 13 min 37 s of wall time over the three clean-clone runs of this landing, the last being 13 min 37 s, with about 80 min of CPU time on 8 cores.
+`make demo` took 3 min 29 s of wall time, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` took 17 min 50 s of wall time and about 110 min of CPU time on 8 cores. The corner crossings are run by hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (`doc/design_notes.md`, section 20).
 
 ## 3. Pins
 

@@ -58,13 +58,13 @@ The delay RC charged and discharged through one res_high_po, so a short low left
 
 ## 14. Baseline after idle carrier
 
-After idle carrier inp sits at V_m, so the first preamble dips reached V_m - 408 mV and the high-pass baseline started 200 mV low (prbs at slow_cold on the first landing). The first 500 ns low chips of the payload came out up to +123 ns long once the delay had no memory. A floor clamp now holds inp above 0.7 V_m (V_m - 255 to -285 mV over the corners). A first version with the floor set by 1 uA through 300 kOhm and an NMOS pair was rejected before it was built, because the floor moved with the absolute resistor (+-12%) and the NMOS pair had no headroom at slow_cold. The built one takes the floor from a 3 MOhm divider off vm and compares it with inp in a PMOS pair whose tail is the bias block's fifth output (ib_bp). Two inverters switch a long PMOS that sources about 1 uA into inp, and a switch on clamp keeps it off while en is low. The first dip now stops at -288 to -322 mV, the injector is on only during the first preamble dips, and the mean of inp - V_m over the first 4 us of payload is -2 to -7 mV (whole-chain runs on the schematic at the three corners). The chip-width error of the first eight payload bits fell from +123 ns to within +-46 ns.
+After idle carrier inp sits at V_m, so the first preamble dips reached V_m - 408 mV and the high-pass baseline started 200 mV low (prbs at slow_cold on the first landing). The first 500 ns low chips of the payload came out up to +123 ns long once the delay had no memory. A floor clamp now holds inp above 0.7 V_m (V_m - 255 to -285 mV over the corners). A first version with the floor set by 1 uA through 300 kOhm and an NMOS pair was rejected before it was built, because the floor moved with the absolute resistor (+-12%) and the NMOS pair had no headroom at slow_cold. The built one takes the floor from a 3 MOhm divider off vm and compares it with inp in a PMOS pair whose tail is the bias block's fifth output (ib_bp). Two inverters switch a long PMOS that sources about 1 uA into inp, and a switch on clamp keeps it off while en is low. The first dip now stops at -288 to -322 mV, the injector is on only during the first preamble dips, and the mean of inp - V_m over the first 4 us of payload is -2 to -7 mV (whole-chain runs on the schematic at the three corners). The chip-width error of the first eight payload bits fell from +123 ns to within +-47 ns on the schematic slicer, and it is +41.4, +47.1 and +42.1 ns at tt, slow_cold and fast_hot with the drawn slicer (clean-clone CI run of this landing).
 
 The PMOS pair's bodies were first tied to vdd. At slow_cold its tail then sat at up to 1.586 V, so the cascoded ib_bp output had 34 mV left and its current collapsed during idle carrier. The bodies now sit on the tail.
 
 ## 15. Trimmed threshold against corner
 
-The trimmed threshold mean moved from -99.8 mV at slow_cold to -93.9 mV at fast_hot on the first landing. The step was injected on inm, so the pair sat 100 mV higher in common mode during the trial than in operation, and the held gate saw V_m unfiltered. The step now goes on the held gate instead. hold connects the input gate to a node held (4 pF MIM with the 0.36 pF injection capacitor), settle ties held and inm to vm, and inject pulls held down by about 100 mV. A copy of the inm network (R_ref and C_ref) was planned for held, but its 4.1 to 5.8 us decay would have biased the read, so held floats during the trial and its step is flat within 0.5 mV until the read. Trim bench at nominal mismatch on the schematic: -98.8, -99.3 and -98.0 mV at tt, slow_cold and fast_hot, and the code with 50 mV p-p supply ripple at 1 MHz equal to the quiet code at every corner (it moved by 2 LSB before).
+The trimmed threshold mean moved from -99.8 mV at slow_cold to -93.9 mV at fast_hot on the first landing. The step was injected on inm, so the pair sat 100 mV higher in common mode during the trial than in operation, and the held gate saw V_m unfiltered. The step now goes on the held gate instead. hold connects the input gate to a node held (4 pF MIM with the 0.36 pF injection capacitor), settle ties held and inm to vm, and inject pulls held down by about 100 mV. A copy of the inm network (R_ref and C_ref) was planned for held, but its 4.1 to 5.8 us decay would have biased the read, so held floats during the trial and its step is flat within 0.5 mV until the read. Trim bench at nominal mismatch on the schematic: -98.8, -99.3 and -98.0 mV at tt, slow_cold and fast_hot, and the code with 50 mV p-p supply ripple at 1 MHz equal to the quiet code at every corner (it moved by 2 LSB before). With the drawn slicer the 30 mismatch samples lie within -100.36 to -98.37, -101.65 to -99.68 and -100.70 to -96.37 mV (clean-clone CI run of this landing).
 
 ## 16. Finish step at code 0
 
