@@ -111,3 +111,13 @@ Each block's shortest bench was run once outside CI at four crossings of the spe
 | same, chip-width error | -42.3 to +47.1 ns | -45.7 to +49.6 ns | -34.4 to +41.3 ns | -88.5 to +97.7 ns |
 
 No block stopped working and no row of the specification was missed. At ff, 1.98 V, 85 C with res and cap high, the high-pass is slowest and the first eight payload bits carry the +97.7 ns. This meets the +-125 ns row but not the +-75 ns target that applies at the three corners. With res and cap low the low-pass sections are fastest and pass the most ripple (53.1 mV).
+
+## 21. Hysteresis at the ends of the trim range
+
+Hysteresis set by device ratios rises with temperature, and the trim current shifts the mirror's balance, so `trim` repeats its ramp at nominal mismatch with codes 0 and 31 forced. The clean-clone CI run of this landing, with the drawn slicer, gave the figures below against the 25 to 55 mV limits.
+
+| Corner | Code 0 | Calibrated code | Code 31 |
+|---|---|---|---|
+| tt | 34.1 mV | 37.4 mV (code 21) | 38.5 mV |
+| slow_cold | 32.9 mV | 36.2 mV (code 18) | 37.7 mV |
+| fast_hot | 36.0 mV | 41.3 mV (code 27) | 41.7 mV |
