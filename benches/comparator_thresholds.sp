@@ -9,26 +9,7 @@ ravask comparator thresholds: comparator and trim DAC at a fixed code
 .param vmid=0.9
 .param vreference=1.2
 
-* ---- supplies and references ----
-Vdd     vdd      0        {vdd}
-Vss     vss      0        0
-Vvm     vm_src   0        {vmid}
-Rvm     vm_src   vm       2k
-Vref    vref     0        {vreference}
-Icmp    vdd      ib_cmp   1u
-Idac    vdd      ib_dac   1u
-
-* ---- trim code ----
-Vt0     t0_src   0        {vdd*(code - 2*floor(code/2))}
-Vt1     t1_src   0        {vdd*(floor(code/2) - 2*floor(code/4))}
-Vt2     t2_src   0        {vdd*(floor(code/4) - 2*floor(code/8))}
-Vt3     t3_src   0        {vdd*(floor(code/8) - 2*floor(code/16))}
-Vt4     t4_src   0        {vdd*(floor(code/16) - 2*floor(code/32))}
-Rt0     t0_src   trim0    1k
-Rt1     t1_src   trim1    1k
-Rt2     t2_src   trim2    1k
-Rt3     t3_src   trim3    1k
-Rt4     t4_src   trim4    1k
+.include $ROOT/benches/slicer.inc
 
 * ---- ramp on inp ----
 .param tdown=2u
@@ -51,11 +32,6 @@ Vinject inject_src 0  pwl(0 0 {tinject} 0 {tinject + 1n} {vdd})
 Rhold   hold_src   hold    1k
 Rsettle settle_src settle  1k
 Rinject inject_src inject  1k
-
-* ---- device under test ----
-Xc      vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
-Xd      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
-Cload   data     0        20f
 
 * ---- event times, read back by the control block ----
 * reltol is tightened because the release otherwise moves by about 1.5 mV with the time step.

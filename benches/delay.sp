@@ -8,28 +8,9 @@ ravask delay: rising-edge delay of the comparator after short and long low pulse
 .param vreference=1.2
 .param swing=0.2
 
-* ---- supplies and references ----
-Vdd     vdd      0        {vdd}
-Vss     vss      0        0
-Vvm     vm_src   0        {vmid}
-Rvm     vm_src   vm       2k
-Vref    vref     0        {vreference}
-Icmp    vdd      ib_cmp   1u
-Idac    vdd      ib_dac   1u
+.include $ROOT/benches/slicer.inc
 
-* ---- trim code ----
-Vt0     t0_src   0        {vdd*(code - 2*floor(code/2))}
-Vt1     t1_src   0        {vdd*(floor(code/2) - 2*floor(code/4))}
-Vt2     t2_src   0        {vdd*(floor(code/4) - 2*floor(code/8))}
-Vt3     t3_src   0        {vdd*(floor(code/8) - 2*floor(code/16))}
-Vt4     t4_src   0        {vdd*(floor(code/16) - 2*floor(code/32))}
-Rt0     t0_src   trim0    1k
-Rt1     t1_src   trim1    1k
-Rt2     t2_src   trim2    1k
-Rt3     t3_src   trim3    1k
-Rt4     t4_src   trim4    1k
-
-* ---- inm settled to V_m, then free ----
+* ---- inm and held settled to V_m, then free ----
 Vsettle settle_src 0  pwl(0 {vdd} 5u {vdd} 5.001u 0)
 Rsettle settle_src settle 1k
 Vhold   hold_src   0  0
@@ -46,11 +27,6 @@ Vpulse  inp_src  vm_src   pwl(0 {swing}
 +                             {tlong} {swing} {tlong + 50n} {-swing}
 +                             {tlong + 900n} {-swing} {tlong + 950n} {swing})
 Rinp    inp_src  inp      10k
-
-* ---- device under test ----
-Xc      vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
-Xd      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
-Cload   data     0        20f
 
 .options reltol=1e-4
 .tran 1n 15u 0 1n

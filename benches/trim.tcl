@@ -32,9 +32,8 @@ set ramp_start  24e-6
 # code 0 trips below -160 mV at fast_hot
 set code0_bottom -0.260
 
-proc ramp_stop {start rate {bottom {}}} {
-    global ramp_top ramp_bottom
-    if {$bottom eq ""} { set bottom $ramp_bottom }
+proc ramp_stop {start rate bottom} {
+    global ramp_top
     return [expr {$start + 2e-6 + ($ramp_top - 2 * $bottom) / $rate + 1e-6}]
 }
 
@@ -58,9 +57,8 @@ proc forced_bits {code} {
 # Every run is its own ngspice process from the same deck text, because the
 # Icarus model inside d_cosim does not restart on an ngspice reset. Only
 # parameter values differ, so each process draws the same mismatch.
-proc write_deck {path code ramp_start ramp_rate vref_scale ripple stop {ramp_bottom {}}} {
+proc write_deck {path code ramp_start ramp_rate vref_scale ripple ramp_bottom stop} {
     global env root ramp_top columns
-    if {$ramp_bottom eq ""} { set ramp_bottom $::ramp_bottom }
     set calibrate [expr {$code < 0}]
     set deck [open $path w]
     puts $deck "ravask trim: start-up search and comparator thresholds"
@@ -124,6 +122,7 @@ abridge_out \[settle_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d t
 }
 puts $deck "
 * blocks
+* the floor clamp's bias output, which this bench does not use, into a load
 xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
 rfloor     ib_bp vss 300k
 xvm        vdd vss en ib_vm vm vm_buffer
@@ -145,27 +144,30 @@ close $deck
 }
 
 set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision) v(xslicer.inm)}
+
+# name, code (-1 calibrates), ramp rate, vref scale, ripple, ramp bottom and
+# stop time, a run that ends before the ramp reading only its code
 set runs [list \
-    calibrated -1 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow] \
-    forced     16 $ramp_start $ramp_slow 1   0 [ramp_stop $ramp_start $ramp_slow]]
+    calibrated -1 $ramp_slow 1    0    $ramp_bottom  ramp \
+    forced     16 $ramp_slow 1    0    $ramp_bottom  ramp]
 if {$nominal} {
     lappend runs \
-        fast       -1 $ramp_start $ramp_fast 1    0     [ramp_stop $ramp_start $ramp_fast] \
-        small_step -1 $ramp_start $ramp_slow 0.85 0     22e-6 \
-        large_step -1 $ramp_start $ramp_slow 1.3  0     22e-6 \
-        rippled    -1 $ramp_start $ramp_slow 1    0.05  22e-6 \
-        code0       0 $ramp_start $ramp_slow 1    0     [ramp_stop $ramp_start $ramp_slow $code0_bottom] \
-        code31     31 $ramp_start $ramp_slow 1    0     [ramp_stop $ramp_start $ramp_slow]
+        fast       -1 $ramp_fast 1    0    $ramp_bottom  ramp \
+        small_step -1 $ramp_slow 0.85 0    $ramp_bottom  22e-6 \
+        large_step -1 $ramp_slow 1.3  0    $ramp_bottom  22e-6 \
+        rippled    -1 $ramp_slow 1    0.05 $ramp_bottom  22e-6 \
+        code0       0 $ramp_slow 1    0    $code0_bottom ramp \
+        code31     31 $ramp_slow 1    0    $ramp_bottom  ramp
 }
 
-foreach {name code start rate scale ripple stop} $runs {
-    write_deck $name.sp $code $start $rate $scale $ripple $stop [expr {$name eq "code0" ? $code0_bottom : ""}]
+foreach {name code rate scale ripple bottom stop} $runs {
+    if {$stop eq "ramp"} { set stop [ramp_stop $ramp_start $rate $bottom] }
+    write_deck $name.sp $code $ramp_start $rate $scale $ripple $bottom $stop
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         puts stderr "trim.tcl: ngspice failed on $name.sp: $message (see $name.log)"
         exit 1
     }
 }
-
 
 # ----------------------------------------------------------------------------
 # Measures

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator.sch  Schmitt comparator, inm network, output delay} -200 -520 0 0 0.5 0.5 {}
+T {comparator.sch  Schmitt comparator, inm network, held node, output delay} -200 -520 0 0 0.5 0.5 {}
 T {itrim is the first-stage output. The trim DAC sinks its current from it, so a higher code moves the falling threshold towards vm.} -200 -470 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -180 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -180 -370 0 0 {name=p2 lab=vss}
@@ -477,7 +477,7 @@ C {devices/lab_pin.sym} 560 820 0 1 {name=l182 lab=held}
 C {devices/lab_pin.sym} 520 850 0 0 {name=l183 lab=hold}
 C {devices/lab_pin.sym} 560 880 0 1 {name=l184 lab=inpg}
 C {devices/lab_pin.sym} 560 850 0 1 {name=l185 lab=vss}
-T {vm to inpg, lvt at 0.9 V} 480 890 0 0 0.2 0.2 {}
+T {held to inpg, lvt at 0.9 V} 480 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 850 0 0 {name=MHP2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 780 880 0 1 {name=l186 lab=inpg}
 C {devices/lab_pin.sym} 740 850 0 0 {name=l187 lab=hold_n}
 C {devices/lab_pin.sym} 780 820 0 1 {name=l188 lab=held}
 C {devices/lab_pin.sym} 780 850 0 1 {name=l189 lab=vdd}
-T {vm to inpg, lvt at 0.9 V} 700 890 0 0 0.2 0.2 {}
+T {held to inpg, lvt at 0.9 V} 700 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 850 0 0 {name=MTN W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -569,7 +569,7 @@ T {C_ref 4 pF, 4.8 us with R_ref} 920 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=CI model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l236 lab=held}
 C {devices/lab_pin.sym} 1200 1130 0 1 {name=l237 lab=injection}
-T {C_inj, 100 mV step} 1140 1140 0 0 0.2 0.2 {}
+T {C_inj on held, 100 mV step} 1140 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 1100 0 0 {name=MJP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -587,7 +587,7 @@ C {devices/lab_pin.sym} 1660 1070 0 1 {name=l242 lab=injection}
 C {devices/lab_pin.sym} 1620 1100 0 0 {name=l243 lab=inject}
 C {devices/lab_pin.sym} 1660 1130 0 1 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 1660 1100 0 1 {name=l245 lab=vss}
-T {driver from vref} 1580 1140 0 0 0.2 0.2 {}
+T {driver from vref, low while inject is high} 1580 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPRE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
