@@ -121,3 +121,7 @@ Hysteresis set by device ratios rises with temperature, and the trim current shi
 | tt | 34.1 mV | 37.4 mV (code 21) | 38.5 mV |
 | slow_cold | 32.9 mV | 36.2 mV (code 18) | 37.7 mV |
 | fast_hot | 36.0 mV | 41.3 mV (code 27) | 41.7 mV |
+
+## 22. Comparator fault under the drawn layout
+
+The planted fault feedback_always_on patched only the comparator's schematic. Once the comparator was simulated from its layout, the patched schematic no longer matched the layout, the extracted netlist lost its net names, and the trim bench failed on a missing node instead of on the hysteresis row. The patch now makes the same slip in the schematic and in `layout/comparator.tcl` (the steering gates tied to the supplies), its build remakes the netlists and the layout, and the hysteresis row fails at 1.0 mV (trim at tt, nominal mismatch, on a patched copy).
