@@ -71,7 +71,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` took 17 min 50 s of wall time and about 110 min of CPU time on 8 cores. The corner crossings are run by hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (`doc/design_notes.md`, section 20).
+`make demo` took 3 min 29 s of wall time, most of it the prbs run at tt on one core. The last clean-clone run of `bash .ci/run` took 21 min 11 s of wall time and about 133 min of CPU time on 8 cores (an earlier one on the same design took 17 min 50 s). The corner crossings are run by hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (`doc/design_notes.md`, section 20).
 
 ## 3. Pins
 
