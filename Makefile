@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN    := comparator trim_dac
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl layout frames test demo signoff clean
+.PHONY: all netlists rtl model layout frames test demo signoff clean flow model-runs plots
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -46,6 +46,44 @@ rtl: build/rtl/ravask_cal
 build/rtl/ravask_cal: rtl/ravask_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Real-number model, compiled with the calibration logic
+# ----------------------------------------------------------------------------
+
+model: build/model/model_tb
+
+build/model/model_tb: benches/model_tb.sv model/ravask_model.sv rtl/ravask_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Parameters from the model bench's block benches at each corner, then the
+# 4,096-bit runs; the transistor prbs run of the model bench comes along.
+MODEL_RUNS := build/model_runs
+
+model-runs: all
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/ravask.toml model --corner $$corner --out $(MODEL_RUNS)/bench_$$corner & \
+	done; wait
+	tclsh scripts/model_runs.tcl -work $(MODEL_RUNS) -report doc/model_runs.md \
+	    tt        1.8  $(MODEL_RUNS)/bench_tt/spec/model/tt/parameters.txt \
+	    slow_cold 1.62 $(MODEL_RUNS)/bench_slow_cold/spec/model/slow_cold/parameters.txt \
+	    fast_hot  1.98 $(MODEL_RUNS)/bench_fast_hot/spec/model/fast_hot/parameters.txt
+
+# ----------------------------------------------------------------------------
+# Calibration logic, placed and routed
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+FLOW_GDS   := build/flow/results/sky130hd/ravask_cal/base/6_final.gds
+
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/ravask_cal.sv flow/config.mk flow/ravask_cal.sdc flow/post_cts.tcl flow/corner_slack.tcl
+	bash flow/run.sh
+
+doc/logic_layout.png: $(FLOW_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $< ravask_cal $@
 
 # ----------------------------------------------------------------------------
 # Bench stimuli (committed, regenerated here)

@@ -9,7 +9,8 @@ package require cmdline
 set options {
     {start.arg     26e-6 "frame start (s)"}
     {chip.arg      500e-9 "chip length (s)"}
-    {bits.arg      32    "payload bits (PRBS7)"}
+    {bits.arg      32    "payload bits"}
+    {pattern.arg   prbs7 "payload pattern, prbs7 or prbs15"}
     {peak.arg      2.0   "full-carrier coil peak A (V)"}
     {depth.arg     0.25  "modulation depth (A-B)/(A+B)"}
     {edge.arg      2e-9  "amplitude transition time (s)"}
@@ -35,7 +36,11 @@ set output [lindex $argv 0]
 
 set full $option(peak)
 set dip  [expr {$full * (1.0 - $option(depth)) / (1.0 + $option(depth))}]
-set bits [manchester::prbs7 $option(bits)]
+if {$option(pattern) ni {prbs7 prbs15}} {
+    puts stderr "frame.tcl: unknown pattern $option(pattern)"
+    exit 2
+}
+set bits [manchester::$option(pattern) $option(bits)]
 set chips [manchester::chips [concat [manchester::preamble] $bits]]
 
 set points [list 0 $full]

@@ -20,6 +20,18 @@ proc manchester::prbs7 {count} {
     return $bits
 }
 
+# PRBS15 (x^15 + x^14 + 1), seed all ones, for payloads longer than 127 bits
+proc manchester::prbs15 {count} {
+    set state 0x7fff
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 14) ^ ($state >> 13)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 0x7fff}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
 proc manchester::preamble {} {
     return {1 0 1 0 1 0 1 0}
 }

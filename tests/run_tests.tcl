@@ -340,6 +340,11 @@ fails "trim valid_time without valid fails" { trim::valid_time [trial_rows 6] 1.
 
 # ----------------------------------------------------------------------------
 
+# tests of the model, logic and flow scripts, one file each
+foreach path [lsort [glob -nocomplain [file join $root tests test_*.tcl]]] {
+    source $path
+}
+
 file delete -force $scratch
 
 # known misses are listed, one name a line, and do not fail the run

@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------------
+# model_fit.tcl    model parameters from block bench figures
+# ----------------------------------------------------------------------------
+
+namespace eval model_fit {}
+
+# "name = value" lines of an ngspice log; a repeated name keeps its last value
+proc model_fit::echoed {text} {
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*$} $line -> name]} { error "figure $name has no value" }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} { error "figure $name is '$value', not a number" }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc model_fit::positive {name value} {
+    if {![string is double -strict $value] || $value <= 0} { error "$name is $value, not a positive number" }
+    return $value
+}
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+# Square-law follower i = k (tap - env - v_t)^2 through the taps at which it
+# gives current_low and current_high; returns k and v_t.
+proc model_fit::follower {env tap_low tap_high current_low current_high} {
+    if {$tap_high <= $tap_low} { error "follower taps $tap_low and $tap_high do not rise with current" }
+    if {$tap_low <= $env} { error "follower tap $tap_low is not above env $env" }
+    set gain [expr {((sqrt($current_high) - sqrt($current_low)) / ($tap_high - $tap_low)) ** 2}]
+    set threshold [expr {$tap_low - $env - sqrt($current_low / $gain)}]
+    return [list $gain $threshold]
+}
+
+# High-pass with a resistive loss, g s tau / (1 + s tau), from its gains at
+# f and at 10 f; returns g and tau.
+proc model_fit::highpass {gain_low gain_high frequency} {
+    set ratio [expr {double($gain_high) / $gain_low}]
+    if {$gain_low <= 0 || $ratio <= 1.0 || $ratio >= 10.0} {
+        error "high-pass gains $gain_low and $gain_high do not rise like one pole a decade apart"
+    }
+    # x = 2 pi f tau; the ratio falls monotonically from 10 towards 1 as x grows
+    set low 1e-6
+    set high 1e6
+    for {set i 0} {$i < 200} {incr i} {
+        set x [expr {sqrt($low * $high)}]
+        set value [expr {10.0 * sqrt(1 + $x * $x) / sqrt(1 + 100 * $x * $x)}]
+        if {$value > $ratio} { set low $x } else { set high $x }
+    }
+    set loss [expr {$gain_low * sqrt(1 + $x * $x) / $x}]
+    return [list $loss [expr {$x / (2 * acos(-1) * $frequency)}]]
+}
+
+# Two real first-order sections fitted to complex responses {f re im ...}
+# divided by gain, least squares on a grid of 1% steps; returns the slower
+# and the faster time constant.
+proc model_fit::lowpass_pair {responses gain} {
+    set pi [expr {acos(-1)}]
+    set best {}
+    for {set a 0} {$a < 600} {incr a} {
+        set slow [expr {1e-9 * 1.01 ** $a}]
+        for {set b 0} {$b <= $a} {incr b} {
+            set fast [expr {1e-9 * 1.01 ** $b}]
+            set error 0.0
+            foreach {frequency real imag} $responses {
+                set w [expr {2 * $pi * $frequency}]
+                # 1 / ((1 + j w slow)(1 + j w fast))
+                set dr [expr {1 - $w * $w * $slow * $fast}]
+                set di [expr {$w * ($slow + $fast)}]
+                set norm [expr {$dr * $dr + $di * $di}]
+                set error [expr {$error + ($dr / $norm - $real / $gain) ** 2 + (-$di / $norm - $imag / $gain) ** 2}]
+            }
+            if {$best eq {} || $error < [lindex $best 0]} { set best [list $error $slow $fast] }
+        }
+    }
+    if {[lindex $best 0] > 0.01 * [llength $responses] / 3} {
+        error "no two-section low-pass fits the responses (residue [lindex $best 0])"
+    }
+    return [lrange $best 1 2]
+}
+
+# first-order pole from the gain at DC and at frequency; a gain that has not
+# fallen at frequency gives a pole too fast to matter (1 ns)
+proc model_fit::pole_tau {gain_dc gain frequency} {
+    if {$gain_dc <= 0 || $gain <= 0} { error "gains $gain_dc and $gain must be positive" }
+    set ratio [expr {$gain_dc / $gain}]
+    if {$ratio <= 1.0} { return 1e-9 }
+    return [max_of 1e-9 [expr {sqrt($ratio * $ratio - 1.0) / (2 * acos(-1) * $frequency)}]]
+}
+
+# first-order time constant from the share of a step reached after a time
+proc model_fit::step_tau {reached step after} {
+    set share [expr {double($reached) / $step}]
+    if {$share <= 0 || $share >= 1} { error "a step of $step reached $reached, not a first-order share" }
+    return [expr {-$after / log(1.0 - $share)}]
+}
+
+proc model_fit::max_of {a b} { return [expr {$a > $b ? $a : $b}] }
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+# figures of the block benches to the model's parameters, in file order
+proc model_fit::parameters {figures vdd vref ibias} {
+    set p [dict create vdd_nominal $vdd vref_nominal $vref ibias_nominal $ibias]
+    dict set p divider_ratio [positive divider_ratio [dict get $figures divider_ratio]]
+
+    # follower at two env levels, threshold linear in env (body effect)
+    set levels {low 0.7 high 1.2}
+    set gains {}
+    set thresholds {}
+    foreach {name level} $levels {
+        lassign [follower $level [dict get $figures tap_low_$name] [dict get $figures tap_high_$name] 10e-6 60e-6] gain threshold
+        lappend gains $gain
+        lappend thresholds $threshold
+    }
+    set body [expr {([lindex $thresholds 1] - [lindex $thresholds 0]) / (1.2 - 0.7)}]
+    dict set p follower_offset [expr {[lindex $thresholds 0] - $body * 0.7}]
+    dict set p follower_body $body
+    dict set p follower_gain [expr {([lindex $gains 0] + [lindex $gains 1]) / 2.0}]
+    set sink [positive sink_current [expr {([dict get $figures sink_low] + [dict get $figures sink_high]) / 2.0}]]
+    dict set p sink_current $sink
+    dict set p env_capacitance [expr {$sink / [positive droop_local [dict get $figures droop_local]]}]
+    dict set p ladder_resistance [positive input_resistance [dict get $figures input_resistance]]
+
+    # band-pass and its floor
+    lassign [highpass [dict get $figures gain_low] [dict get $figures gain_mid] 20e3] loss highpass
+    set responses {}
+    foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
+        lappend responses $frequency [dict get $figures real_$name] [dict get $figures imag_$name]
+    }
+    lassign [lowpass_pair $responses $loss] slow fast
+    dict set p lowpass_slow_tau $slow
+    dict set p lowpass_fast_tau $fast
+    dict set p highpass_gain $loss
+    dict set p highpass_tau $highpass
+    dict set p floor_ratio [positive floor_ratio [dict get $figures floor_ratio]]
+    set resistance [positive r_hp [expr {-0.1 / [dict get $figures current_over]}]]
+    set injector [positive floor_current [expr {[dict get $figures current_below] - [dict get $figures current_above] - 0.12 / $resistance}]]
+    dict set p floor_slew [expr {$injector * $resistance / $highpass}]
+
+    # V_m
+    set vm [positive vm_nominal [dict get $figures vm_nominal]]
+    set supply [expr {([dict get $figures vm_high] - $vm) / 0.05}]
+    dict set p vm_nominal $vm
+    dict set p vm_supply $supply
+    dict set p vm_tau [pole_tau [expr {abs($supply)}] [dict get $figures vm_gain_1mhz] 1e6]
+
+    # comparator
+    dict set p threshold_supply [expr {([dict get $figures falling_supply] - [dict get $figures falling_16]) / 0.05}]
+    foreach name {fall_delay rise_delay inject_step} {
+        dict set p $name [positive $name [dict get $figures $name]]
+    }
+    dict set p reference_tau [step_tau [expr {[dict get $figures inm_rise] - [dict get $figures inm_start]}] 0.02 1e-6]
+    for {set code 0} {$code < 32} {incr code} {
+        set falling [dict get $figures falling_$code]
+        set rising [dict get $figures rising_$code]
+        if {$falling >= 0 || $rising <= $falling} { error "code $code: thresholds $falling and $rising out of order" }
+        dict set p threshold_falling_$code $falling
+        dict set p hysteresis_$code [expr {$rising - $falling}]
+    }
+    return $p
+}
+
+proc model_fit::write {path parameters comment} {
+    set handle [open $path w]
+    puts $handle "# $comment"
+    dict for {name value} $parameters {
+        puts $handle [format "%-22s %.6g" $name $value]
+    }
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# Agreement with the transistors
+# ----------------------------------------------------------------------------
+
+# Gap: the larger difference of the least and of the greatest chip-width
+# errors. Beside it, the largest difference of one pulse against the same.
+proc model_fit::agreement {model transistor} {
+    if {[llength $model] == 0 || [llength $model] != [llength $transistor]} {
+        error "[llength $model] model pulses against [llength $transistor] transistor pulses"
+    }
+    set model_sorted [lsort -real $model]
+    set transistor_sorted [lsort -real $transistor]
+    set gap [max_of [expr {abs([lindex $model_sorted 0] - [lindex $transistor_sorted 0])}] \
+                    [expr {abs([lindex $model_sorted end] - [lindex $transistor_sorted end])}]]
+    set largest 0.0
+    foreach a $model b $transistor {
+        set largest [max_of $largest [expr {abs($a - $b)}]]
+    }
+    return [list $gap $largest]
+}
+
+# counts of values in bins of width, as {lower_edge count ...} sorted by edge
+proc model_fit::histogram {values width} {
+    if {$width <= 0} { error "bin width $width is not positive" }
+    set counts [dict create]
+    foreach value $values {
+        set edge [expr {floor($value / $width + 1e-9) * $width}]
+        dict incr counts [format %.12g $edge]
+    }
+    set result {}
+    foreach edge [lsort -real [dict keys $counts]] {
+        lappend result $edge [dict get $counts $edge]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Droop of the model's own detector
+# ----------------------------------------------------------------------------
+
+# env's mean fall over the two carrier periods after the follower stops,
+# from 1.1 V with the low-pass settled, by the model's own equations and time
+# step; a dip's leading edge reaches the threshold within about that time
+proc model_fit::droop {p} {
+    set step 0.5e-9
+    set capacitance [dict get $p env_capacitance]
+    set resistance [dict get $p ladder_resistance]
+    set slow_keep [expr {exp(-$step / [dict get $p lowpass_slow_tau])}]
+    set env 1.1
+    set lp1 1.1
+    set window [expr {2 / 13.56e6}]
+    set count [expr {round($window / $step)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set env [expr {$env - ([dict get $p sink_current] + ($env - $lp1) / $resistance) * $step / $capacitance}]
+        set lp1 [expr {$env + ($lp1 - $env) * $slow_keep}]
+    }
+    return [expr {(1.1 - $env) / ($count * $step)}]
+}

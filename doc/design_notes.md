@@ -125,3 +125,19 @@ Hysteresis set by device ratios rises with temperature, and the trim current shi
 ## 22. Comparator fault under the drawn layout
 
 The planted fault feedback_always_on patched only the comparator's schematic. Once the comparator was simulated from its layout, the patched schematic no longer matched the layout, the extracted netlist lost its net names, and the trim bench failed on a missing node instead of on the hysteresis row. The patch now makes the same slip in the schematic and in `layout/comparator.tcl` (the steering gates tied to the supplies), its build remakes the netlists and the layout, and the hysteresis row fails at 1.0 mV (trim at tt, nominal mismatch, on a patched copy).
+
+## 23. Threshold sweeps in DC lost their state
+
+The model's first threshold bench swept inp in DC, down from above the release and back up from below the falling threshold, for every code. signoff runs ngspice in its HSPICE compatibility mode, and there every DC point of the extracted or schematic comparator restarted from gmin stepping and landed in either state, so the "falling" threshold came out above the "rising" one (-122.1 and -137.5 mV at code 0, tt). The thresholds are now read in transients, a wide ramp at 20 mV/us at codes 0, 16 and 31, then 14 mV windows at 5 mV/us about each code's estimate. The whole model bench takes about 3.3 minutes of wall time at tt, most of it the transistor prbs run.
+
+## 24. Low-pass as two equal sections
+
+With each band-pass section fitted as an equal first-order pole from the phase at 2 MHz (39 ns), the model's inp swung +-250 mV where the transistors swing about +-195 mV, and its falling edges crossed the threshold 60 ns early. Two effects were missing. R_HP against the low-pass resistors passes only 0.88 of each step above the high-pass corner, and the loaded ladder behaves as a slow and a fast pole (75 and 12 ns at tt), which is now fitted to inp over env at 1, 2 and 5 MHz with the loss taken out. Fed with the transistors' own env, the fitted filter followed inp within 13 mV rms.
+
+## 25. Detector droop right after a peak
+
+The model's env first drooped at the mean rate of 3.4 mV/ns over 221 ns, while the transistors' env falls at about 5.7 mV/ns in the first nanoseconds after a peak and slower later, as the first low-pass capacitor starts to feed it through its resistor. The model's env therefore rode 100 to 200 mV above the transistors' between peaks. The detector now holds only env's own capacitance (from the first 5 ns of a droop) and draws the first low-pass resistor's current (its value from env's input resistance at 200 MHz), with the follower's conductance in the same exact first-order step. The chip-width gap to the transistors at tt went from 45.7 to 7.2 ns.
+
+## 26. Schematic comparator off centre in the chain
+
+Since the comparator is drawn, its schematic carries no wire-load capacitors, and the whole chain on the schematic comparator gives chip-width errors of -101.5 to +110.6 ns at tt (latency 267 ns), against -37.3 to +41.4 ns on the extracted slicer (latency 342 ns). The rising-edge delay was centred on the extracted comparator, whose decision is 20 to 40 ns slower. Every row is held on the extracted slicer, so the schematic view of the comparator is not a chip-width reference.
