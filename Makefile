@@ -70,6 +70,11 @@ model-runs: all
 	    slow_cold 1.62 $(MODEL_RUNS)/bench_slow_cold/spec/model/slow_cold/parameters.txt \
 	    fast_hot  1.98 $(MODEL_RUNS)/bench_fast_hot/spec/model/fast_hot/parameters.txt
 
+# datasheet plots from the folders that model-runs filled
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/plots.py --runs $(MODEL_RUNS) --doc doc
+
 # ----------------------------------------------------------------------------
 # Calibration logic, placed and routed
 # ----------------------------------------------------------------------------
@@ -97,6 +102,8 @@ frames:
 	    tests/cases/frame_disturb.inc
 	tclsh scripts/frame.tcl -start 52e-6 -bits 8 -disturb 0.06 -phase $(DISTURB_OPPOSITE) \
 	    tests/cases/frame_disturb_opposite.inc
+	tclsh scripts/frame.tcl -start 52e-6 -bits 8 -disturb 0.06 -onset 24e-6 \
+	    tests/cases/frame_disturb_onset.inc
 
 DISTURB_PHASE ?= 100
 DISTURB_OPPOSITE ?= 280

@@ -350,8 +350,8 @@ hand, with behavioural models and with small ngspice decks of their own.
      - minor
      - None in the circuit. The disturbance row applies it from power-up,
        and the datasheet will state the limit.
-     - ``disturb`` and ``disturb_opposite``. A bench with the
-       disturbance switched on during idle is not built and is listed.
+     - ``disturb_onset`` at every corner switches the disturbance on
+       4 us after valid, with a dip first (printed, no row).
    * - 33
      - The trim code saturates at 0 or 31 with no flag.
      - minor

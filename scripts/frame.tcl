@@ -17,6 +17,7 @@ set options {
     {disturb.arg   0     "disturbance depth, 0 for none"}
     {rate.arg      500e3 "disturbance frequency (Hz)"}
     {phase.arg     0     "disturbance phase at t = 0 (degrees)"}
+    {onset.arg     0     "disturbance switched on at the first falling zero crossing after this time (s), 0 for power-up"}
 }
 set usage "frame.tcl ?options? OUTPUT"
 set command_line [join $argv { }]
@@ -66,6 +67,17 @@ set phase [expr {$option(phase) * $pi / 180.0}]
 set cycles [expr {floor(($option(start) * $omega + $phase) / $pi)}]
 set stop [expr {($cycles * $pi - $phase) / $omega}]
 
+# an onset falls where the disturbance turns negative, so a dip comes first
+set onset 0
+if {$option(onset) > 0} {
+    set turns [expr {ceil(($option(onset) * $omega + $phase - $pi) / (2 * $pi))}]
+    set onset [expr {($pi + 2 * $pi * $turns - $phase) / $omega}]
+    if {$onset >= $stop} {
+        puts stderr "frame.tcl: the onset lies after the disturbance stops"
+        exit 2
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
@@ -79,5 +91,10 @@ foreach {time value} $points {
 }
 puts $handle "+ )"
 puts $handle "vdisturb disturbance 0 sin(0 $option(disturb) $option(rate) 0 0 $option(phase))"
-puts $handle "vdisturb_gate disturbance_gate 0 pwl(0 1 [format %.6e $stop] 1 [format %.6e [expr {$stop + 1e-9}]] 0)"
+if {$onset > 0} {
+    puts $handle "vdisturb_gate disturbance_gate 0 pwl(0 0 [format %.6e $onset] 0 [format %.6e [expr {$onset + 1e-9}]] 1\
+ [format %.6e $stop] 1 [format %.6e [expr {$stop + 1e-9}]] 0)"
+} else {
+    puts $handle "vdisturb_gate disturbance_gate 0 pwl(0 1 [format %.6e $stop] 1 [format %.6e [expr {$stop + 1e-9}]] 0)"
+}
 close $handle
