@@ -67,30 +67,30 @@ module ravask_model #(
           hysteresis[code] = value;
           seen_hysteresis[code] = 1;
         end else begin
-          if (name == "vdd_nominal"     ) begin vdd_nominal      = value; index =  0; end
-          else if (name == "vref_nominal"    ) begin vref_nominal     = value; index =  1; end
-          else if (name == "ibias_nominal"   ) begin ibias_nominal    = value; index =  2; end
-          else if (name == "divider_ratio"   ) begin divider_ratio    = value; index =  3; end
-          else if (name == "follower_offset" ) begin follower_offset  = value; index =  4; end
-          else if (name == "follower_body"   ) begin follower_body    = value; index =  5; end
-          else if (name == "follower_gain"   ) begin follower_gain    = value; index =  6; end
-          else if (name == "sink_current"    ) begin sink_current     = value; index =  7; end
-          else if (name == "env_capacitance" ) begin env_capacitance  = value; index =  8; end
-          else if (name == "lowpass_slow_tau") begin lowpass_slow_tau = value; index =  9; end
-          else if (name == "lowpass_fast_tau") begin lowpass_fast_tau = value; index = 21; end
-          else if (name == "highpass_gain"   ) begin highpass_gain    = value; index = 22; end
-          else if (name == "ladder_resistance") begin ladder_resistance = value; index = 23; end
-          else if (name == "highpass_tau"    ) begin highpass_tau     = value; index = 10; end
-          else if (name == "floor_ratio"     ) begin floor_ratio      = value; index = 11; end
-          else if (name == "floor_slew"      ) begin floor_slew       = value; index = 12; end
-          else if (name == "vm_nominal"      ) begin vm_nominal       = value; index = 13; end
-          else if (name == "vm_supply"       ) begin vm_supply        = value; index = 14; end
-          else if (name == "vm_tau"          ) begin vm_tau           = value; index = 15; end
-          else if (name == "threshold_supply") begin threshold_supply = value; index = 16; end
-          else if (name == "fall_delay"      ) begin fall_delay       = value; index = 17; end
-          else if (name == "rise_delay"      ) begin rise_delay       = value; index = 18; end
-          else if (name == "reference_tau"   ) begin reference_tau    = value; index = 19; end
-          else if (name == "inject_step"     ) begin inject_step      = value; index = 20; end
+          if      (name == "vdd_nominal"      ) begin vdd_nominal       = value; index =  0; end
+          else if (name == "vref_nominal"     ) begin vref_nominal      = value; index =  1; end
+          else if (name == "ibias_nominal"    ) begin ibias_nominal     = value; index =  2; end
+          else if (name == "divider_ratio"    ) begin divider_ratio     = value; index =  3; end
+          else if (name == "follower_offset"  ) begin follower_offset   = value; index =  4; end
+          else if (name == "follower_body"    ) begin follower_body     = value; index =  5; end
+          else if (name == "follower_gain"    ) begin follower_gain     = value; index =  6; end
+          else if (name == "sink_current"     ) begin sink_current      = value; index =  7; end
+          else if (name == "env_capacitance"  ) begin env_capacitance   = value; index =  8; end
+          else if (name == "ladder_resistance") begin ladder_resistance = value; index =  9; end
+          else if (name == "lowpass_slow_tau" ) begin lowpass_slow_tau  = value; index = 10; end
+          else if (name == "lowpass_fast_tau" ) begin lowpass_fast_tau  = value; index = 11; end
+          else if (name == "highpass_gain"    ) begin highpass_gain     = value; index = 12; end
+          else if (name == "highpass_tau"     ) begin highpass_tau      = value; index = 13; end
+          else if (name == "floor_ratio"      ) begin floor_ratio       = value; index = 14; end
+          else if (name == "floor_slew"       ) begin floor_slew        = value; index = 15; end
+          else if (name == "vm_nominal"       ) begin vm_nominal        = value; index = 16; end
+          else if (name == "vm_supply"        ) begin vm_supply         = value; index = 17; end
+          else if (name == "vm_tau"           ) begin vm_tau            = value; index = 18; end
+          else if (name == "threshold_supply" ) begin threshold_supply  = value; index = 19; end
+          else if (name == "fall_delay"       ) begin fall_delay        = value; index = 20; end
+          else if (name == "rise_delay"       ) begin rise_delay        = value; index = 21; end
+          else if (name == "reference_tau"    ) begin reference_tau     = value; index = 22; end
+          else if (name == "inject_step"      ) begin inject_step       = value; index = 23; end
           else $fatal(1, "ravask_model: unknown parameter %s in %s", name, path);
           if (seen[index]) $fatal(1, "ravask_model: %s given twice in %s", name, path);
           seen[index] = 1;
@@ -200,8 +200,8 @@ module ravask_model #(
     end
     held = held_base - (inject === 1'b1 ? inject_step * vref / vref_nominal : 0.0);
 
-    // Comparator: a Schmitt trigger on the static thresholds of the code,
-    // each edge reaching data after its own delay. A decision that turns
+    // Comparator: a Schmitt trigger on the code's thresholds (read at
+    // 5 mV/us), each edge reaching data after its own delay. A decision that turns
     // back before its edge is out is lost, as in the output stage.
     comparator_in = (hold === 1'b1 ? held : inp) - inm;
     if (current_scale == 0.0) begin

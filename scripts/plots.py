@@ -95,7 +95,7 @@ def threshold_plot(folder, output):
         rising = [value + parameters[f"hysteresis_{code}"] * 1e3 for value, code in zip(falling, codes)]
         axis.plot(codes, falling, marker=".", color=colours[corner], label=f"{corner} falling")
         axis.plot(codes, rising, linestyle=":", color=colours[corner], label=f"{corner} release")
-    axis.axhspan(-112, -88, color="#eeeeee", zorder=0)
+    axis.axhspan(-112, -88, color="#eeeeee", zorder=0, label="threshold after trim, -100 +-12 mV")
     axis.set_xlabel("trim code")
     axis.set_ylabel("threshold - V_m (mV)")
     axis.legend(fontsize=6, ncol=3)
