@@ -60,12 +60,19 @@ proc figures_of {path expected} {
 # Shared fixture: supply, bias, enable
 # ----------------------------------------------------------------------------
 
-set fixture {
+# the bias outputs that a deck leaves free are loaded as by their blocks
+proc fixture {used} {
+    set text {
 vsupply    vdd 0 dc {vdd} ac 1
 vground    vss 0 0
 ibench     vdd ibias {ibias}
 venable    en 0 {vdd}
 xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
+}
+    foreach {output load} {ib_pd 100k ib_vm 100k ib_cmp 100k ib_dac 100k ib_bp 300k} {
+        if {$output ni $used} { append text [format "%-10s %s vss %s\n" r$output $output $load] }
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -105,14 +112,10 @@ exec sh -c {ngspice -b transistor.sp > transistor.log 2>&1; echo $? > transistor
 # ----------------------------------------------------------------------------
 
 # vm's load in the chain: R_HP string, floor divider and R_ref
-set figures [run_deck vm [string map [list @fixture@ $fixture @vdd@ $vdd @vdd_high@ [expr {$vdd + 0.05}]] {
+set figures [run_deck vm [string map [list @fixture@ [fixture {ib_vm}] @vdd@ $vdd @vdd_high@ [expr {$vdd + 0.05}]] {
 @fixture@
 xvm        vdd vss en ib_vm vm vm_buffer
 rload      vm vss 0.6meg
-rpd        ib_pd vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
-rbp        ib_bp vss 300k
 
 .control
 set num_threads=1
@@ -134,16 +137,12 @@ echo "vm_gain_1mhz = $&gain"
 # Divider: tap over coil at the carrier, detector attached
 # ----------------------------------------------------------------------------
 
-set figures [dict merge $figures [run_deck divider [string map [list @fixture@ $fixture] {
+set figures [dict merge $figures [run_deck divider [string map [list @fixture@ [fixture {ib_pd}]] {
 @fixture@
 vcoil      coil 0 dc 0 ac 1
 xdivider   coil tap vss divider
 xdetector  vdd vss ib_pd tap env peak_detector
 venv       env 0 1.0
-rvm        ib_vm vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
-rbp        ib_bp vss 300k
 
 .control
 set num_threads=1
@@ -176,15 +175,11 @@ echo \"tap_low_$name = \$&tap_low\"
 echo \"tap_high_$name = \$&tap_high\"
 "
 }
-set figures [dict merge $figures [run_deck follower [string map [list @fixture@ $fixture @sweeps@ $sweeps] {
+set figures [dict merge $figures [run_deck follower [string map [list @fixture@ [fixture {ib_pd}] @sweeps@ $sweeps] {
 @fixture@
 vtap       tap 0 0
 xdetector  vdd vss ib_pd tap env peak_detector
 venv       env 0 0.7
-rvm        ib_vm vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
-rbp        ib_bp vss 300k
 
 .control
 set num_threads=1
@@ -198,16 +193,13 @@ set num_threads=1
 
 # tap held, then dropped: env first falls at the sink current over its own
 # capacitance, then slower as the band-pass's capacitors follow it
-set figures [dict merge $figures [run_deck droop [string map [list @fixture@ $fixture @vm@ [dict get $figures vm_nominal]] {
+set figures [dict merge $figures [run_deck droop [string map [list @fixture@ [fixture {ib_pd ib_bp}] @vm@ [dict get $figures vm_nominal]] {
 @fixture@
 vtap       tap 0 pwl(0 1.5 3u 1.5 3.001u 0)
 xdetector  vdd vss ib_pd tap env peak_detector
 vvm        vm 0 @vm@
 vclamp     clamp 0 0
 xfilter    vdd vss env clamp vm inp ib_bp bandpass
-rvm        ib_vm vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
 
 .control
 set num_threads=1
@@ -243,16 +235,12 @@ foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
     append responses "echo \"real_$name = \$&real_$name\"\necho \"imag_$name = \$&imag_$name\"\n"
     lappend response_names real_$name imag_$name
 }
-set figures [dict merge $figures [run_deck bandpass [string map [list @fixture@ $fixture @vm@ [dict get $figures vm_nominal] @responses@ $responses] {
+set figures [dict merge $figures [run_deck bandpass [string map [list @fixture@ [fixture {ib_bp}] @vm@ [dict get $figures vm_nominal] @responses@ $responses] {
 @fixture@
 venv       env 0 dc 1.0 ac 1
 vvm        vm 0 @vm@
 vclamp     clamp 0 0
 xfilter    vdd vss env clamp vm inp ib_bp bandpass
-rpd        ib_pd vss 100k
-rvm        ib_vm vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
 
 .control
 set num_threads=1
@@ -266,7 +254,7 @@ echo "floor_ratio = $&floor_ratio"
 # inp forced 60 mV below and above the floor and 100 mV above V_m: the
 # injector's current and R_HP
 set floor_level [expr {[dict get $figures floor_ratio] * [dict get $figures vm_nominal]}]
-set figures [dict merge $figures [run_deck floor [string map [list @fixture@ $fixture \
+set figures [dict merge $figures [run_deck floor [string map [list @fixture@ [fixture {ib_bp}] \
         @vm@ [dict get $figures vm_nominal] @below@ [expr {$floor_level - 0.06}] \
         @above@ [expr {$floor_level + 0.06}] @over@ [expr {[dict get $figures vm_nominal] + 0.1}]] {
 @fixture@
@@ -275,10 +263,6 @@ vvm        vm 0 @vm@
 vclamp     clamp 0 0
 xfilter    vdd vss env clamp vm inp ib_bp bandpass
 vinp       inp 0 @below@
-rpd        ib_pd vss 100k
-rvm        ib_vm vss 100k
-rcmp       ib_cmp vss 100k
-rdac       ib_dac vss 100k
 
 .control
 set num_threads=1
@@ -303,7 +287,7 @@ echo "current_over = $&current_over"
 # Thresholds come from transients, because a DC sweep of the Schmitt trigger
 # loses its state at every point in the simulator's HSPICE mode. Near each
 # trip point inp is ramped at 5 mV/us, the trim bench's rate.
-set slicer_fixture [string map [list @fixture@ $fixture @vm@ [dict get $figures vm_nominal]] {
+set slicer_fixture [string map [list @fixture@ [fixture {ib_cmp ib_dac}] @vm@ [dict get $figures vm_nominal]] {
 @fixture@
 vvm        vm 0 @vm@
 vreference vref 0 {vref}
@@ -318,9 +302,6 @@ vt4        trim4 0 @trim4@
 xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
 xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 xload      data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
-rpd        ib_pd vss 100k
-rvm        ib_vm vss 100k
-rbp        ib_bp vss 300k
 }]
 
 # pwl text from {time value ...}
@@ -375,25 +356,31 @@ echo \"$rising = \$&$rising\"
     return $lines
 }
 
-# first pass at codes 0, 16 and 31: wide ramps at 20 mV/us
-set anchors {0 16 31}
-set wide {0 -0.02 1e-6 -0.02 10e-6 -0.2 19e-6 -0.02 20e-6 -0.02}
-lassign [segments $slicer_fixture $vdd $anchors 20e-6 [list $wide $wide $wide]] deck inp starts
-set names {}
-foreach code $anchors { lappend names [list coarse_falling_$code coarse_rising_$code] }
-set expected [concat {*}$names]
-set figures [dict merge $figures [run_deck anchors "$deck
+# runs a deck of segments and reads both trip points of each
+proc ramp_deck {name deck inp stop starts names falling_from rising_from} {
+    global cells vdd
+    return [run_deck $name "$deck
 vinp       inp vm [pwl $inp]
 .include $cells
 
 .control
 set num_threads=1
 save v(xslicer.decision) v(inp) v(vm)
-tran 2n [expr {[llength $anchors] * 20e-6}] 0 20n
+tran 2n $stop 0 20n
 let difference = v(inp) - v(vm)
-[trip_measures $starts $names $vdd 1e-6 10e-6]
+[trip_measures $starts $names $vdd $falling_from $rising_from]
 .endc
-" $expected]]
+" [concat {*}$names]]
+}
+
+# first pass at codes 0, 16 and 31: wide ramps at 20 mV/us
+set anchors {0 16 31}
+set wide {0 -0.02 1e-6 -0.02 10e-6 -0.2 19e-6 -0.02 20e-6 -0.02}
+lassign [segments $slicer_fixture $vdd $anchors 20e-6 [list $wide $wide $wide]] deck inp starts
+set names {}
+foreach code $anchors { lappend names [list coarse_falling_$code coarse_rising_$code] }
+set figures [dict merge $figures [ramp_deck anchors $deck $inp [expr {[llength $anchors] * 20e-6}] \
+    $starts $names 1e-6 10e-6]]
 
 # Second pass at every code: 14 mV windows about the first pass's estimate,
 # reaching further where a slow comparator trips late on a fast ramp. The
@@ -421,18 +408,8 @@ lassign [segments $slicer_fixture $vdd $codes 7.5e-6 $points] deck inp starts
 set supply_start [lindex $starts end]
 set deck [string map [list "vsupply    vdd 0 dc {vdd} ac 1" \
     "vsupply    vdd 0 [pwl [list 0 $vdd [expr {$supply_start - 0.5e-6}] $vdd $supply_start [expr {$vdd + 0.05}]]]"] $deck]
-set figures [dict merge $figures [run_deck thresholds "$deck
-vinp       inp vm [pwl $inp]
-.include $cells
-
-.control
-set num_threads=1
-save v(xslicer.decision) v(inp) v(vm)
-tran 2n [expr {[llength $codes] * 7.5e-6}] 0 20n
-let difference = v(inp) - v(vm)
-[trip_measures $starts $names $vdd 1.1e-6 4.2e-6]
-.endc
-" [concat {*}$names]]]
+set figures [dict merge $figures [ramp_deck thresholds $deck $inp [expr {[llength $codes] * 7.5e-6}] \
+    $starts $names 1.1e-6 4.2e-6]]
 
 # ----------------------------------------------------------------------------
 # Comparator: inject step, edge delays, reference time constant

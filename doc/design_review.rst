@@ -98,9 +98,10 @@ it. Bench names are those of ``signoff/ravask.toml``.
        which the comparator just trips.
      - minor
      - A finish step adds one, saturating at 31.
-     - In ``rtl/ravask_cal.sv``. The logic's self-checking bench with the
-       threshold half an LSB on each side of a code boundary is not built
-       yet and is listed in ``signoff/pending``.
+     - In ``rtl/ravask_cal.sv``. The ``logic`` bench puts the true
+       threshold half an LSB on each side of every code boundary and
+       checks the code found (row logic_bench); the planted fault
+       finish_wraps fails it.
    * - 9
      - Hysteresis set by device ratios rises with temperature, to 46 to
        48 mV at 85 C.
@@ -116,7 +117,8 @@ it. Bench names are those of ``signoff/ravask.toml``.
        detector.
      - minor
      - Budget restated. The hysteresis fault reruns only the short ``trim``
-       bench.
+       bench. The model bench runs its own transistor prbs in parallel with
+       its block benches, and its fault reruns it at three corners.
      - CI wall time is recorded in the README with the run.
 
 2. Second review of the plan
@@ -261,9 +263,8 @@ their layouts, unless they say otherwise.
      - minor
      - A sixth trial tries code 0 when the search ends there. Other codes
        go up by one at once.
-     - An Icarus run of the logic against a comparator model for every
-       lowest tripping code from 0 to 32 (design notes, section 16). The
-       self-checking logic bench is not built yet and is listed.
+     - The ``logic`` bench, with the boundaries 0/1 and 30/31 and the
+       tables where every code or no code trips (row logic_bench).
 
 4. Reviews of the changes of this landing
 ==========================================

@@ -141,3 +141,7 @@ The model's env first drooped at the mean rate of 3.4 mV/ns over 221 ns, while t
 ## 26. Schematic comparator off centre in the chain
 
 Since the comparator is drawn, its schematic carries no wire-load capacitors, and the whole chain on the schematic comparator gives chip-width errors of -101.5 to +110.6 ns at tt (latency 267 ns), against -37.3 to +41.4 ns on the extracted slicer (latency 342 ns). The rising-edge delay was centred on the extracted comparator, whose decision is 20 to 40 ns slower. Every row is held on the extracted slicer, so the schematic view of the comparator is not a chip-width reference.
+
+## 27. A circuit fault seen through the model
+
+A slip in a block reaches the model through the parameters that its block benches measure, and the transistor run of the same bench carries it too, so model_agreement cannot catch it. The project row model_droop holds the model's own droop (env's mean fall over the two carrier periods after the follower stops, by the model's equations) to the 3 mV/ns that the detector needs with the band-pass attached. The clean design gives 3.61, 3.29 and 3.93 mV/ns at tt, slow_cold and fast_hot. With one sink unit off its mirror (tests/faults/sink_unit_off_mirror.patch on a copy) the model bench gave 2.74 mV/ns at slow_cold, while model_agreement stayed at 16.1 ns.
