@@ -1,6 +1,6 @@
 # ravask
 
-ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.7 V_m, so the first dips after idle carrier cannot drag the high-pass baseline far down. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. The comparator and the trim DAC (the slicer) are drawn by Magic scripts and every transistor bench simulates them from their extracted layouts.
+ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.7 V_m, so the first dips after idle carrier cannot drag the high-pass baseline far down. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. The comparator and the trim DAC (the slicer) are drawn by Magic scripts and every transistor bench simulates them from their extracted layouts. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
@@ -95,7 +95,22 @@ The block's pins are listed below. Logic levels are 0 and vdd.
 
 A bit of 1 is sent as a full-carrier chip followed by a dip chip, and a 0 as the reverse. A frame starts with the 8-bit alternating preamble 1010 1010, sent no earlier than 25 us after en rises, so that the 5 us high-pass settles from the idle level to the mean of the data. Bit errors and chip widths are judged on the payload that follows. Chip widths are measured edge by edge against the sent pattern, and a missing or extra edge gives a width error of hundreds of ns.
 
-## 5. Sources
+## 5. Views
+
+The receiver ships in the views below. The datasheet (`doc/datasheet.md`) describes each of them.
+
+| View | Where | Made by |
+|---|---|---|
+| Schematic and symbol of each leaf cell | `cells/*.sch`, `cells/*.sym` | xschem; netlists in build/netlist by `make netlists` |
+| Upper level | `spice/ravask.spice` | hand-written SPICE |
+| Layout of the comparator and the trim DAC | `layout/*.tcl`, pictures in `doc/layout_*.png` | Magic scripts; GDS in build/layout by `make layout` |
+| Extracted netlist of the slicer | build/extracted | signoff, from the layouts (capacitance only) |
+| Calibration logic | `rtl/ravask_cal.sv` | SystemVerilog |
+| Synthesised and routed logic | `flow/`, picture in `doc/logic_layout.png` | `make flow` (Yosys and OpenROAD-flow-scripts, sky130hd); outputs in build/flow |
+| Real-number model | `model/ravask_model.sv` | SystemVerilog with `rtl/ravask_cal.sv` inside; parameters from the model bench at each corner |
+| Datasheet | `doc/datasheet.md`, plots made by `make plots` | |
+
+## 6. Sources
 
 | Folder | Contents |
 |---|---|
@@ -103,8 +118,10 @@ A bit of 1 is sent as a full-carrier chip followed by a dip chip, and a 0 as the
 | layout | Magic scripts that draw the comparator and the trim DAC |
 | spice | upper level `ravask.spice` |
 | rtl | `ravask_cal.sv`, the calibration logic |
-| benches | ngspice decks, the shared whole-chain fixture, the trim search and the corner-crossing configuration |
-| scripts | frame generator and the measurement scripts (Tcl) |
-| tests | measurement tests, generated stimuli in `cases`, planted faults in `faults` |
+| model | `ravask_model.sv`, the real-number model |
+| flow | configuration, constraints and run script of the OpenROAD flow of ravask_cal |
+| benches | ngspice decks, the shared whole-chain fixture, the trim search, the model bench (`model.tcl` with `model_tb.sv`), the logic bench (`logic.sh` with `logic_tb.sv`) and the corner-crossing configuration |
+| scripts | frame generator, measurement scripts (Tcl), model parameter fits, the 4,096-bit model runs and the plot generator |
+| tests | measurement tests, stimuli and parameter files the project writes in `cases` (the `flow_*` files come from a flow run of ravask_cal, the route metrics edited to hold 3 DRC and 2 antenna violations), planted faults in `faults` |
 | signoff | sign-off configurations (`ravask.toml` for the whole receiver, `slicer.toml` for the drawn cells), the locked limits and the pending list |
-| doc | design review table, design notes and layout plots (made by `scripts/layout_png.py`) |
+| doc | datasheet, 4,096-bit model runs, design review table, design notes and plots (`scripts/layout_png.py`, `scripts/plots.py`) |
