@@ -352,7 +352,10 @@ hand, with behavioural models and with small ngspice decks of their own.
      - None in the circuit. The disturbance row applies it from power-up,
        and the datasheet will state the limit.
      - ``disturb_onset`` at every corner switches the disturbance on
-       4 us after valid, with a dip first (printed, no row).
+       4 us after valid, with a dip first (project row
+       disturbance_onset). No transition, lowest inp -71.4, -65.6 and
+       -78.7 mV at tt, slow_cold and fast_hot (``signoff sim``, one run
+       each).
    * - 33
      - The trim code saturates at 0 or 31 with no flag.
      - minor
