@@ -15,7 +15,7 @@ ravask is the downlink ASK demodulator of an inductively powered implant SoC on 
 
 ## 1. Results
 
-The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on 2026-12-23 on the sources of this landing, which ended SIGNOFF OPEN. The comparator and the trim DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the other five leaf cells from their schematic netlists, with ravask_cal in Icarus through d_cosim. signoff writes "on the schematic" for a row whose bench holds any schematic cell, so the View column says which cells were extracted.
+The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit 3524854 (2026-12-23), which ended SIGNOFF PASS. The comparator and the trim DAC are simulated from their extracted layouts (capacitance only) in every bench that holds them, and the other five leaf cells from their schematic netlists, with ravask_cal in Icarus through d_cosim. signoff writes "on the schematic" for a row whose bench holds any schematic cell, so the View column says which cells were extracted, and which rows judge the model, the logic or the routed logic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -29,18 +29,20 @@ The table below is the specification table of `signoff run signoff/ravask.toml` 
 | Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met on the schematic | slicer extracted, rest schematic |
 | Supply current, bench bias included | at most 70 | 35.881 | uA | tt | 35.881 | 35.881 | met on the schematic | slicer extracted, rest schematic |
 | Phase margin of the flipped-voltage-follower loop | at least 45 | 60.17 | deg | fast_hot | 60.17 | 73.747 | met on the schematic | schematic |
-| Model chip-width error against the transistors at the same corner | at most 40 |  | ns |  |  |  | not measured |  |
-| Self-checking bench of the calibration logic around the model | at most 0 |  | checks |  |  |  | not measured |  |
-| Outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |  |
-| Worst setup slack, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Detailed-route and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |  |
-| Bit errors at 15% depth, from the model | at most 0 |  | bits |  |  |  | not measured (stretch) |  |
+| Model chip-width error against the transistors at the same corner | at most 40 | 22.23 | ns | fast_hot | 7.24 | 22.23 | met on the schematic | model against slicer extracted, rest schematic |
+| Self-checking bench of the calibration logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met | logic with the model, Icarus |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | logic, Icarus |
+| Worst setup slack, slow Liberty corner, 5% derate | at least 0 | 9.532 | ns | tt | 9.532 | 9.532 | met | routed logic |
+| Worst hold slack, fast Liberty corner, 5% derate | at least 0 | 0.103 | ns | tt | 0.103 | 0.103 | met | routed logic |
+| Detailed-route and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
+| Bit errors at 15% depth, from the model | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) | model |
 | Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 5 | bits | tt | 5 | 5 | missed on the schematic (stretch) | slicer extracted, rest schematic |
 | Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
+| Output transitions in 30 us of idle carrier, 6% disturbance switched on after calibration | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic | slicer extracted, rest schematic |
 | Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80259 |  | fast_hot | 0.80242 | 0.80259 | met on the schematic | schematic |
 | Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.492 | mV/ns | slow_cold | 3.492 | 3.694 | met on the schematic | schematic |
 | Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | 0.0043 | ns | fast_hot | -0.003 | 0.0043 | met | extracted |
+| Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.287 | mV/ns | slow_cold | 3.287 | 3.93 | met on the schematic | model |
 
 The drawn cells are judged alone by `signoff run signoff/slicer.toml`, which ended SIGNOFF PASS in the same run: zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match and the extracted netlist for both cells (comparator 28,123 um2, trim DAC 1,286 um2), the planted layout fault caught, and the row below.
 
@@ -54,11 +56,14 @@ The same run printed the figures below, which the design targets and the review 
 |---|---|---|---|
 | worst chip-width error of the first eight payload bits | +41.4 ns | +47.1 ns | +42.1 ns |
 | trimmed threshold, 30 mismatch samples | -100.36 to -98.37 mV | -101.65 to -99.68 mV | -100.70 to -96.37 mV |
-| lowest inp under the 6% disturbance | -71.5 mV | -66.0 mV | -78.8 mV |
+| lowest inp under the 6% disturbance, from power-up and switched on after calibration | -71.5, -71.4 mV | -66.0, -65.6 mV | -78.8, -78.7 mV |
 | trim code without and with 50 mV p-p of 1 MHz supply ripple | 21, 21 | 18, 18 | 27, 26 |
 | hysteresis with codes 0 and 31 forced | 34.1, 38.5 mV | 32.9, 37.7 mV | 36.0, 41.7 mV |
+| model chip-width error, transistor chip-width error | -44.5 to +39.0, -37.3 to +41.4 ns | -35.0 to +40.0, -42.3 to +47.1 ns | -73.0 to +58.5, -50.8 to +58.5 ns |
 
-Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending`, which CI prints. The main gaps are the real-number model, the logic's bench, reset test and OpenROAD flow, the model and logic faults, and the datasheet. The stretch row at 2 Mb/s is missed with 5 bit errors, and the ripple at inp stays above half the hysteresis after three attempts (`doc/design_notes.md`, section 18).
+Every planted fault was caught in the same run. The comparator's feedback steering tied off fails hysteresis, one detector sink unit off its mirror fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench. A trim DAC unit on the wrong bit in the layout fails LVS in `slicer.toml`. The 4,096-bit model runs of `make model-runs` are recorded in `doc/model_runs.md`: no bit error at any corner, depth or supply ripple.
+
+Three items stay in `signoff/pending`, which CI prints, and none of them fails a row. The ripple at inp stays above half the hysteresis after three recorded attempts (`doc/design_notes.md`, section 18). The hysteresis read at 50 mV/us differs from that at 5 mV/us by 10.3 mV, more than the 1 mV that review finding 7 set, because the drawn comparator is slow on a small overdrive. The trim code saturates at 0 or 31 with no flag (review finding 33), which would need a new output of ravask_cal. The stretch row at 2 Mb/s is missed with 5 bit errors.
 
 ## 2. Set-up and commands
 
@@ -71,7 +76,9 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time, most of it the prbs run at tt on one core. The last clean-clone run of `bash .ci/run` took 21 min 11 s of wall time and about 133 min of CPU time on 8 cores (an earlier one on the same design took 17 min 50 s). The corner crossings are run by hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (`doc/design_notes.md`, section 20).
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 29 min 9 s of wall time and about 138 min of CPU time on 8 cores, while `make model-runs` shared the machine for its first 14 minutes. The corner crossings are run by hand with `signoff sim benches/crossings.toml BENCH --corner NAME` (`doc/design_notes.md`, section 20).
+
+Three more targets make what CI does not. `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 
 ## 3. Pins
 

@@ -1,0 +1,225 @@
+# ravask: 13.56 MHz ASK downlink demodulator for SKY130
+
+## 1. Description
+
+ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.7 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
+
+Process and mismatch move the thresholds, so the comparator trims itself at power-up. The calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by 100 mV through a MIM ratio off the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips.
+
+```
+ coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
+                                           floor clamp | clamp    |  inm: R_ref, C_ref  ^
+                                         vm -----+----------------+  held: C_H, C_inj   |
+                                          ^                       |  settle, inject     +-[trim_dac]- trim[4:0]
+                                   [vm_buffer]             vref --+
+ ibias -[bias]- cascoded outputs to peak_detector, vm_buffer, comparator, trim_dac, bandpass
+
+ [ravask_cal]  clk, en, comp (= data)  ->  settle, clamp, hold, inject, trim[4:0], valid
+```
+
+The receiver ships in the views listed below.
+
+| View | Files |
+|---|---|
+| Schematic and symbol of each leaf cell | cells/*.sch, cells/*.sym |
+| Upper level | spice/ravask.spice |
+| Layout of the slicer (comparator and trim DAC) | layout/comparator.tcl, layout/trim_dac.tcl (Magic scripts) |
+| Extracted slicer | made by signoff from the layouts (capacitance only) |
+| Calibration logic | rtl/ravask_cal.sv |
+| Synthesised and routed logic | flow/run.sh with flow/config.mk and flow/ravask_cal.sdc |
+| Real-number model | model/ravask_model.sv, with rtl/ravask_cal.sv inside |
+
+## 2. Pins
+
+The hard block's pins are listed below. Logic levels are 0 and vdd.
+
+| Pin | Direction | Description |
+|---|---|---|
+| coil | analog in | coil node, 13.56 MHz, 2 V peak about vss |
+| vdd, vss | supply | 1.62 V to 1.98 V, ground |
+| vref | analog in | 1.2 V bench reference, loaded only by the injection driver |
+| ibias | current in | 2 uA bias current, sourced into the pin from vdd |
+| en | in | enable; every current is off while en is low |
+| clamp | in | from ravask_cal; clamps inp to V_m in the first settle step and keeps the floor clamp off |
+| hold | in | from ravask_cal; connects the comparator's input gate to the held node instead of inp |
+| settle | in | from ravask_cal; ties inm and the held node to V_m |
+| inject | in | from ravask_cal; steps the held node down by 100 mV |
+| trim0 to trim4 | in | from ravask_cal; comparator trim code |
+| data | out | recovered chips, 1 for full carrier |
+
+ravask_cal's pins are listed below.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | 3.39 MHz clock (295 ns) |
+| en | in | enable, asynchronous; reset while low |
+| comp | in | the data pin, through a two-flop synchroniser |
+| settle, clamp, hold, inject | out | to the hard block |
+| trim[4:0] | out | trim code, held from valid until en falls |
+| valid | out | calibration done and data valid |
+
+## 3. Operating conditions
+
+The receiver is specified over the conditions below. The bench coil is an AM source behind 341 Ohm into a parallel tank of 1 uH and 137.8 pF (Q = 4, envelope time constant 94 ns).
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.62 V to 1.98 V |
+| Temperature | 0 C to 85 C |
+| Carrier | 13.56 MHz, 2 V peak at full carrier |
+| Modulation | 25% depth, (A - B) / (A + B), Manchester at 1 Mb/s |
+| Bias | 2 uA into ibias, 1.2 V on vref |
+| Calibration clock | 3.39 MHz |
+
+The corners that every row is held at are listed below.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| slow_cold | ss | 1.62 V | 0 C | high |
+| fast_hot | ff | 1.98 V | 85 C | low |
+
+## 4. Electrical characteristics
+
+The characteristics below come from the clean-clone run of `bash .ci/run` on commit 3524854 (2026-12-23), in which `signoff run signoff/ravask.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted slicer" means that the comparator and the trim DAC are simulated from their extracted layouts (capacitance only) and the other leaf cells from their schematics, with ravask_cal in Icarus through d_cosim. Limits are the specification's, except the rows marked project, which the design adds.
+
+| Parameter | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|
+| Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted slicer |
+| Chip-width error at 1 Mb/s | -50.8 | -37.3 to +41.4 | +58.5 | ns | +-125 | extracted slicer |
+| Falling threshold after trim, relative to V_m, with mismatch | -101.65 | -100.36 to -98.37 | -96.37 | mV | -112 to -88 | extracted slicer |
+| Falling threshold before trim (code 16), with mismatch | -132.71 | -119.12 to -98.28 | -92.22 | mV | printed | extracted slicer |
+| Hysteresis after calibration | 36.17 | 37.37 | 41.25 | mV | 25 to 55 | extracted slicer |
+| Hysteresis at codes 0 and 31 | 32.9 | 34.1 and 38.5 | 41.7 | mV | 25 to 55 (project) | extracted slicer |
+| Output transitions, 6% disturbance at 500 kHz from power-up, 30 us after valid | 0 | 0 | 0 | edges | 0 | extracted slicer |
+| Lowest inp - V_m under that disturbance | -78.8 | -71.5 | -66.0 | mV | | extracted slicer |
+| Output transitions, disturbance switched on after calibration | 0 | 0 | 0 | edges | 0 (project) | extracted slicer |
+| Calibration time, en to valid | 20.15 | 20.15 | 20.15 | us | 25 | extracted slicer with the logic |
+| Supply current, bias included | | 35.9 | | uA | 70 (tt) | extracted slicer |
+| Phase margin of the V_m loop | 60.2 | 67.6 | 73.7 | deg | 45 | schematic |
+| Divider ratio at 13.56 MHz | 0.8024 | 0.8024 | 0.8026 | | 0.784 to 0.816 (project) | schematic |
+| Detector droop, band-pass attached | 3.49 | 3.69 | 3.69 | mV/ns | 3 (project) | schematic |
+| Rising-edge delay of the output stage | 105.4 | 108.8 | 127.2 | ns | | extracted |
+| Delay after a 900 ns low less that after a 300 ns low | -0.003 | 0.000 | +0.004 | ns | +-5 (project) | extracted |
+| Latency, sent transition to data | 319 | 342 | 378 | ns | | extracted slicer |
+| Bit errors at 2 Mb/s, tt | | 5 | | bits | 0 (stretch, missed) | extracted slicer |
+| Hysteresis of the slicer alone at code 16 | 34.7 | | 39.8 | mV | 25 to 55 | extracted |
+| Model chip-width gap to the transistors | 7.2 | 7.2 | 22.2 | ns | 40 | model |
+| Bit errors at 15% depth | 0 | 0 | 0 | bits | 0 (stretch) | model |
+| Model droop over two carrier periods | 3.29 | 3.61 | 3.93 | mV/ns | 3 (project) | model |
+| Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
+| Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
+
+The trim code found was 21, 18 and 27 at tt, slow_cold and fast_hot, and the same with 50 mV p-p of 1 MHz supply ripple except 26 at fast_hot. Noise is not simulated in transient; ngspice's devices are silent there.
+
+## 5. Frame format and timing
+
+A bit of 1 is sent as a full-carrier chip followed by a dip chip, and a 0 as the reverse, each chip 500 ns. A frame must start with the 8-bit alternating preamble 1010 1010, sent no earlier than 25 us after en rises, so that the 5 us high-pass settles from the idle level to the mean of the data. Bit errors and chip widths are judged on the payload that follows. The chip-width error of a pulse is its width at data less the sent width, with the output edges paired in order with the sent transitions.
+
+The figures below are from the same run, at tt unless given as a range over the corners.
+
+| Quantity | Value |
+|---|---|
+| Chip width error, 500 ns low and high chips (tt) | -37.3 ns, +36.0 ns |
+| Chip width error, 1000 ns low and high chips (tt) | +12.4 ns, +14.9 ns |
+| Chip width error, first eight payload bits | +41.4, +47.1 and +42.1 ns at tt, slow_cold and fast_hot |
+| Latency from a sent transition to data | 342 ns (319 to 378 ns over the corners) |
+| Preamble | 8 bits, 1010 1010, at least 25 us after en |
+
+The waveforms below are a stretch of the payload at tt, from the transistor run of the model bench in `make model-runs` (extracted slicer, commit 92179a6). inp is shown against V_m with the falling threshold and the release of the calibrated code.
+
+![Coil, inp against V_m and both thresholds, and data at tt](chain_tt.png)
+
+The 6% disturbance at 500 kHz may be present from power-up or start during idle carrier. From power-up the clamp's release stores part of it on the high-pass, and the bench tries a crest and a trough at the release. Switched on 4 us after valid with a dip first, it took inp no lower than -71.4, -65.6 and -78.7 mV at tt, slow_cold and fast_hot, against trimmed thresholds no higher than -96.37 mV, and data did not move.
+
+## 6. Calibration sequence
+
+ravask_cal starts when en rises and runs the steps below on clk. Each trial sets its bit, releases settle, asserts inject, reads comp four cycles into the step and clears the bit if comp tripped. The search ends on the highest code that holds, so the finish step adds one, saturating at 31. When every trial tripped, code 0 gets a trial of its own and stays if it trips.
+
+| Step | Cycles | Outputs |
+|---|---|---|
+| reset (en low) | | settle = clamp = hold = 1, inject = 0, trim = 10000, valid = 0 |
+| settle | 16 | inp clamped to V_m, inm and the held node tied to V_m |
+| trial, bits 4 to 0 | 8 each | trial bit set, inject for six cycles, comp read, settle between trials |
+| finish | 1, or 8 when every trial tripped | lowest tripping code |
+| wait | 10 | the band-pass runs free so that a disturbance stored at the clamp's release decays |
+| done | | hold = settle = 0, valid = 1, trim held until en falls |
+
+valid rises 20.1 us after en, or 22.2 us when code 0 gets its own trial. The synchronisers add two cycles to the reset release.
+
+## 7. Model
+
+model/ravask_model.sv is the real-number model of the hard block with ravask_cal inside. Its coil port carries the instantaneous coil voltage, not its amplitude, because the detector's half-wave recharge and droop set both the ripple at inp and the envelope's falling edge, and these move the chip widths and the disturbance margin by tens of ns and mV. An amplitude port would need that ripple modelled again at each corner. vdd is a real, so that supply ripple reaches V_m and the thresholds. The model steps every 0.5 ns. Each block is one section of equations, listed below with the parameters that the model bench measures at each corner.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| divider | tap = divider_ratio * coil | divider_ratio (ac at 13.56 MHz, detector attached) |
+| detector | C dv/dt = g_f (tap - v_t(env) - env) - I_sink - (env - lp1) / R_1, with g_f = k * overdrive and v_t = offset + body * env, solved as an exact first-order step | follower_gain k, follower_offset, follower_body (DC at two env levels), sink_current, env_capacitance (first 5 ns of a droop), ladder_resistance R_1 (env's input resistance at 200 MHz) |
+| low-pass | lp1 and lp2 as exact first-order steps | lowpass_slow_tau, lowpass_fast_tau (fitted to inp over env at 1, 2 and 5 MHz) |
+| high-pass | inp - V_m decays with highpass_tau and takes highpass_gain of each step of lp2 | highpass_tau, highpass_gain (inp over env at 20 and 200 kHz) |
+| clamp and floor | inp = V_m while clamp is high; below floor_ratio * V_m, inp rises at floor_slew | floor_ratio, floor_slew (injector current over C_HP) |
+| V_m | V_m follows vm_nominal + vm_supply * (vdd - vdd_nominal) through vm_tau | vm_nominal, vm_supply, vm_tau (op at vdd and vdd + 50 mV, gain at 1 MHz) |
+| reference | inm = V_m while settle is high, else follows V_m through reference_tau | reference_tau (step of V_m) |
+| comparator | data falls fall_delay after inp - inm crosses threshold_falling[trim], rises rise_delay after it crosses that plus hysteresis[trim]; while hold is high the held node stands in for inp, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps), threshold_supply, fall_delay and rise_delay (1.5 mV/ns ramps), inject_step |
+
+The table below lists the parameters that the model bench measured at each corner in the runs of `make model-runs` recorded in doc/model_runs.md (commit 92179a6). Thresholds are relative to inm and shown at three of the 32 codes.
+
+| Parameter | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| divider_ratio |  | 0.7997 | 0.7995 | 0.7998 |
+| follower_gain | mA/V^2 | 1.050 | 1.172 | 0.825 |
+| follower_offset | V | 0.110 | 0.168 | 0.018 |
+| follower_body |  | 0.165 | 0.163 | 0.167 |
+| sink_current | uA | 6.05 | 5.91 | 6.12 |
+| env_capacitance | pF | 0.905 | 1.002 | 0.816 |
+| ladder_resistance | kOhm | 59.1 | 63.9 | 54.1 |
+| lowpass_slow_tau | ns | 75.1 | 93.4 | 60.3 |
+| lowpass_fast_tau | ns | 11.6 | 13.8 | 8.8 |
+| highpass_gain |  | 0.883 | 0.881 | 0.885 |
+| highpass_tau | us | 5.75 | 7.06 | 4.61 |
+| floor_ratio |  | 0.70 | 0.70 | 0.70 |
+| floor_slew | mV/us | 232 | 113 | 411 |
+| vm_nominal | V | 0.897 | 0.843 | 0.946 |
+| vm_supply | V/V | 0.412 | 0.405 | 0.411 |
+| vm_tau | ns | 532 | 640 | 427 |
+| reference_tau | us | 5.19 | 6.25 | 4.26 |
+| inject_step | mV | 100.1 | 101.2 | 99.8 |
+| threshold_supply | mV/V | -3.4 | -5.3 | -1.5 |
+| fall_delay | ns | 36.9 | 41.4 | 33.6 |
+| rise_delay | ns | 183.1 | 200.2 | 187.3 |
+| threshold_falling_0 | mV | -146.7 | -138.8 | -165.0 |
+| hysteresis_0 | mV | 34.8 | 33.0 | 39.3 |
+| threshold_falling_16 | mV | -109.4 | -103.6 | -122.9 |
+| hysteresis_16 | mV | 37.1 | 35.7 | 41.4 |
+| threshold_falling_31 | mV | -80.0 | -75.9 | -89.3 |
+| hysteresis_31 | mV | 39.1 | 38.2 | 42.6 |
+
+The model bench runs the model on the prbs frame and on the same frame at 15% depth, and the transistors (extracted slicer) on the prbs frame, at the corner it runs at. The table below gives its figures from the clean-clone run of `bash .ci/run` on commit 3524854 (2026-12-23). The gap is the larger of the differences between the least and between the greatest chip-width errors of the model and the transistors, and the pulse difference is the largest difference of one pulse against the same pulse.
+
+| Corner | Model chip-width error | Transistor chip-width error | Gap | Pulse difference | Trim code, model and transistors | Bit errors at 15% depth |
+|---|---|---|---|---|---|---|
+| tt | -44.5 to +39.0 ns | -37.3 to +41.4 ns | 7.2 ns | 40.6 ns | 21, 21 | 0 |
+| slow_cold | -35.0 to +40.0 ns | -42.3 to +47.1 ns | 7.3 ns | 39.1 ns | 18, 18 | 0 |
+| fast_hot | -73.0 to +58.5 ns | -50.8 to +58.5 ns | 22.2 ns | 57.6 ns | 27, 27 | 0 |
+
+The model runs 4,096-bit PRBS15 payloads in about 4.5 minutes each. At every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without, no bit was in error, and the chip-width errors stayed within -85.5 to +67.5 ns at 25% depth and -162 to +174.5 ns at 15% depth (doc/model_runs.md). The histogram below shows the runs without ripple.
+
+![Chip-width error histograms of the 4,096-bit model runs](chip_histogram.png)
+
+The trimmed thresholds against code that the model uses are shown below, with the threshold row's band.
+
+![Comparator thresholds against trim code](threshold_code.png)
+
+## 8. Layout
+
+The slicer is drawn by two Magic scripts with the kit's device generators. The input pair, the mirror and the DAC units are in common-centroid rows with dummies at both ends, inside tap rings. The comparator covers 28,123 um2 and the trim DAC 1,286 um2. Both pass the kit's KLayout DRC deck and Magic's full rules with zero errors and match their schematics in LVS (`signoff run signoff/slicer.toml`, same run).
+
+![Comparator layout](layout_comparator.png)
+
+![Trim DAC layout](layout_trim_dac.png)
+
+The calibration logic goes through Yosys and the stock OpenROAD flow on sky130_fd_sc_hd by `bash flow/run.sh`, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners in one run and a 5% derate in the SDC at the 3.39 MHz clock. en and comp are asynchronous inputs, so they carry a 40 ns bound and no hold check. The routed block holds 211 standard cells (29 flip-flops) on a die of 4,493 um2 (67 um square), with a worst setup slack of 9.53 ns at the slow corner, set by the bound on the asynchronous inputs, a worst hold slack of 0.103 ns at the fast corner, and no detailed-route or antenna violation (bench `flow`, same run).
+
+![Routed calibration logic](logic_layout.png)
+
+The plots of this datasheet are made by `make plots` (scripts/plots.py) from the folders that `make model-runs` fills, and the layout pictures by scripts/layout_png.py.
