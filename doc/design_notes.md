@@ -145,3 +145,7 @@ Since the comparator is drawn, its schematic carries no wire-load capacitors, an
 ## 27. A circuit fault seen through the model
 
 A slip in a block reaches the model through the parameters that its block benches measure, and the transistor run of the same bench carries it too, so model_agreement cannot catch it. The project row model_droop holds the model's own droop (env's mean fall over the two carrier periods after the follower stops, by the model's equations) to the 3 mV/ns that the detector needs with the band-pass attached. The clean design gives 3.61, 3.29 and 3.93 mV/ns at tt, slow_cold and fast_hot. With one sink unit off its mirror (tests/faults/sink_unit_off_mirror.patch on a copy) the model bench gave 2.74 mV/ns at slow_cold, while model_agreement stayed at 16.1 ns.
+
+## 28. Repeated time points in the threshold ramps
+
+The first run of the model bench at fast_hot read the trip points of codes 16 and 31 as -20 mV, then failed on missing measures. Each ramp segment's last point and the next segment's first point had the same time, and ngspice warned of non-increasing PWL time points and did not ramp inp after the first segment. Points that meet are now 1 ns apart, and each trip point is looked for from the start of its own ramp, not from the code change at the segment's start.
