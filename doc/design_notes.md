@@ -128,15 +128,15 @@ The planted fault feedback_always_on patched only the comparator's schematic. On
 
 ## 23. Threshold sweeps in DC lost their state
 
-The model's first threshold bench swept inp in DC, down from above the release and back up from below the falling threshold, for every code. signoff runs ngspice in its HSPICE compatibility mode, and there every DC point of the extracted or schematic comparator restarted from gmin stepping and landed in either state, so the "falling" threshold came out above the "rising" one (-122.1 and -137.5 mV at code 0, tt). The thresholds are now read in transients, a wide ramp at 20 mV/us at codes 0, 16 and 31, then 14 mV windows at 5 mV/us about each code's estimate. The whole model bench takes about 3.3 minutes of wall time at tt, most of it the transistor prbs run.
+The model's first threshold bench swept inp in DC, down from above the release and back up from below the falling threshold, for every code. signoff runs ngspice in its HSPICE compatibility mode, and there every DC point of the extracted or schematic comparator restarted from gmin stepping and landed in either state, so the "falling" threshold came out above the "rising" one (-122.1 and -137.5 mV at code 0, tt). The thresholds are now read in transients, a wide ramp at 20 mV/us at codes 0, 16 and 31, then 14 mV windows at 5 mV/us about each code's estimate. The whole model bench took 3 min 19 s of wall time at tt (one run by hand with the signoff header and the extracted slicer), most of it the transistor prbs run.
 
 ## 24. Low-pass as two equal sections
 
-With each band-pass section fitted as an equal first-order pole from the phase at 2 MHz (39 ns), the model's inp swung +-250 mV where the transistors swing about +-195 mV, and its falling edges crossed the threshold 60 ns early. Two effects were missing. R_HP against the low-pass resistors passes only 0.88 of each step above the high-pass corner, and the loaded ladder behaves as a slow and a fast pole (75 and 12 ns at tt), which is now fitted to inp over env at 1, 2 and 5 MHz with the loss taken out. Fed with the transistors' own env, the fitted filter followed inp within 13 mV rms.
+With each band-pass section fitted as an equal first-order pole from the phase at 2 MHz (39 ns), the model's inp swung +-250 mV where the transistors swing about +-195 mV, and its falling edges crossed the threshold 60 ns early. Two effects were missing. R_HP against the low-pass resistors passes only 0.88 of each step above the high-pass corner, and the loaded ladder behaves as a slow and a fast pole (75 and 12 ns at tt), which is now fitted to inp over env at 1, 2 and 5 MHz with the loss taken out. Fed with the transistors' own env from a prbs run at tt, the fitted filter followed inp within 13 mV rms over 4 us of payload.
 
 ## 25. Detector droop right after a peak
 
-The model's env first drooped at the mean rate of 3.4 mV/ns over 221 ns, while the transistors' env falls at about 5.7 mV/ns in the first nanoseconds after a peak and slower later, as the first low-pass capacitor starts to feed it through its resistor. The model's env therefore rode 100 to 200 mV above the transistors' between peaks. The detector now holds only env's own capacitance (from the first 5 ns of a droop) and draws the first low-pass resistor's current (its value from env's input resistance at 200 MHz), with the follower's conductance in the same exact first-order step. The chip-width gap to the transistors at tt went from 45.7 to 7.2 ns.
+The model's env first drooped at the mean rate of 3.4 mV/ns over 221 ns, while the transistors' env falls at about 5.7 mV/ns in the first nanoseconds after a peak and slower later, as the first low-pass capacitor starts to feed it through its resistor. The model's env therefore rode 100 to 200 mV above the transistors' between peaks. The detector now holds only env's own capacitance (from the first 5 ns of a droop) and draws the first low-pass resistor's current (its value from env's input resistance at 200 MHz), with the follower's conductance in the same exact first-order step. The chip-width gap to the transistors at tt went from 45.7 to 7.2 ns (model bench at tt, run by hand before and after, and 7.24 ns in the clean-clone CI run on 3524854).
 
 ## 26. Schematic comparator off centre in the chain
 
