@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := divider peak_detector bandpass vm_buffer comparator trim_dac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN    := comparator trim_dac
+DRAWN    := $(CELLS)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists rtl model layout frames test demo signoff clean flow model-runs plots
@@ -32,10 +32,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# one folder a cell, so runs side by side never share generated subcells
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
-	@mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
-	@test -s $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	mv build/layout/$*/$*.gds $@
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim

@@ -15,8 +15,13 @@ vground   ground 0     0
 vhalf     half_supply 0 {vdd / 2}
 rground   ground vss   1
 
-* bench bias current, drawn from vdd so that it counts in the supply current
-ibench    vdd ibias    {ibias}
+* the block's own supply, sensed apart from the fixture's inverters
+vblock    vdd vdd_block 0
+
+* bench bias as a PMOS mirror output: 2 uA, collapsing within about 0.1 V of
+* vdd, so it stops when the block opens its input; drawn through the block's
+* sense, so it counts in both supply currents
+bbench    vdd_block ibias i = {ibias} * (1 - exp(-max(v(vdd_block) - v(ibias), 0) / 0.05))
 vreference reference 0 {vref}
 rreference reference vref 1k
 
@@ -36,7 +41,9 @@ ctank     coil 0 137.8p
 
 vclock    clock_source 0 pulse(0 {vdd} 0.2u 1n 1n 146.5n 295n)
 rclock    clock_source clock 1k
-venable   enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
+* en falls at enable_off; a deck that drops en sets it after this include
+.param enable_off = 1
+venable   enable_source 0 pwl(0 0 1u 0 1.001u {vdd} {enable_off} {vdd} {enable_off + 1n} 0)
 renable   enable_source en 1k
 
 * ----------------------------------------------------------------------------
@@ -69,6 +76,6 @@ xtrim0    trim0_b  vss vss vdd vdd trim0  sky130_fd_sc_hd__inv_2
 * Receiver and its load
 * ----------------------------------------------------------------------------
 
-xdut      coil vdd vss vref ibias en settle clamp hold inject
+xdut      coil vdd_block vss vref ibias en settle clamp hold inject
 +         trim0 trim1 trim2 trim3 trim4 data ravask
 xload     data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1

@@ -65,7 +65,7 @@ proc fixture {used} {
     set text {
 vsupply    vdd 0 dc {vdd} ac 1
 vground    vss 0 0
-ibench     vdd ibias {ibias}
+bbench     vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 venable    en 0 {vdd}
 xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
 }
@@ -299,7 +299,7 @@ vt1        trim1 0 @trim1@
 vt2        trim2 0 @trim2@
 vt3        trim3 0 @trim3@
 vt4        trim4 0 @trim4@
-xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparator
 xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 xload      data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
 }]

@@ -12,6 +12,8 @@ Rvm     vm_src   vm       2k
 Vref    vref     0        {vreference}
 Icmp    vdd      ib_cmp   1u
 Idac    vdd      ib_dac   1u
+Ven     en_src   0        {vdd}
+Ren     en_src   en       1k
 
 * ---- trim code ----
 Vt0     t0_src   0        {vdd*(code - 2*floor(code/2))}
@@ -26,6 +28,6 @@ Rt3     t3_src   trim3    1k
 Rt4     t4_src   trim4    1k
 
 * ---- device under test ----
-Xc      vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+Xc      vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparator
 Xd      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 Cload   data     0        20f

@@ -54,6 +54,17 @@ proc forced_bits {code} {
     return [join $lines \n]
 }
 
+# The input pole's delay is inpf's lag behind inp 0.3 us into the falling
+# ramp, well above the falling threshold.
+proc pole_lag {ramp_start ramp_rate stop} {
+    set at [expr {$ramp_start + 2.3e-6}]
+    if {$stop <= $at} { return "" }
+    return [subst -nocommands {meas tran lag_inp find v(inp) at=$at
+meas tran lag_inpf find v(xslicer.inpf) at=$at
+let pole_delay_ns = (lag_inpf - lag_inp) / $ramp_rate * 1e9
+echo "pole_delay_ns = \$&pole_delay_ns"}]
+}
+
 # Every run is its own ngspice process from the same deck text, because the
 # Icarus model inside d_cosim does not restart on an ngspice reset. Only
 # parameter values differ, so each process draws the same mismatch.
@@ -74,7 +85,7 @@ vsupply    supply 0 sin({vdd} {ripple / 2} 1e6)
 rsupply    supply vdd 1
 vground    ground 0 0
 rground    ground vss 1
-ibench     vdd ibias {ibias}
+bbench     vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 vreference reference 0 {vref * vref_scale}
 rreference reference vref 1k
 vhalf      half_supply 0 {vdd / 2}
@@ -126,7 +137,7 @@ puts $deck "
 xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
 rfloor     ib_bp vss 300k
 xvm        vdd vss en ib_vm vm vm_buffer
-xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparator
 xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 xload      data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
 "
@@ -135,9 +146,10 @@ puts $deck ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save [join $columns { }]
+save [join $columns { }] v(xslicer.inpf)
 tran 1n $stop 0 20n
 wrdata [file rootname $path].txt [join $columns { }]
+[pole_lag $ramp_start $ramp_rate $stop]
 .endc
 .end"
 close $deck
@@ -191,6 +203,9 @@ if {[catch {
     if {$nominal} {
         set fast [trim::load fast.txt]
         lassign [threshold::trip_points [trim::ramp_rows $fast $ramp_start 12] [expr {$vdd / 2}]] fast_falling fast_rising
+        set pole_delay [trim::log_figure fast.log pole_delay_ns]
+        set rate_margin [trim::rate_margin [expr {($rising - $falling) * 1e3}] \
+            [expr {($fast_rising - $fast_falling) * 1e3}] [expr {$ramp_slow * 1e-3}] [expr {$ramp_fast * 1e-3}] $pole_delay]
         foreach name {small_step large_step} {
             set rows [trim::load $name.txt]
             set extra($name) [list [trim::code $rows $vdd 21e-6] [trim::trials $rows $vdd]]
@@ -226,6 +241,8 @@ foreach trial $trial_list {
 }
 if {$nominal} {
     puts [format "hysteresis_fast_mv = %.2f" [expr {($fast_rising - $fast_falling) * 1e3}]]
+    puts [format "pole_delay_ns = %.2f" $pole_delay]
+    puts [format "rate_margin_mv = %.2f" $rate_margin]
     puts "trim_code_rippled = $rippled_code"
     puts [format "hysteresis_code0_mv = %.2f" [expr {$forced_hysteresis(code0) * 1e3}]]
     puts [format "hysteresis_code31_mv = %.2f" [expr {$forced_hysteresis(code31) * 1e3}]]

@@ -3,6 +3,9 @@ ravask vmloop: V_m buffer loop gain by Tian probe, light and settle loads
 * vmloop.sp   V_m buffer loop gain and output impedance
 * ------------------------------------------------------------
 
+* models, corner and the netlist copy with the probe, from vmloop.tcl
+.include loop.inc
+
 
 * ------------------------------------------------------------
 * Supply, bias and enable
@@ -36,7 +39,7 @@ vstep    nstep   0      dc 0 pwl(0 0 60u 0 60.01u -0.4 75u -0.4 75.01u 0)
 * ------------------------------------------------------------
 * Loop-gain and impedance probes
 * ------------------------------------------------------------
-* Tian injection into x1.x, the plus side of the cell's Vloop
+* Tian injection into x1.x, the plus side of the probe
 iloop    0       x1.x   dc 0 ac 0
 izout    0       vm     dc 0 ac 0
 

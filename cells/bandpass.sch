@@ -66,10 +66,6 @@ C {sky130_fd_pr/res_high_po.sym} 1600 150 0 0 {name=RHP5 W=0.35 L=200 model=res_
 C {devices/lab_pin.sym} 1600 120 0 0 {name=l31 lab=hp4}
 C {devices/lab_pin.sym} 1600 180 0 0 {name=l32 lab=vm}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 150 0 0 {name=CWIRE W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 120 0 0 {name=l34 lab=inp}
-C {devices/lab_pin.sym} 1900 180 0 0 {name=l35 lab=vss}
-T {wire-load estimate to the comparator} 1860 195 0 0 0.2 0.2 {}
 T {Clamp: inp to V_m in the first settle step} -40 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MNCL W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,7 +84,7 @@ C {devices/lab_pin.sym} 270 590 0 0 {name=l40 lab=vm}
 C {devices/lab_pin.sym} 230 560 0 0 {name=l41 lab=clampb}
 C {devices/lab_pin.sym} 270 530 0 0 {name=l42 lab=inp}
 C {devices/lab_pin.sym} 270 560 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPINV W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPINV W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -209,7 +205,7 @@ C {devices/lab_pin.sym} 1080 920 0 0 {name=l103 lab=below}
 C {devices/lab_pin.sym} 1120 950 0 1 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 1120 920 0 1 {name=l105 lab=vss}
 T {long L, slow input} 1040 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 920 0 0 {name=MFP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1320 920 0 0 {name=MFP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -246,3 +242,14 @@ C {devices/lab_pin.sym} 2000 890 0 1 {name=l120 lab=lift}
 C {devices/lab_pin.sym} 2000 920 0 1 {name=l121 lab=vdd}
 T {about 1 uA into inp} 1920 960 0 0 0.2 0.2 {}
 T {The floor comparator senses inp at a gate and drives a switched source, so no current reaches inp while it stays above the floor. clamp is high while en is low, which keeps the injector off when the comparator has no bias.} 0 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 900 0 0 {name=MFK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2160 870 0 1 {name=lMFKd lab=below}
+C {devices/lab_pin.sym} 2120 900 0 0 {name=lMFKg lab=clamp}
+C {devices/lab_pin.sym} 2160 930 0 1 {name=lMFKs lab=vss}
+C {devices/lab_pin.sym} 2160 900 0 1 {name=lMFKb lab=vss}
+T {below held low while clamp is high, so no
+inverter input floats with en low; the injector
+stays off through MFS} 2080 960 0 0 0.2 0.2 {}

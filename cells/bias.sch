@@ -19,8 +19,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN1A W=1 L=4 nf=1 mult=1 model=n
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=ibias}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=ref}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=ref}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
 T {unit, long L for matching} -40 -155 0 0 0.2 0.2 {}
@@ -28,8 +28,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 220 -200 0 0 {name=MN1B W=1 L=4 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 240 -230 0 0 {name=l5 lab=ibias}
-C {devices/lab_pin.sym} 200 -200 0 0 {name=l6 lab=ibias}
+C {devices/lab_pin.sym} 240 -230 0 0 {name=l5 lab=ref}
+C {devices/lab_pin.sym} 200 -200 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 240 -170 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 240 -200 0 0 {name=l8 lab=vss}
 T {2 units take 2 uA} 180 -155 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 460 -230 0 0 {name=l9 lab=pb}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l10 lab=ibias}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l10 lab=ref}
 C {devices/lab_pin.sym} 460 -170 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 460 -200 0 0 {name=l12 lab=vss}
 T {master sink, 2 uA} 400 -155 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l13 lab=pb}
-C {devices/lab_pin.sym} 640 -200 0 0 {name=l14 lab=ibias}
+C {devices/lab_pin.sym} 640 -200 0 0 {name=l14 lab=ref}
 C {devices/lab_pin.sym} 680 -170 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -200 0 0 {name=MN3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -55,7 +55,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l17 lab=pc}
-C {devices/lab_pin.sym} 860 -200 0 0 {name=l18 lab=ibias}
+C {devices/lab_pin.sym} 860 -200 0 0 {name=l18 lab=ref}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 900 -200 0 0 {name=l20 lab=vss}
 T {1 uA into cascode bias} 840 -155 0 0 0.2 0.2 {}
@@ -190,11 +190,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 820 0 0 {name=MNOFF W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 790 0 0 {name=l81 lab=ibias}
+C {devices/lab_pin.sym} 320 790 0 0 {name=l81 lab=ref}
 C {devices/lab_pin.sym} 280 820 0 0 {name=l82 lab=enb}
 C {devices/lab_pin.sym} 320 850 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 320 820 0 0 {name=l84 lab=vss}
-T {takes the bench current} 260 865 0 0 0.2 0.2 {}
+T {input diode to vss} 260 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 620 0 0 {name=MPOFF1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,6 +211,16 @@ C {devices/lab_pin.sym} 760 650 0 0 {name=l89 lab=pc}
 C {devices/lab_pin.sym} 720 620 0 0 {name=l90 lab=en}
 C {devices/lab_pin.sym} 760 590 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 760 620 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 620 0 0 {name=MNSW W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 590 0 0 {name=l200 lab=ibias}
+C {devices/lab_pin.sym} 980 620 0 0 {name=l201 lab=en}
+C {devices/lab_pin.sym} 1020 650 0 0 {name=l202 lab=ref}
+C {devices/lab_pin.sym} 1020 620 0 0 {name=l203 lab=vss}
+T {series switch: the bench
+current stops while en is low} 960 665 0 0 0.2 0.2 {}
 T {---- band-pass floor output ----} -40 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPO_BP W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -17,6 +17,7 @@ C {devices/ipin.sym} -180 -190 0 0 {name=p8 lab=hold}
 C {devices/ipin.sym} -180 -160 0 0 {name=p9 lab=inject}
 C {devices/iopin.sym} -180 -130 0 0 {name=p10 lab=itrim}
 C {devices/opin.sym} -180 -100 0 0 {name=p11 lab=data}
+C {devices/ipin.sym} -180 -70 0 0 {name=p12 lab=en}
 T {---- bias mirror ----} 100 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MB1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -319,7 +320,7 @@ C {devices/lab_pin.sym} 80 350 0 0 {name=l110 lab=itrim}
 C {devices/lab_pin.sym} 120 320 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 120 350 0 1 {name=l112 lab=vdd}
 T {matches the mirror diode} 40 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 350 0 0 {name=MDP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 320 350 0 0 {name=MDP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -337,7 +338,7 @@ C {devices/lab_pin.sym} 520 350 0 0 {name=l118 lab=stage2}
 C {devices/lab_pin.sym} 560 380 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 560 350 0 1 {name=l120 lab=vss}
 T {minimum inverter} 480 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 350 0 0 {name=MEP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 760 350 0 0 {name=MEP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -355,7 +356,7 @@ C {devices/lab_pin.sym} 960 350 0 0 {name=l126 lab=decision}
 C {devices/lab_pin.sym} 1000 380 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l128 lab=vss}
 T {switch drive} 920 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MBP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MBP W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -374,7 +375,7 @@ C {devices/lab_pin.sym} 1440 380 0 1 {name=l276 lab=vss}
 C {devices/lab_pin.sym} 1440 350 0 1 {name=l277 lab=vss}
 T {steering drive} 1360 390 0 0 0.2 0.2 {}
 T {---- rising-edge delay ----} 100 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=7.6 L=7.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=CD model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l132 lab=ramp}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l133 lab=vss}
 T {ramp capacitor} 260 640 0 0 0.2 0.2 {}
@@ -396,7 +397,7 @@ C {devices/lab_pin.sym} 740 600 0 0 {name=l139 lab=ramp}
 C {devices/lab_pin.sym} 780 630 0 1 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 1 {name=l141 lab=vss}
 T {long L, slow input} 700 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 600 0 0 {name=MAP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 600 0 0 {name=MAP1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -405,7 +406,7 @@ C {devices/lab_pin.sym} 1400 600 0 0 {name=l151 lab=decision}
 C {devices/lab_pin.sym} 1440 570 0 1 {name=l152 lab=vdd}
 C {devices/lab_pin.sym} 1440 600 0 1 {name=l153 lab=vdd}
 T {nand} 1360 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 600 0 0 {name=MAP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1640 600 0 0 {name=MAP2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -432,7 +433,7 @@ C {devices/lab_pin.sym} 2060 600 0 0 {name=l163 lab=delayed}
 C {devices/lab_pin.sym} 2100 630 0 1 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 2100 600 0 1 {name=l165 lab=vss}
 T {nand} 2020 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MOP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2300 600 0 0 {name=MOP W=2 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -455,7 +456,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 850 0 0 {name=MHN1 W=1 L=0.5 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 820 0 1 {name=l174 lab=inp}
+C {devices/lab_pin.sym} 120 820 0 1 {name=l174 lab=inpf}
 C {devices/lab_pin.sym} 80 850 0 0 {name=l175 lab=hold_n}
 C {devices/lab_pin.sym} 120 880 0 1 {name=l176 lab=inpg}
 C {devices/lab_pin.sym} 120 850 0 1 {name=l177 lab=vss}
@@ -466,7 +467,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l178 lab=inpg}
 C {devices/lab_pin.sym} 300 850 0 0 {name=l179 lab=hold}
-C {devices/lab_pin.sym} 340 820 0 1 {name=l180 lab=inp}
+C {devices/lab_pin.sym} 340 820 0 1 {name=l180 lab=inpf}
 C {devices/lab_pin.sym} 340 850 0 1 {name=l181 lab=vdd}
 T {inp to inpg, lvt at 0.9 V} 260 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 850 0 0 {name=MHN2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -505,7 +506,7 @@ C {devices/lab_pin.sym} 1180 850 0 0 {name=l195 lab=settle_n}
 C {devices/lab_pin.sym} 1220 820 0 1 {name=l196 lab=vm}
 C {devices/lab_pin.sym} 1220 850 0 1 {name=l197 lab=vdd}
 T {settles 4 pF within 100 ns} 1140 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 850 0 0 {name=MCP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 850 0 0 {name=MCP1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -523,7 +524,7 @@ C {devices/lab_pin.sym} 1620 850 0 0 {name=l203 lab=settle}
 C {devices/lab_pin.sym} 1660 880 0 1 {name=l204 lab=vss}
 C {devices/lab_pin.sym} 1660 850 0 1 {name=l205 lab=vss}
 T {complement} 1580 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 850 0 0 {name=MCP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1860 850 0 0 {name=MCP2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -588,7 +589,7 @@ C {devices/lab_pin.sym} 1620 1100 0 0 {name=l243 lab=inject}
 C {devices/lab_pin.sym} 1660 1130 0 1 {name=l244 lab=vss}
 C {devices/lab_pin.sym} 1660 1100 0 1 {name=l245 lab=vss}
 T {driver from vref, low while inject is high} 1580 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPRE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPRE W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -658,3 +659,35 @@ C {devices/lab_pin.sym} 2940 600 0 0 {name=l309 lab=ib_cmp}
 C {devices/lab_pin.sym} 2980 630 0 1 {name=l310 lab=vss}
 C {devices/lab_pin.sym} 2980 600 0 1 {name=l311 lab=vss}
 T {1 uA ramp current} 2900 640 0 0 0.2 0.2 {}
+
+T {---- input pole and keepers ----} 100 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1400 0 0 {name=RF W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1370 0 1 {name=lrf1 lab=inp}
+C {devices/lab_pin.sym} 100 1430 0 1 {name=lrf2 lab=inpf}
+C {devices/lab_pin.sym} 80 1400 0 0 {name=lrf3 lab=vss}
+T {R_f 160 kOhm} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1400 0 0 {name=CF model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=lcf1 lab=inpf}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=lcf2 lab=vss}
+T {C_f 0.19 pF: 40 ns with R_f,
+under half the hysteresis of ripple} 260 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1400 0 0 {name=MCL W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 560 1370 0 1 {name=lMCLd lab=vdd}
+C {devices/lab_pin.sym} 520 1400 0 0 {name=lMCLg lab=vdd}
+C {devices/lab_pin.sym} 560 1430 0 1 {name=lMCLs lab=itrim}
+C {devices/lab_pin.sym} 560 1400 0 1 {name=lMCLb lab=vss}
+T {itrim floor near vdd - Vt,
+short rise to the trip point} 480 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 1400 0 0 {name=MKP W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 1370 0 1 {name=lMKPd lab=vdd}
+C {devices/lab_pin.sym} 740 1400 0 0 {name=lMKPg lab=en}
+C {devices/lab_pin.sym} 780 1430 0 1 {name=lMKPs lab=stage2}
+C {devices/lab_pin.sym} 780 1400 0 1 {name=lMKPb lab=vdd}
+T {stage2 high while en is low:
+decision and data 0} 700 1440 0 0 0.2 0.2 {}

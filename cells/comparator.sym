@@ -17,6 +17,7 @@ B 5 -102.5 107.5 -97.5 112.5 {name=hold dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=inject dir=in}
 B 5 97.5 47.5 102.5 52.5 {name=itrim dir=inout}
 B 5 97.5 67.5 102.5 72.5 {name=data dir=out}
+B 5 97.5 87.5 102.5 92.5 {name=en dir=in}
 L 4 -80 -10 80 -10 {}
 L 4 -80 150 80 150 {}
 L 4 -80 -10 -80 150 {}
@@ -43,5 +44,7 @@ L 4 80 50 100 50 {}
 T {itrim} 75 44 0 1 0.2 0.2 {}
 L 4 80 70 100 70 {}
 T {data} 75 64 0 1 0.2 0.2 {}
+L 4 80 90 100 90 {}
+T {en} 75 84 0 1 0.2 0.2 {}
 T {@symname} -80 -35 0 0 0.3 0.3 {}
 T {@name} -80 155 0 0 0.2 0.2 {}

@@ -214,8 +214,3 @@ T {upper leg, 10 equal units} 60 -340 0 0 0.3 0.3 {}
 T {lower leg, 40 units for a 40/50 ratio} 260 -340 0 0 0.3 0.3 {}
 T {2 k units at the narrowest W,
 so the edge C is least and spread} 60 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=Cwire W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -200 70 0 0 {name=l151 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} -200 130 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {wire load estimate,
-9 fF on tap} -180 140 0 0 0.25 0.25 {}

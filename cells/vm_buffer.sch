@@ -230,17 +230,13 @@ C {devices/lab_pin.sym} 1940 -390 0 0 {name=l101 lab=x}
 C {devices/lab_pin.sym} 1940 -450 0 0 {name=l102 lab=vm}
 C {devices/lab_pin.sym} 1900 -420 0 0 {name=l103 lab=tap}
 C {devices/lab_pin.sym} 1940 -420 0 0 {name=l104 lab=vm}
-C {devices/vsource.sym} 1400 -180 0 0 {name=Vloop value=0 savecurrent=false}
-C {devices/lab_pin.sym} 1400 -210 0 0 {name=l105 lab=x}
-C {devices/lab_pin.sym} 1400 -150 0 0 {name=l106 lab=g2}
-T {0 V loop-gain probe, a wire in use} 1425 -225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -180 0 0 {name=MN2 W=4 L=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 -210 0 0 {name=l107 lab=vm}
 C {devices/lab_pin.sym} 1720 -150 0 0 {name=l108 lab=vss}
-C {devices/lab_pin.sym} 1680 -180 0 0 {name=l109 lab=g2}
+C {devices/lab_pin.sym} 1680 -180 0 0 {name=l109 lab=x}
 C {devices/lab_pin.sym} 1720 -180 0 0 {name=l110 lab=vss}
 T {shunt device, 1.5 uA, L=1.2 clear of a bin edge} 1745 -225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 40 0 0 {name=RZ W=0.35 L=63.5 model=res_high_po spiceprefix=X mult=1}

@@ -361,3 +361,93 @@ hand, with behavioural models and with small ngspice decks of their own.
      - minor
      - None yet. A flag needs a logic pin.
      - Listed in ``signoff/pending``.
+   * - 34
+     - vm_buffer held a 0 V probe source, and divider and bandpass held
+       wire-load MIMs, which no layout can match.
+     - serious
+     - Probe and MIMs removed. ``vmloop`` cuts the loop in its own copy
+       of the extracted netlist.
+     - ``signoff/frontend.toml``: lvs on all five cells and
+       frontend_vm_stability on the extracted vm_buffer.
+   * - 35
+     - Ripple at inp of 51.7 mV p-p at fast_hot against 41.3 mV of
+       hysteresis, kept from chattering only by the comparator's
+       undesigned lag.
+     - serious
+     - A 160 kOhm, 0.19 pF pole inside the comparator ahead of the hold
+       switch, an itrim clamp and a compact redraw (design note 30).
+     - ``prbs`` prints ripple_decision_mv (row ripple_decision),
+       ``decision`` prints the decision time with the pole shorted (row
+       decision_time), ``trim`` prints rate_margin_mv (row
+       hysteresis_rate, in ``signoff/pending``).
+   * - 36
+     - itrim and the other inter-cell nets carry no wiring.
+     - serious
+     - Belongs to the drawn top cell.
+     - Not built yet; block_chip_width is listed in ``signoff/pending``.
+   * - 37
+     - 2.07 to 2.52 uA flowed while en was low.
+     - serious
+     - Series switch on ibias, logic pfets at L 0.35, stage2 held high by
+       a new en pin of the comparator, the floor comparator's output held
+       low while clamp is high (design note 29).
+     - ``off`` at every corner (rows off_current and off_data).
+   * - 40
+     - A designed pole cannot pass a 2 mV rate test.
+     - serious
+     - The row counts the pole's share; its chip-width cost was budgeted
+       first (design note 30).
+     - ``trim`` (row hysteresis_rate) and ``prbs`` at every corner.
+   * - 42
+     - Configurations run one after another push CI past its aim.
+     - serious
+     - ``.ci/run`` starts every configuration at once, each with its own
+       log.
+     - CI wall time of the clean-clone run in the README.
+
+2. Review of the changed plan (power-down, input pole, product cells)
+=====================================================================
+
+One fresh reader, given the specification, the plan and the changed plan
+alone, worked cases through the change before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 46
+     - The rate target leaves 2 mV for the comparator's own lag, but a
+       comparator that needs 70 to 95 ns at 5 mV overdrive lags a
+       50 mV/us ramp by several mV: 8 to 14 mV read against 5.6 mV
+       allowed in the reader's model.
+     - serious
+     - No change of the target. The comparator was made faster and three
+       attempts are recorded (design note 30); the row is pending with
+       its best figure, -0.56 mV of margin at tt.
+     - ``trim`` prints hysteresis_fast_mv, pole_delay_ns and
+       rate_margin_mv at every corner.
+   * - 47
+     - The pole's swing cost was stated as under 1%; C_f also divides
+       against C_HP and the 500 ns dips lose 8 to 14 mV.
+     - minor
+     - Budget corrected in design note 30.
+     - ``prbs`` at every corner, chip classes printed apart.
+   * - 48
+     - The follower's gate-drain overlap couples about 0.4 uA peak of
+       carrier current into vdd, so a sampled supply reading while
+       disabled can exceed 0.1 uA.
+     - minor
+     - ``off`` prints the mean over 10 to 50 us at the block's own supply
+       sense, bench bias included.
+     - ``off`` at every corner.
+   * - 49
+     - A starved input switch would hide behind the compliant bench
+       source.
+     - minor
+     - ``prbs`` prints the bias pin level.
+     - ``prbs`` prints ibias_pin_v (0.748 V at tt).

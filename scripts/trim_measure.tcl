@@ -86,3 +86,29 @@ proc trim::valid_time {rows vdd} {
     }
     error "valid never rose"
 }
+
+# a figure that a run echoed as "name = value" into its log
+proc trim::log_figure {path name} {
+    if {![file readable $path]} { error "no log $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> key value] && $key eq $name} {
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} { error "$path: $name is '$value'" }
+            set found $value
+        }
+    }
+    if {$found eq ""} { error "$path holds no $name" }
+    return $found
+}
+
+# Margin of the hysteresis read at two ramp rates (mV/us) against the input
+# pole's share, 2 (rate_fast - rate_slow) delay, plus 2 mV; delay in ns.
+proc trim::rate_margin {hysteresis_slow hysteresis_fast rate_slow rate_fast delay_ns} {
+    if {$rate_fast <= $rate_slow} { error "fast rate $rate_fast not above slow rate $rate_slow" }
+    if {$delay_ns < 0} { error "negative pole delay $delay_ns ns" }
+    set share [expr {2.0 * ($rate_fast - $rate_slow) * $delay_ns * 1e-3}]
+    return [expr {$share + 2.0 - abs($hysteresis_fast - $hysteresis_slow)}]
+}

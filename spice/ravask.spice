@@ -12,7 +12,7 @@ xfilter   vdd vss env clamp vm inp ib_bp                 bandpass
 xvm       vdd vss en ib_vm vm                            vm_buffer
 
 * slicer and trim
-xslicer   vdd vss ib_cmp inp vm vref settle hold inject itrim data comparator
+xslicer   vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparator
 xtrim     vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 
 * bias

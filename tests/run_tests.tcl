@@ -338,6 +338,29 @@ close $handle
 fails "trim load of a short row fails" { trim::load $path }
 fails "trim valid_time without valid fails" { trim::valid_time [trial_rows 6] 1.8 }
 
+# pole share: 2 x 45 mV/us x 40 ns = 3.6 mV, plus 2 mV, less the 4 mV read
+set margin [trim::rate_margin 37.0 41.0 5 50 40]
+check "rate margin 1.6 mV" {[near $margin 1.6 1e-9]} $margin
+set margin [trim::rate_margin 41.0 37.0 5 50 40]
+check "rate margin the same with the hysteresis readings exchanged" {[near $margin 1.6 1e-9]} $margin
+set margin [trim::rate_margin 37.0 47.0 5 50 20]
+check "rate margin negative for a 10 mV difference and 20 ns" {[near $margin -6.2 1e-9]} $margin
+fails "rate margin with the rates exchanged fails" { trim::rate_margin 37.0 41.0 50 5 40 }
+fails "rate margin with a negative delay fails" { trim::rate_margin 37.0 41.0 5 50 -40 }
+
+set path [file join $scratch fast.log]
+set handle [open $path w]
+puts $handle "Circuit: ravask trim\nlag_inp = 8.5e-01\npole_delay_ns = 4.2720e+01\ndone"
+close $handle
+set delay [trim::log_figure $path pole_delay_ns]
+check "log figure read" {[near $delay 42.72 1e-9]} $delay
+fails "log figure that is missing fails" { trim::log_figure $path hysteresis_mv }
+fails "log figure of a missing log fails" { trim::log_figure [file join $scratch none.log] pole_delay_ns }
+set handle [open $path a]
+puts $handle "pole_delay_ns = nan"
+close $handle
+fails "log figure that is not a number fails" { trim::log_figure $path pole_delay_ns }
+
 # ----------------------------------------------------------------------------
 
 # tests of the model, logic and flow scripts, one file each

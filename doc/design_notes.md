@@ -149,3 +149,39 @@ A slip in a block reaches the model through the parameters that its block benche
 ## 28. Repeated time points in the threshold ramps
 
 The first run of the model bench at fast_hot read the trip points of codes 16 and 31 as -20 mV, then failed on missing measures. Each ramp segment's last point and the next segment's first point had the same time, and ngspice warned of non-increasing PWL time points and did not ramp inp after the first segment. Points that meet are now 1 ns apart, and each trip point is looked for from the start of its own ramp, not from the code change at the segment's start.
+
+## 29. Supply current while disabled
+
+The bias block took the bench current into vss while en was low, so 2.07 to 2.52 uA flowed from vdd 10 to 50 us after en fell. ibias now reaches the input diode through a series switch (nfet W 2 L 0.5, gate en), and a pull-down holds the diode net at vss while en is low. Three more causes were found once the switch was in, with each cell on its own supply sense at fast_hot and the carrier running (`signoff sim`, a scratch deck):
+
+- The bench bias was an ideal current source. Into an opened switch it drove the pin towards hundreds of volts. The benches now model a PMOS mirror output, i = ibias (1 - exp(-max(vdd - v(ibias), 0) / 50 mV)), which collapses near vdd. Without the max() the exponential ran away above vdd and one operating point settled with the pin at 790 V.
+- A pfet_01v8 of L 0.15 leaks 52 nA per um of width at fast_hot while off, against 0.1 pA at L 0.35 and 66 pA for the hvt device (a one-device deck at fast_hot). The comparator's inverters and the band-pass clamp and floor inverters drew 312 nA and 75 nA this way. Every logic pfet of L 0.15 that is off while en is low is now L 0.35.
+- With its bias off, the comparator's second-stage node floated into its inverter. The comparator gained an en pin, and a PMOS holds stage2 at vdd while en is low, so decision and data are 0. The band-pass floor comparator's output is held low by an NMOS while clamp is high, for the same reason.
+
+The `off` bench (en falling at 30 us, carrier and a burst running) then gave 0.066 uA at tt and 0.079 uA at fast_hot with data below 0.1 mV (`signoff sim`, one run each, before the final CI run). The remaining current at fast_hot is mostly the detector's six sink units, about 35 nA.
+
+## 30. Decision immune to the carrier ripple
+
+The ripple at inp at full carrier was 32.9, 21.1 and 51.7 mV p-p at tt, slow_cold and fast_hot, against half the hysteresis of 18.7, 18.1 and 20.6 mV, and only the drawn comparator's lag (146 ns falling and 186 ns rising at 5 mV overdrive on the old layout, up to 0.8 us at smaller overdrive) kept the decision from chattering.
+
+The budget was set on paper first. A first-order pole of time constant tau between inp and the comparator's input gate passes 1/sqrt(1 + (2 pi 13.56 MHz tau)^2) of the fundamental, so 40 ns at tt (32 ns at fast_hot, 48 ns at slow_cold with the resistor and capacitor corners) leaves about 9, 5 and 18 mV p-p. A linear pole delays both edges of a smooth envelope edge by about tau, so its first-order chip-width cost is nil once the rising-edge delay is re-centred. Its second-order cost is the swing that it takes from 500 ns chips, and C_f also divides the chip-rate signal against C_HP (0.19 against 5.06 pF). The shallowest 500 ns dip moves from about -178 to -170 mV at tt, and at slow_cold with a 1.6 V coil from about -142 to -128 mV, which still leaves 26 mV above the worst trimmed threshold. Design note 18's third low-pass section failed for a different reason: it sat inside the band-pass ladder ahead of the high-pass and the slow comparator's overdrive-dependent lag stayed in series with it.
+
+As built, R_f (res_high_po, 160 kOhm) and C_f (MIM, 0.19 pF) sit inside the comparator between inp and the hold switch, so the held node used by the calibration sees no pole. An NMOS with drain and gate on vdd keeps itrim from falling far below the second stage's trip point, so the rising decision no longer slews itrim by 0.9 V. The comparator was redrawn compactly (9,321 um2 against 28,123 um2), which took the wiring on itrim, stage2 and the decision nets from 44 to 58 fF down to 9 to 16 fF. The drawn comparator now decides at 5 mV overdrive, pole shorted, in 53.4, 52.4 and 55.7 ns at tt, slow_cold and fast_hot, and the pole delays a ramp by 50.0, 59.5 and 41.3 ns (`decision`, one run each). The ripple at the decision's input is 5.6 mV p-p at tt in the whole chain (`prbs`).
+
+The hysteresis read at 50 mV/us still exceeds the 5 mV/us reading by more than the pole's share, 2 x 45 mV/us x its delay, plus 2 mV. The comparator integrates its first-stage current on itrim, so its own lag under a ramp grows with the square root of the ramp's slowness and adds to the reading at both thresholds. Three attempts were made.
+
+| Attempt | Difference of the hysteresis at 50 and 5 mV/us | Result |
+|---|---|---|
+| pole and itrim clamp, drawn comparator (`trim`, tt) | 6.96 mV against 6.40 mV allowed (pole 48.9 ns) | missed by 0.56 mV |
+| all comparator and DAC currents doubled, schematic with the old layout's wire loads, read at the gate (comparator alone) | 5.64 mV, from 7.59 mV | the comparator's own share still above 2 mV |
+| second stage at 4 uA with MS2 at half its gate area, same deck | 7.24 mV | no gain, the first stage dominates |
+
+The row stays in `signoff/pending` with its best figure. Closing it needs a first stage with far more gain-bandwidth or regeneration that starts before the second stage switches.
+
+## 31. Loop probe out of the V_m buffer
+
+vm_buffer held a 0 V source between x and the shunt device's gate for the Tian probe, which a layout cannot match. The schematic now wires x to the gate, and `vmloop` is a command bench that copies the netlist it is given (the extracted one where the cell is drawn), moves the gate of the only nfet whose gate is on x to a new node and inserts the source there. Phase margin on the extracted vm_buffer: 60.2 deg at the worst corner (`signoff run signoff/frontend.toml`).
+
+## 32. Detector fault under the drawn layout
+
+The planted fault that took one sink unit's gate off its mirror patched only the schematic. With the detector drawn, that patch could no longer match the layout, and the gate bus is one strip that a single slip cannot cut. The fault is now a sink unit whose drain is left off env, in the schematic and in `layout/peak_detector.tcl` alike.
