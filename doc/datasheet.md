@@ -23,8 +23,8 @@ The receiver ships in the views listed below.
 |---|---|
 | Schematic and symbol of each leaf cell | cells/*.sch, cells/*.sym |
 | Upper level | spice/ravask.spice |
-| Layout of the slicer (comparator and trim DAC) | layout/comparator.tcl, layout/trim_dac.tcl (Magic scripts) |
-| Extracted slicer | made by signoff from the layouts (capacitance only) |
+| Layout of every leaf cell | layout/*.tcl (Magic scripts) |
+| Extracted leaf cells | made by signoff from the layouts (capacitance only) |
 | Calibration logic | rtl/ravask_cal.sv |
 | Synthesised and routed logic | flow/run.sh with flow/config.mk and flow/ravask_cal.sdc |
 | Real-number model | model/ravask_model.sv, with rtl/ravask_cal.sv inside |
@@ -81,7 +81,7 @@ The corners that every row is held at are listed below.
 
 ## 4. Electrical characteristics
 
-The characteristics below come from the clean-clone run of `bash .ci/run` on commit 3524854 (2026-12-23), in which `signoff run signoff/ravask.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted slicer" means that the comparator and the trim DAC are simulated from their extracted layouts (capacitance only) and the other leaf cells from their schematics, with ravask_cal in Icarus through d_cosim. Limits are the specification's, except the rows marked project, which the design adds.
+The table below still holds the figures of the clean-clone run on commit 3524854, before the front end was drawn; the README holds those of the run on b06a449, with all seven cells extracted. In the earlier run `signoff run signoff/ravask.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted slicer" means that the comparator and the trim DAC are simulated from their extracted layouts (capacitance only) and the other leaf cells from their schematics, with ravask_cal in Icarus through d_cosim. Limits are the specification's, except the rows marked project, which the design adds.
 
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
@@ -212,7 +212,27 @@ The trimmed thresholds against code that the model uses are shown below, with th
 
 ## 8. Layout
 
-The slicer is drawn by two Magic scripts with the kit's device generators. The input pair, the mirror and the DAC units are in common-centroid rows with dummies at both ends, inside tap rings. The comparator covers 28,123 um2 and the trim DAC 1,286 um2. Both pass the kit's KLayout DRC deck and Magic's full rules with zero errors and match their schematics in LVS (`signoff run signoff/slicer.toml`, same run).
+Every leaf cell is drawn by its own Magic script with the kit's device generators and explicit metal. The matching that each cell needs is drawn and nothing more, as the table below lists. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors and matches its schematic in LVS (`signoff run signoff/slicer.toml` and `signoff run signoff/frontend.toml`, clean-clone CI run named in the README).
+
+| Cell | Area (um2) | Matching |
+|---|---|---|
+| divider | 346 | 50 equal units in one row, a dummy at each end |
+| peak_detector | 971 | six sink units and their diode in one row, diode in the middle, dummies at the ends |
+| bandpass | 5,967 | C_HP as a 2 x 2 array, the floor divider's ten units in one row with dummies |
+| vm_buffer | 4,654 | RT and RB interleaved unit by unit, the six FVF devices in one row |
+| bias | 455 | output and master units in one common-centroid row about the reference diode |
+| comparator | 9,321 | unequal input pair in common centroid with dummies, 1:4 mirror about its diode |
+| trim_dac | 1,286 | binary units point-symmetric about the centre |
+
+![Divider layout](layout_divider.png)
+
+![Peak detector layout](layout_peak_detector.png)
+
+![Band-pass layout](layout_bandpass.png)
+
+![V_m buffer layout](layout_vm_buffer.png)
+
+![Bias layout](layout_bias.png)
 
 ![Comparator layout](layout_comparator.png)
 

@@ -176,7 +176,7 @@ The hysteresis read at 50 mV/us still exceeds the 5 mV/us reading by more than t
 | all comparator and DAC currents doubled, schematic with the old layout's wire loads, read at the gate (comparator alone) | 5.64 mV, from 7.59 mV | the comparator's own share still above 2 mV |
 | second stage at 4 uA with MS2 at half its gate area, same deck | 7.24 mV | no gain, the first stage dominates |
 
-The row stays in `signoff/pending` with its best figure. Closing it needs a first stage with far more gain-bandwidth or regeneration that starts before the second stage switches.
+The row stays in `signoff/pending` with its figures from the clean-clone CI run on b06a449: margin -0.56 mV at tt and -1.99 mV at fast_hot. Closing it needs a first stage with far more gain-bandwidth or regeneration that starts before the second stage switches.
 
 ## 31. Loop probe out of the V_m buffer
 
