@@ -450,4 +450,4 @@ alone, worked cases through the change before it was built.
        source.
      - minor
      - ``prbs`` prints the bias pin level.
-     - ``prbs`` prints ibias_pin_v (0.748 V at tt).
+     - ``prbs`` prints ibias_pin_v (0.748 V at tt, ``signoff sim``, one run).

@@ -156,9 +156,9 @@ The bias block took the bench current into vss while en was low, so 2.07 to 2.52
 
 - The bench bias was an ideal current source. Into an opened switch it drove the pin towards hundreds of volts. The benches now model a PMOS mirror output, i = ibias (1 - exp(-max(vdd - v(ibias), 0) / 50 mV)), which collapses near vdd. Without the max() the exponential ran away above vdd and one operating point settled with the pin at 790 V.
 - A pfet_01v8 of L 0.15 leaks 52 nA per um of width at fast_hot while off, against 0.1 pA at L 0.35 and 66 pA for the hvt device (a one-device deck at fast_hot). The comparator's inverters and the band-pass clamp and floor inverters drew 312 nA and 75 nA this way. Every logic pfet of L 0.15 that is off while en is low is now L 0.35.
-- With its bias off, the comparator's second-stage node floated into its inverter. The comparator gained an en pin, and a PMOS holds stage2 at vdd while en is low, so decision and data are 0. The band-pass floor comparator's output is held low by an NMOS while clamp is high, for the same reason.
+- With its bias off, the comparator's second-stage node floated into its inverter. The comparator gained an en pin, and a PMOS holds stage2 at vdd while en is low, so decision and data are 0. The band-pass floor comparator's output is held low by an NMOS while clamp is high, for the same reason. It was first pulled high, which drew 40 uA from vdd through the floor pair's PMOS (its drain then above its source) into the mirror diode; pulling it low leaves the injector off through MFS.
 
-The `off` bench (en falling at 30 us, carrier and a burst running) then gave 0.066 uA at tt and 0.079 uA at fast_hot with data below 0.1 mV (`signoff sim`, one run each, before the final CI run). The remaining current at fast_hot is mostly the detector's six sink units, about 35 nA.
+The `off` bench (en falling at 30 us, carrier and a burst running) then gave 0.060, 0.073 and 0.079 uA at tt, slow_cold and fast_hot with data below 25 uV (clean-clone CI run on b06a449). The remaining current at fast_hot is mostly the detector's six sink units, about 35 nA.
 
 ## 30. Decision immune to the carrier ripple
 
@@ -166,7 +166,9 @@ The ripple at inp at full carrier was 32.9, 21.1 and 51.7 mV p-p at tt, slow_col
 
 The budget was set on paper first. A first-order pole of time constant tau between inp and the comparator's input gate passes 1/sqrt(1 + (2 pi 13.56 MHz tau)^2) of the fundamental, so 40 ns at tt (32 ns at fast_hot, 48 ns at slow_cold with the resistor and capacitor corners) leaves about 9, 5 and 18 mV p-p. A linear pole delays both edges of a smooth envelope edge by about tau, so its first-order chip-width cost is nil once the rising-edge delay is re-centred. Its second-order cost is the swing that it takes from 500 ns chips, and C_f also divides the chip-rate signal against C_HP (0.19 against 5.06 pF). The shallowest 500 ns dip moves from about -178 to -170 mV at tt, and at slow_cold with a 1.6 V coil from about -142 to -128 mV, which still leaves 26 mV above the worst trimmed threshold. Design note 18's third low-pass section failed for a different reason: it sat inside the band-pass ladder ahead of the high-pass and the slow comparator's overdrive-dependent lag stayed in series with it.
 
-As built, R_f (res_high_po, 160 kOhm) and C_f (MIM, 0.19 pF) sit inside the comparator between inp and the hold switch, so the held node used by the calibration sees no pole. An NMOS with drain and gate on vdd keeps itrim from falling far below the second stage's trip point, so the rising decision no longer slews itrim by 0.9 V. The comparator was redrawn compactly (9,321 um2 against 28,123 um2), which took the wiring on itrim, stage2 and the decision nets from 44 to 58 fF down to 9 to 16 fF. The drawn comparator now decides at 5 mV overdrive, pole shorted, in 53.4, 52.4 and 55.7 ns at tt, slow_cold and fast_hot, and the pole delays a ramp by 50.0, 59.5 and 41.3 ns (`decision`, one run each). The ripple at the decision's input is 5.6 mV p-p at tt in the whole chain (`prbs`).
+As built, R_f (res_high_po, 160 kOhm) and C_f (MIM, 0.19 pF) sit inside the comparator between inp and the hold switch, so the held node used by the calibration sees no pole. An NMOS with drain and gate on vdd keeps itrim from falling far below the second stage's trip point, so the rising decision no longer slews itrim by 0.9 V. The comparator was redrawn compactly (9,321 um2 against 28,123 um2), which took the wiring on itrim, stage2 and the decision nets from 44 to 58 fF down to 9 to 16 fF. The drawn comparator now decides at 5 mV overdrive, pole shorted, in 53.5, 52.4 and 55.8 ns at tt, slow_cold and fast_hot, and the pole delays a ramp by 50.0, 59.5 and 41.3 ns (`decision`). The ripple at the decision's input is 5.6, 3.3 and 10.0 mV p-p in the whole chain (`prbs`). Both are from the clean-clone CI run on b06a449.
+
+The faster rising decision left the low chips 137 ns short at tt with the old ramp capacitor (7.6 um MIM). A 14.3 um capacitor overshot to +102 ns, because the delay grows faster than the capacitance once the inverter's own load is a smaller share. Interpolated, 11.9 um gave -70.3 to +71.1, -91.0 to +98.0 and -51.0 to +55.1 ns at tt, slow_cold and fast_hot (`signoff sim`, one run each, equal to the CI run). The +-75 ns target is missed at slow_cold by the first eight payload bits, and that item stays in `signoff/pending` after this one attempt.
 
 The hysteresis read at 50 mV/us still exceeds the 5 mV/us reading by more than the pole's share, 2 x 45 mV/us x its delay, plus 2 mV. The comparator integrates its first-stage current on itrim, so its own lag under a ramp grows with the square root of the ramp's slowness and adds to the reading at both thresholds. Three attempts were made.
 
