@@ -100,57 +100,70 @@ C {devices/lab_pin.sym} 520 670 0 0 {name=l48 lab=clampb}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l49 lab=clamp}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l51 lab=vss}
-T {---- floor clamp at 0.7 V_m ----} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RF1 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+T {---- floor clamp at 0.75 V_m ----} 0 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RF1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l52 lab=vm}
 C {devices/lab_pin.sym} 0 730 0 1 {name=l53 lab=fd1}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l54 lab=vss}
 T {floor divider unit} -60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 700 0 0 {name=RF2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l55 lab=fd1}
 C {devices/lab_pin.sym} 220 730 0 1 {name=l56 lab=fd2}
 C {devices/lab_pin.sym} 200 700 0 0 {name=l57 lab=vss}
 T {floor divider unit} 160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 700 0 0 {name=RF3 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 700 0 0 {name=RF3 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 670 0 1 {name=l58 lab=fd2}
 C {devices/lab_pin.sym} 440 730 0 1 {name=l59 lab=floor}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l60 lab=vss}
 T {floor divider unit} 380 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 700 0 0 {name=RF4 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 700 0 0 {name=RF4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 660 670 0 1 {name=l61 lab=floor}
 C {devices/lab_pin.sym} 660 730 0 1 {name=l62 lab=fd4}
 C {devices/lab_pin.sym} 640 700 0 0 {name=l63 lab=vss}
 T {floor divider unit} 600 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 880 700 0 0 {name=RF5 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 700 0 0 {name=RF5 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 670 0 1 {name=l64 lab=fd4}
 C {devices/lab_pin.sym} 880 730 0 1 {name=l65 lab=fd5}
 C {devices/lab_pin.sym} 860 700 0 0 {name=l66 lab=vss}
 T {floor divider unit} 820 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 700 0 0 {name=RF6 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 700 0 0 {name=RF6 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1100 670 0 1 {name=l67 lab=fd5}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l68 lab=fd6}
 C {devices/lab_pin.sym} 1080 700 0 0 {name=l69 lab=vss}
 T {floor divider unit} 1040 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 700 0 0 {name=RF7 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 700 0 0 {name=RF7 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 670 0 1 {name=l70 lab=fd6}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l71 lab=fd7}
 C {devices/lab_pin.sym} 1300 700 0 0 {name=l72 lab=vss}
 T {floor divider unit} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1540 700 0 0 {name=RF8 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1540 700 0 0 {name=RF8 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1540 670 0 1 {name=l73 lab=fd7}
 C {devices/lab_pin.sym} 1540 730 0 1 {name=l74 lab=fd8}
 C {devices/lab_pin.sym} 1520 700 0 0 {name=l75 lab=vss}
 T {floor divider unit} 1480 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 700 0 0 {name=RF9 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 700 0 0 {name=RF9 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 670 0 1 {name=l76 lab=fd8}
 C {devices/lab_pin.sym} 1760 730 0 1 {name=l77 lab=fd9}
 C {devices/lab_pin.sym} 1740 700 0 0 {name=l78 lab=vss}
 T {floor divider unit} 1700 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1980 700 0 0 {name=RF10 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1980 700 0 0 {name=RF10 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1980 670 0 1 {name=l79 lab=fd9}
-C {devices/lab_pin.sym} 1980 730 0 1 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 1980 730 0 1 {name=l80 lab=fd10}
 C {devices/lab_pin.sym} 1960 700 0 0 {name=l81 lab=vss}
 T {floor divider unit} 1920 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 700 0 0 {name=RF11 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2200 670 0 1 {name=l122 lab=fd10}
+C {devices/lab_pin.sym} 2200 730 0 1 {name=l123 lab=fd11}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l124 lab=vss}
+T {floor divider unit} 2140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2420 700 0 0 {name=RF12 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2420 670 0 1 {name=l125 lab=fd11}
+C {devices/lab_pin.sym} 2420 730 0 1 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 2400 700 0 0 {name=l127 lab=vss}
+T {floor divider unit} 2360 740 0 0 0.2 0.2 {}
+T {floor 3 of 12 units below vm. 250 um units
+keep the 3 mm string, so the divider still
+draws about 0.3 uA from vm} 2520 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 920 0 0 {name=MFA W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +236,7 @@ C {devices/lab_pin.sym} 1520 920 0 0 {name=l111 lab=below_n}
 C {devices/lab_pin.sym} 1560 950 0 1 {name=l112 lab=vss}
 C {devices/lab_pin.sym} 1560 920 0 1 {name=l113 lab=vss}
 T {injector drive} 1480 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 920 0 0 {name=MFS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1760 920 0 0 {name=MFS W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -231,7 +244,8 @@ C {devices/lab_pin.sym} 1780 950 0 1 {name=l114 lab=lift}
 C {devices/lab_pin.sym} 1740 920 0 0 {name=l115 lab=clamp}
 C {devices/lab_pin.sym} 1780 890 0 1 {name=l116 lab=vdd}
 C {devices/lab_pin.sym} 1780 920 0 1 {name=l117 lab=vdd}
-T {off while clamp is high} 1700 960 0 0 0.2 0.2 {}
+T {off while clamp is high,
+L 0.35 for a low leak} 1700 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 920 0 0 {name=MFI W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

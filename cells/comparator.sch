@@ -661,16 +661,18 @@ C {devices/lab_pin.sym} 2980 600 0 1 {name=l311 lab=vss}
 T {1 uA ramp current} 2900 640 0 0 0.2 0.2 {}
 
 T {---- input pole and keepers ----} 100 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1400 0 0 {name=RF W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 1400 0 0 {name=RF W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=lrf1 lab=inp}
 C {devices/lab_pin.sym} 100 1430 0 1 {name=lrf2 lab=inpf}
 C {devices/lab_pin.sym} 80 1400 0 0 {name=lrf3 lab=vss}
-T {R_f 160 kOhm} 40 1440 0 0 0.2 0.2 {}
+T {R_f 120 kOhm} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1400 0 0 {name=CF model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=lcf1 lab=inpf}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=lcf2 lab=vss}
-T {C_f 0.19 pF: 40 ns with R_f,
-under half the hysteresis of ripple} 260 1440 0 0 0.2 0.2 {}
+T {C_f 0.19 pF: R_f with C_f, inpf's wiring and
+the hold switches delays a ramp by 31 to 45 ns
+over the res and cap corners, which keeps the
+ripple under half the hysteresis} 260 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1400 0 0 {name=MCL W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

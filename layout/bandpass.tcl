@@ -21,9 +21,8 @@ set trunk_pitch 0.8
 set group_gap   3.0
 set row_gap     1.5
 
-# resistor field: bar length, pitch and head span from the generator
+# resistor field: bar length and head span from the generator
 set bar_l     50
-set bar_pitch 0.83
 set bar_count 82
 set head_near [expr {$bar_l / 2.0 - 0.055}]
 set head_far  [expr {$bar_l / 2.0 + 2.05}]
@@ -49,55 +48,6 @@ set lp_gap   1.5
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-
-# kit device with its origin on (x, y)
-proc place {name type x y args} {
-    global corner
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    set def [instance list celldef $name]
-    if {![info exists corner($def)]} {
-        box values 0 0 0 0
-        set probe [getcell $def child 0 0 parent 0 0]
-        select cell $probe
-        set corner($def) [lrange [box values] 0 1]
-        delete
-    }
-    set scale [magic::i2u 1]
-    lassign $corner($def) x0 y0
-    select cell $name
-    move to [on_grid [expr {$x + $x0 * $scale}]]um [on_grid [expr {$y + $y0 * $scale}]]um
-    select clear
-}
-
-# kit device centred on (x, y), optionally mirrored east to west
-proc centred {name type x y flip args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    select cell $name
-    if {$flip} { sideways }
-    lassign [box values] x0 y0 x1 y1
-    set scale [magic::i2u 1]
-    move to [on_grid [expr {$x - ($x1 - $x0) * $scale / 2}]]um \
-        [on_grid [expr {$y - ($y1 - $y0) * $scale / 2}]]um
-    select clear
-}
-
-# generated device outline: half width, diffusion offset, gate pad offset
-proc outline {type w l} {
-    if {[string match n* $type]} {
-        set half  [expr {$l / 2.0 + 0.29}]
-        set shift 0.155
-        set pad   0.16
-    } else {
-        set half  [expr {$l / 2.0 + 0.47}]
-        set shift 0.18
-        set pad   0.205
-    }
-    set bottom [expr {-$w / 2.0 - $shift}]
-    set top    [expr {$w / 2.0 - $shift}]
-    return [list $half $bottom $top [expr {$top + $pad + 0.115}]]
-}
 
 # via onto a resistor head, widened for its first metal enclosure
 proc head_via {x y} {
@@ -134,7 +84,7 @@ set groups {
     {vdd n
         {MPCL  pfet_01v8     4    0.15 inp   vm      clampb}
         {MFI   pfet_01v8     0.42 8    inp   lift    lift_n}
-        {MFS   pfet_01v8     0.42 0.15 vdd   lift    clamp}
+        {MFS   pfet_01v8     0.42 0.35 vdd   lift    clamp}
         {MPINV pfet_01v8     0.84 0.35 vdd   clampb  clamp}
         {MFP1  pfet_01v8     0.42 0.5  vdd   below_n below}
         {MFP2  pfet_01v8     0.84 0.35 vdd   lift_n  below_n}}
@@ -187,7 +137,7 @@ foreach group $groups {
         lassign $device name type w l left right gate
         lassign [outline $type $w $l] half bottom top pad
         set centre [expr {$edge + $half}]
-        place $name $type $centre $y_dev w $w l $l nf 1 guard 0 topc 1 botc 0
+        place $name $type $centre $y_dev 0 w $w l $l nf 1 guard 0 topc 1 botc 0
 
         set middle [expr {$y_dev + ($bottom + $top) / 2.0}]
         foreach net [list $left $right] side {-1 1} {
@@ -228,9 +178,9 @@ set row_east [expr {$x - $group_gap}]
 # ----------------------------------------------------------------------------
 
 # 82 bars of 50 um in one generated array, west to east: R_HP as bars 0 to
-# 19 (four to a unit), a dummy, the floor divider as bars 21 to 80 (six to
-# a unit) and a dummy. Links alternate top and bottom, so every unit ends
-# on the bottom side, where the taps leave on third metal.
+# 19 (four to a unit), a dummy, the floor divider as bars 21 to 80 (five to
+# a unit) and a dummy. Links alternate top and bottom, so both ends of each
+# string lie on the bottom side, where the taps leave on third metal.
 set field_x0 0
 set field_y0 [expr {$ring_high + $row_gap}]
 set field_x1 [expr {$field_x0 + 2 * ($wall + $bar_clear) + ($bar_count - 1) * $bar_pitch}]
@@ -241,17 +191,15 @@ set field_cy [expr {($field_y0 + $field_y1) / 2.0}]
 centred RF res_high_po_0p35 $field_cx $field_cy 0 l $bar_l nx $bar_count guard 0
 ring p $field_x0 $field_y0 $field_x1 $field_y1
 
-proc bar_x {bar} {
-    global field_x0 wall bar_clear bar_pitch
-    return [expr {$field_x0 + $wall + $bar_clear + $bar * $bar_pitch}]
-}
+set bar_first [expr {$field_x0 + $wall + $bar_clear}]
 
 set head_top    [list [expr {$field_cy + $head_near}] [expr {$field_cy + $head_far}]]
 set head_bottom [list [expr {$field_cy - $head_far}] [expr {$field_cy - $head_near}]]
 
 proc link {first second head} {
+    global bar_first
     lassign $head y0 y1
-    rect m1 [expr {[bar_x $first] - 0.125}] $y0 [expr {[bar_x $second] + 0.125}] $y1
+    rect m1 [expr {[bar_x $bar_first $first] - 0.125}] $y0 [expr {[bar_x $bar_first $second] + 0.125}] $y1
 }
 
 # R_HP, inp at bar 0 and vm at bar 19
@@ -259,7 +207,7 @@ for {set bar 0} {$bar < 19} {incr bar} {
     link $bar [expr {$bar + 1}] [expr {$bar % 2 == 0 ? $head_top : $head_bottom}]
 }
 
-# floor divider, vm at bar 21, floor tap at the 38-39 link, vss at bar 80
+# floor divider, vm at bar 21, floor tap at the 35-36 link, vss at bar 80
 for {set bar 21} {$bar < 80} {incr bar} {
     link $bar [expr {$bar + 1}] [expr {($bar - 21) % 2 == 0 ? $head_top : $head_bottom}]
 }
@@ -268,34 +216,36 @@ for {set bar 21} {$bar < 80} {incr bar} {
 set ring_top_mid    [expr {$field_y1 - $wall / 2.0}]
 set ring_bottom_mid [expr {$field_y0 + $wall / 2.0}]
 foreach bar {20 81} {
-    vwire m1 [bar_x $bar] [lindex $head_top 0] $ring_top_mid 0.25
-    vwire m1 [bar_x $bar] $ring_bottom_mid [lindex $head_bottom 1] 0.25
+    vwire m1 [bar_x $bar_first $bar] [lindex $head_top 0] $ring_top_mid 0.25
+    vwire m1 [bar_x $bar_first $bar] $ring_bottom_mid [lindex $head_bottom 1] 0.25
 }
-vwire m1 [bar_x 80] $ring_bottom_mid [lindex $head_bottom 1] 0.25
+vwire m1 [bar_x $bar_first 80] $ring_bottom_mid [lindex $head_bottom 1] 0.25
 
 # taps: second metal along the bottom heads and down into the gap above
 # the ring, then third metal risers down to the device row
 set tap_y      [expr {[lindex $head_bottom 0] + 0.25}]
 set riser_top  [expr {[lindex $head_bottom 0] - 0.6}]
 set riser_x(inp)   3.0
-set riser_x(vm)    [bar_x 20]
-set riser_x(floor) [bar_x 39]
+set riser_x(vm)    [bar_x $bar_first 20]
+set riser_x(floor) [expr {([bar_x $bar_first 35] + [bar_x $bar_first 36]) / 2.0}]
 
-head_via [bar_x 0] $tap_y
-hwire m2 [expr {[bar_x 0] - 0.215}] [expr {$riser_x(inp) + 0.13}] $tap_y
+head_via [bar_x $bar_first 0] $tap_y
+hwire m2 [expr {[bar_x $bar_first 0] - 0.215}] [expr {$riser_x(inp) + 0.13}] $tap_y
 
-head_via [bar_x 19] $tap_y
-head_via [bar_x 21] $tap_y
-hwire m2 [expr {[bar_x 19] - 0.215}] [expr {[bar_x 21] + 0.215}] $tap_y
+head_via [bar_x $bar_first 19] $tap_y
+head_via [bar_x $bar_first 21] $tap_y
+hwire m2 [expr {[bar_x $bar_first 19] - 0.215}] [expr {[bar_x $bar_first 21] + 0.215}] $tap_y
 
-head_via [bar_x 38] $tap_y
-hwire m2 [expr {[bar_x 38] - 0.215}] [expr {$riser_x(floor) + 0.13}] $tap_y
-
-foreach net {inp vm floor} {
+foreach net {inp vm} {
     vwire m2 $riser_x($net) [expr {$riser_top - 0.19}] [expr {$tap_y + 0.13}]
     via2 $riser_x($net) $riser_top
     set reach($net) [list $riser_top]
 }
+
+# The floor tap is 15 bars from vm, so it lies on a top link. Its second
+# metal drops over the gap between bars 35 and 36, clear of the bodies.
+riser_foot $riser_x(floor) [expr {[lindex $head_top 1] - 0.25}] $riser_top
+set reach(floor) [list $riser_top]
 
 # ----------------------------------------------------------------------------
 # Low-pass column

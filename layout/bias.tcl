@@ -13,10 +13,12 @@ catch {cellname delete (UNNAMED)}
 # Floor plan
 # ----------------------------------------------------------------------------
 
-# PMOS columns west to east: X dummy, B the reference diode MPB, A1 and A2
-# the master units, others the outputs. Output and master units are
-# symmetric about MPB. The NMOS row sits under PMOS columns 2 to 8.
-set pmos_row {X X pd dac A1 B A2 cmp vm bp X}
+# PMOS columns west to east: X dummy, A1 and A2 the master units, others
+# the outputs, and B the cascode bias diode MPB at the east end. The master
+# halves and the output pairs dac and cmp, pd and vm stand mirror symmetric
+# about column 5, where the bp unit sits on the masters' centroid. The
+# NMOS row sits under PMOS columns 2 to 8, symmetric about MN3 under 5.
+set pmos_row {X X pd dac A1 bp A2 cmp vm X B}
 set nmos_row {X 2A 1A 3 1B 2B X}
 
 set pitch     1.9
@@ -29,64 +31,6 @@ set top_y     5.2
 proc column {index} {
     global pitch
     return [expr {$index * $pitch}]
-}
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-# Kit device turned a quarter so that its channel runs up the column, with
-# its origin on (x, y). The gate contact lies east of the diffusion and the
-# source and drain contacts are strips across its ends.
-proc unit {name type w l x y} {
-    global cell_of
-    set key "$type $w $l"
-    if {![info exists cell_of($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type PROBE w $w l $l nf 1 guard 0 topc 1 botc 0
-        set cell_of($key) [instance list celldef PROBE]
-        select cell PROBE
-        delete
-    }
-    box values 0 0 0 0
-    select cell [getcell $cell_of($key) 90 child 0 0 parent [on_grid $x]um [on_grid $y]um]
-    identify $name
-    select clear
-}
-
-# diffusion edges, west then east
-proc diffusion {type w x} {
-    set shift [expr {[string match n* $type] ? 0.155 : 0.18}]
-    return [list [expr {$x - $w / 2.0 - $shift}] [expr {$x + $w / 2.0 - $shift}]]
-}
-
-# centre of the gate contact strip
-proc gate_x {type w x} {
-    set shift [expr {[string match n* $type] ? 0.12 : 0.14}]
-    return [expr {$x + $w / 2.0 + $shift}]
-}
-
-# centre of the source or drain strip, side -1 below and 1 above
-proc end_y {l y side} {
-    return [expr {$y + $side * ($l / 2.0 + 0.145)}]
-}
-
-proc pad_half {l} {
-    return [expr {max($l / 2.0 - 0.02, 0.145)}]
-}
-
-# first via with its metal, long along x (h) or y (v)
-proc via12 {x y {along v}} {
-    if {$along eq "h"} {
-        set dx 0.215
-        set dy 0.13
-    } else {
-        set dx 0.13
-        set dy 0.215
-    }
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    via1 $x $y
 }
 
 # ----------------------------------------------------------------------------
@@ -139,7 +83,6 @@ foreach code $pmos_row {
             rect m1 [expr {$x - 0.39}] $pring_floor [expr {$x + 0.03}] [end_y 4 0 -1]
             rect m1 [expr {$x - 0.39}] 1.7 [expr {$x + 0.465}] [expr {$cascode_y + 0.215}]
             via12 [expr {$x - 0.155}] $cascode_y
-            via2  [expr {$x - 0.155}] $cascode_y
         }
         default {
             if {[string match A* $code]} {
@@ -240,9 +183,11 @@ foreach code $nmos_row {
             lappend pb_reach $strip
         }
         3 {
+            # up to pc under the bp unit's cascode
             via12 $strip $drain h
             via2  $strip $drain
             vwire m3 $strip [expr {$drain - 0.19}] [expr {$cascode_y + 0.19}] 0.4
+            via2  $strip $cascode_y
         }
     }
     incr index

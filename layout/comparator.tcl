@@ -20,7 +20,7 @@ set tail {nfet_01v8 2 2}
 set pair {nfet_01v8_lvt 2 1}
 set load {pfet_01v8_lvt 4 1}
 
-proc unit {name kind left right gate} {
+proc entry {name kind left right gate} {
     return [list $name {*}$kind $left $right $gate]
 }
 
@@ -75,7 +75,7 @@ set group [list vdd n \
     {MS2  pfet_01v8_lvt 4    1    vdd       stage2     itrim}]
 foreach {name right} {X vdd MO1 itrim MO2 itrim MD1 mirror MO3 itrim MO4 itrim X vdd} {
     set input [expr {$name eq "X" ? "vdd" : "mirror"}]
-    lappend group [unit $name $load vdd $right $input]
+    lappend group [entry $name $load vdd $right $input]
 }
 lappend group \
     {MSP  pfet_01v8_lvt 2    0.35 mirror    feedback   decision_n} \
@@ -95,11 +95,11 @@ array set count {F 0 I 0 R 0}
 set group [list vss p]
 foreach code $order {
     if {$code eq "X"} {
-        lappend group [unit X $pair vss vss vss]
+        lappend group [entry X $pair vss vss vss]
         continue
     }
     incr count($code)
-    lappend group [unit $prefix($code)$count($code) $pair tail $unit_drain($code) $unit_gate($code)]
+    lappend group [entry $prefix($code)$count($code) $pair tail $unit_drain($code) $unit_gate($code)]
 }
 lappend group \
     {MUS  nfet_01v8     2    2    vss       tail       returned} \
@@ -113,7 +113,7 @@ set group [list vss p]
 foreach {name right} {X vss MT1 tail MT2 tail MB1 ib_cmp MRI ramp_sink MT3 tail
                       MRI2 ramp_sink MT4 tail MT5 tail X vss} {
     set input [expr {$name eq "X" ? "vss" : "ib_cmp"}]
-    lappend group [unit $name $tail vss $right $input]
+    lappend group [entry $name $tail vss $right $input]
 }
 lappend rows [list $group]
 
@@ -174,8 +174,7 @@ array set exit {
 set ref_bars    32
 set ref_length  37.5
 set pole_bars   5
-set pole_length 32
-set bar_pitch   0.83
+set pole_length 24
 set res_margin  1.2
 set res_gap     1.0
 
@@ -192,54 +191,6 @@ set mim_gap 1.6
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-
-# kit device with its origin on (x, y)
-proc place {name type x y args} {
-    global corner
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    set def [instance list celldef $name]
-    if {![info exists corner($def)]} {
-        box values 0 0 0 0
-        set probe [getcell $def child 0 0 parent 0 0]
-        select cell $probe
-        set corner($def) [lrange [box values] 0 1]
-        delete
-    }
-    set scale [magic::i2u 1]
-    lassign $corner($def) x0 y0
-    select cell $name
-    move to [on_grid [expr {$x + $x0 * $scale}]]um [on_grid [expr {$y + $y0 * $scale}]]um
-    select clear
-}
-
-# kit device with its box's lower left corner on (x, y), flipped east-west
-# on request
-proc place_box {name type x y flip args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    select cell $name
-    if {$flip} { sideways }
-    select cell $name
-    move to [on_grid $x]um [on_grid $y]um
-    select clear
-}
-
-# generated device outline: half width, diffusion offset, gate pad offset
-proc outline {type w l} {
-    if {[string match n* $type]} {
-        set half  [expr {$l / 2.0 + 0.29}]
-        set shift 0.155
-        set pad   0.16
-    } else {
-        set half  [expr {$l / 2.0 + 0.47}]
-        set shift 0.18
-        set pad   0.205
-    }
-    set bottom [expr {-$w / 2.0 - $shift}]
-    set top    [expr {$w / 2.0 - $shift}]
-    return [list $half $bottom $top [expr {$top + $pad + 0.115}]]
-}
 
 proc coupled {a b} {
     global coupled_pairs
@@ -273,10 +224,8 @@ set pole_y0     [expr {$res_y0 + $bar_height - $pole_height}]
 set res_ring_x1 [expr {$pole_x0 + ($pole_bars - 1) * $bar_pitch + 0.35 + $res_margin + $wall}]
 set res_ring_y1 [expr {$res_y0 + $bar_height + $res_margin + $wall}]
 
-proc bar_x {x0 bar} {
-    global bar_pitch
-    return [expr {$x0 + $bar * $bar_pitch + 0.175}]
-}
+set ref_first   [expr {$res_x0 + 0.175}]
+set pole_first  [expr {$pole_x0 + 0.175}]
 set pad_top    [expr {$res_y0 + $bar_height - 1.08}]
 set pad_bottom [expr {$pole_y0 + 1.08}]
 
@@ -391,10 +340,10 @@ set column_x0 [column_x $rail_x]
 # Every net that meets more than one level gets one third metal vertical.
 # A resistor end pins it, a capacitor plate keeps it west of the capacitor
 # column and a ring wall keeps it within the ring.
-set res_west  [bar_x $res_x0 0]
-set res_east  [bar_x $res_x0 [expr {$ref_bars - 1}]]
-set pole_west [bar_x $pole_x0 0]
-set pole_east [bar_x $pole_x0 [expr {$pole_bars - 1}]]
+set res_west  [bar_x $ref_first 0]
+set res_east  [bar_x $ref_first [expr {$ref_bars - 1}]]
+set pole_west [bar_x $pole_first 0]
+set pole_east [bar_x $pole_first [expr {$pole_bars - 1}]]
 lappend points(vm)   [list [tier_level $pad_top] $res_west pin]
 lappend points(inm)  [list [tier_level $pad_top] $res_east pin]
 lappend points(inp)  [list [tier_level $pad_bottom] $pole_west pin]
@@ -666,7 +615,7 @@ for {set row_index 0} {$row_index < $row_count} {incr row_index} {
             if {$name eq "X"} {
                 set name DUMMY_${row_index}_[incr dummies($row_index)]
             }
-            place $name $type $centre $y_dev w $w l $l nf 1 guard 0 topc 1 botc 0
+            place $name $type $centre $y_dev 0 w $w l $l nf 1 guard 0 topc 1 botc 0
 
             # source and drain
             set middle [expr {$y_dev + ($bottom + $top) / 2.0}]
@@ -757,11 +706,7 @@ foreach net [array names vertical] {
 # leaves both ends of R_ref on top, and an odd one puts inp at the south end.
 proc resistor {name x0 y0 bars length first} {
     global bar_pitch
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length nx $bars guard 0
-    select cell $name
-    move to [on_grid $x0]um [on_grid $y0]um
-    select clear
+    place_box $name res_high_po_0p35 $x0 $y0 0 l $length nx $bars guard 0
     set height [expr {$length + 4.16}]
     for {set bar 0} {$bar < $bars - 1} {incr bar} {
         set west [expr {$x0 + $bar * $bar_pitch + 0.05}]

@@ -17,7 +17,6 @@ catch {cellname delete (UNNAMED)}
 # those of the generator's 0.35 um bar with its guard ring.
 set units     50
 set bars      [expr {$units + 2}]
-set pitch     0.83
 set head_low  0.465
 set head_high 2.57
 set ring_in   3.08
@@ -26,10 +25,8 @@ set tap_joint 10
 
 set lead_top  [expr {$ring_out + 1.2}]
 
-proc bar_x {index} {
-    global bars pitch
-    return [expr {($index - ($bars - 1) / 2.0) * $pitch}]
-}
+# bars centred on x = 0
+set bar_first [expr {-($bars - 1) / 2.0 * $bar_pitch}]
 
 # head of a bar: 1 on top, -1 at the bottom
 proc head_y {side} {
@@ -41,13 +38,7 @@ proc head_y {side} {
 # Resistor row
 # ----------------------------------------------------------------------------
 
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XR l 1.04 nx $bars guard 1
-select cell XR
-lassign [box values] x0 y0 x1 y1
-set scale [magic::i2u 1]
-move to [on_grid [expr {-($x1 - $x0) * $scale / 2.0}]]um [on_grid [expr {-($y1 - $y0) * $scale / 2.0}]]um
-select clear
+centred XR res_high_po_0p35 0 0 0 l 1.04 nx $bars guard 1
 
 # ----------------------------------------------------------------------------
 # Series straps
@@ -59,7 +50,7 @@ for {set joint 1} {$joint <= $units} {incr joint} {
     set side [expr {$joint % 2 ? -1 : 1}]
     set low  [expr {$side > 0 ? $head_low + 0.4 : -$head_high + 0.4}]
     set high [expr {$side > 0 ? $head_high - 0.4 : -$head_low - 0.4}]
-    rect m1 [expr {[bar_x $joint] - 0.125}] $low [expr {[bar_x [expr {$joint + 1}]] + 0.125}] $high
+    rect m1 [expr {[bar_x $bar_first $joint] - 0.125}] $low [expr {[bar_x $bar_first [expr {$joint + 1}]] + 0.125}] $high
 }
 
 # ----------------------------------------------------------------------------
@@ -68,7 +59,7 @@ for {set joint 1} {$joint <= $units} {incr joint} {
 
 # Both ends of each dummy go to the ring by first-level metal.
 foreach index [list 0 [expr {$bars - 1}]] {
-    set x [bar_x $index]
+    set x [bar_x $bar_first $index]
     rect li [expr {$x - 0.085}] 2.4 [expr {$x + 0.085}] $ring_out
     rect li [expr {$x - 0.085}] -$ring_out [expr {$x + 0.085}] -2.4
 }
@@ -79,9 +70,9 @@ foreach index [list 0 [expr {$bars - 1}]] {
 
 # coil, tap and vss rise on second metal over the ring to the north edge
 set lead_y [head_y 1]
-set coil_x [bar_x 1]
-set tap_x  [expr {([bar_x $tap_joint] + [bar_x [expr {$tap_joint + 1}]]) / 2.0}]
-set vss_x  [bar_x [expr {$bars - 1}]]
+set coil_x [bar_x $bar_first 1]
+set tap_x  [expr {([bar_x $bar_first $tap_joint] + [bar_x $bar_first [expr {$tap_joint + 1}]]) / 2.0}]
+set vss_x  [bar_x $bar_first [expr {$bars - 1}]]
 
 rect m1 [expr {$coil_x - 0.19}] [expr {$lead_y - 0.3}] [expr {$coil_x + 0.19}] [expr {$lead_y + 0.3}]
 foreach x [list $coil_x $tap_x $vss_x] {

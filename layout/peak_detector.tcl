@@ -54,21 +54,6 @@ set vdd_x     33.0
 set cell_top  17.6
 
 # ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-# kit device centred on (x, y)
-proc device {type name x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set scale [magic::i2u 1]
-    move to [on_grid [expr {$x - ($x1 - $x0) * $scale / 2}]]um [on_grid [expr {$y - ($y1 - $y0) * $scale / 2}]]um
-    select clear
-}
-
-# ----------------------------------------------------------------------------
 # Sink row
 # ----------------------------------------------------------------------------
 
@@ -78,7 +63,7 @@ foreach code $row {
     set x [expr {$index * $pitch}]
     switch $code {
         X {
-            device nfet_01v8 DUMMY_[expr {$index ? "E" : "W"}] $x 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
+            centred DUMMY_[expr {$index ? "E" : "W"}] nfet_01v8 $x 0 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
 
             # every terminal on the ring
             if {$index == 0} {
@@ -89,11 +74,11 @@ foreach code $row {
             via1 $x $vss_track
         }
         D {
-            device nfet_01v8 MD $x 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
+            centred MD nfet_01v8 $x 0 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
             vwire m1 [expr {$x + $stripe_x}] $stripe_low $bus_high
         }
         S {
-            device nfet_01v8 MS[incr count] $x 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
+            centred MS[incr count] nfet_01v8 $x 0 0 w 4 l 4 nf 1 guard 0 topc 1 botc 0
             set drain [expr {$x + $stripe_x}]
             vwire m1 $drain [expr {$env_track - 0.215}] $stripe_high
             via1 $drain $env_track
@@ -128,7 +113,7 @@ vwire m3 $ib_x $ring_y0 2.9 0.4
 
 # The generator draws the thick-oxide marker and its own guard ring, which
 # a first-level strap ties to the sink row's ring.
-device nfet_05v0_nvt MF $follower_x $follower_y w 5 l 1 nf 2 guard 1
+centred MF nfet_05v0_nvt $follower_x $follower_y 0 w 5 l 1 nf 2 guard 1
 rect li [expr {$follower_x - 0.3}] [expr {$ring_y1 - 0.3}] [expr {$follower_x + 0.3}] \
     [expr {$follower_y - $fring_in}]
 
@@ -161,10 +146,7 @@ vwire m2 $follower_x [expr {$cell_top - 1.215}] $cell_top 0.4
 # Hold capacitor
 # ----------------------------------------------------------------------------
 
-device cap_mim_m3_1 CHOLD $cap_x $cap_y w 19.85 l 19.85
-select cell CHOLD
-sideways
-select clear
+centred CHOLD cap_mim_m3_1 $cap_x $cap_y 1 w 19.85 l 19.85
 
 # bottom plate down to the west dummy
 via1 -1.5 1.0

@@ -54,30 +54,7 @@ set cell_x1     [expr {$edge_x + 0.5}]
 set vdd_y0      [expr {$ring_y1 + 0.3}]
 set cell_y1     [expr {$vdd_y0 + 0.5}]
 
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-
-
-
-
-
-
-# kit nfet centred on (x, y), gate contact on top only
-proc device {name x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$args \
-        nf 1 guard 0 topc 1 botc 0
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set scale [magic::i2u 1]
-    move to [expr {$x - ($x1 - $x0) * $scale / 2}]um [expr {$y - ($y1 - $y0) * $scale / 2}]um
-    select clear
-}
-
-
-
+# third metal trunk of a bit
 proc trunk_x {bit} {
     global trunk_x0 trunk_pitch
     return [expr {$trunk_x0 + $bit * $trunk_pitch}]
@@ -95,8 +72,8 @@ for {set row 0} {$row < $rows} {incr row} {
     set bits  [lsort -unique [lsearch -all -inline -not $codes D]]
 
     # dummies, every terminal on vss through the ring
-    device DUMMY_${row}_W 0 $y w 2 l 4
-    device DUMMY_${row}_E $x_end $y w 2 l 4
+    centred DUMMY_${row}_W nfet_01v8 0 $y 0 w 2 l 4 nf 1 guard 0 topc 1 botc 0
+    centred DUMMY_${row}_E nfet_01v8 $x_end $y 0 w 2 l 4 nf 1 guard 0 topc 1 botc 0
     rect m1 [expr {$ring_x0 + 0.3}] [expr {$y + $stripe_low}] 2.26 [expr {$y + $bus_high}]
     rect m1 [expr {$x_end - 2.26}] [expr {$y + $stripe_low}] [expr {$ring_x1 - 0.3}] [expr {$y + $bus_high}]
 
@@ -116,7 +93,7 @@ for {set row 0} {$row < $rows} {incr row} {
         } else {
             set name MU${code}_$count($code)
         }
-        device $name $x $y w 2 l 4
+        centred $name nfet_01v8 $x $y 0 w 2 l 4 nf 1 guard 0 topc 1 botc 0
 
         # source to vss
         set source [expr {$x + $stripe_x}]
@@ -161,7 +138,7 @@ vwire m3 $centre [expr {0.72 - 0.3}] $cell_y1 0.4
 foreach bit {0 1 2 3 4} width {1 1 1 1 2} {
     set stub [expr {$bit * $pitch_y + 0.6}]
     set y    [expr {$stub - $width / 2.0 + 0.37}]
-    device MS$bit $switch_x $y w $width l 0.15
+    centred MS$bit nfet_01v8 $switch_x $y 0 w $width l 0.15 nf 1 guard 0 topc 1 botc 0
     set low  [expr {$y - $width / 2.0 - 0.155}]
     set high [expr {$y + $width / 2.0 - 0.155}]
     set gate [expr {$y + $width / 2.0 + 0.005}]

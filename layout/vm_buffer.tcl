@@ -19,88 +19,11 @@ catch {cellname delete (UNNAMED)}
 set wall      0.41
 set margin    0.5
 set pitch     1.9
-set bar_pitch 0.83
 set units     20
 set rt_length 50.3
 set rb_length 49.7
 set rz_length 31.75
 set bar_y     4.4
-
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-# kit cell with its origin on (x, y), one generated cell for each size
-proc place {name type x y orient args} {
-    global cell_of
-    set key "$type $args"
-    if {![info exists cell_of($key)]} {
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$type PROBE {*}$args
-        set cell_of($key) [instance list celldef PROBE]
-        select cell PROBE
-        delete
-    }
-    box values 0 0 0 0
-    set where [list child 0 0 parent [on_grid $x]um [on_grid $y]um]
-    if {$orient eq "0"} {
-        select cell [getcell $cell_of($key) {*}$where]
-    } else {
-        select cell [getcell $cell_of($key) $orient {*}$where]
-    }
-    identify $name
-    select clear
-}
-
-# Transistor turned a quarter so that its channel runs up the column. The
-# gate contact lies east of the diffusion, source and drain are strips
-# across its ends.
-proc unit {name type w l x y} {
-    place $name $type $x $y 90 w $w l $l nf 1 guard 0 topc 1 botc 0
-}
-
-proc shift {type} {
-    return [expr {[string match n* $type] ? 0.155 : 0.18}]
-}
-
-# diffusion edges of a turned unit, west then east
-proc diffusion {type w x} {
-    set s [shift $type]
-    return [list [expr {$x - $w / 2.0 - $s}] [expr {$x + $w / 2.0 - $s}]]
-}
-
-proc strip_x {type x} {
-    return [expr {$x - [shift $type]}]
-}
-
-# centre of the gate contact strip of a turned unit
-proc gate_x {type w x} {
-    set s [expr {[string match n* $type] ? 0.12 : 0.14}]
-    return [expr {$x + $w / 2.0 + $s}]
-}
-
-# centre of the source or drain strip, side -1 below and 1 above
-proc end_y {l y side} {
-    return [expr {$y + $side * ($l / 2.0 + 0.145)}]
-}
-
-proc pad_half {l} {
-    return [expr {max($l / 2.0 - 0.02, 0.145)}]
-}
-
-# first via with its metal, long along x (h) or y (v)
-proc via12 {x y {along v}} {
-    if {$along eq "h"} {
-        set dx 0.215
-        set dy 0.13
-    } else {
-        set dx 0.13
-        set dy 0.215
-    }
-    rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect m2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    via1 $x $y
-}
 
 # ----------------------------------------------------------------------------
 # Divider bars
@@ -110,11 +33,7 @@ proc via12 {x y {along v}} {
 # and mirrored about the centre, so both have their centroid there. -1 and
 # 40 are dummies, 41 and 42 the two halves of RZ.
 set count [expr {2 * $units}]
-set bar_x0 1.585
-proc bar_x {position} {
-    global bar_x0 bar_pitch
-    return [expr {$bar_x0 + ($position + 1) * $bar_pitch}]
-}
+set bar_first 2.415
 
 set chain(T) {}
 set chain(B) {}
@@ -129,8 +48,8 @@ set length(B) $rb_length
 
 # bar with its poly bottom on bar_y; returns its top head's centre
 proc bar {name position l} {
-    global bar_y
-    place $name res_high_po_0p35 [bar_x $position] [expr {$bar_y + $l / 2.0 + 2.08}] 0 \
+    global bar_y bar_first
+    place $name res_high_po_0p35 [bar_x $bar_first $position] [expr {$bar_y + $l / 2.0 + 2.08}] 0 \
         l $l nx 1 guard 0
     return [expr {$bar_y + $l + 3.16}]
 }
@@ -163,8 +82,8 @@ set low_head  [expr {$bar_y + 1.0}]
 
 # RT ends on first metal stubs, RB ends on second metal stubs
 proc bar_end {kind position end y} {
-    global bar_y low_head top_head
-    set x [bar_x $position]
+    global bar_y bar_first low_head top_head
+    set x [bar_x $bar_first $position]
     if {$end eq "low"} {
         set head $low_head
         set reach [expr {$bar_y + 0.5}]
@@ -191,7 +110,7 @@ foreach kind {T B} low_track [list $t_low $b_low] high_track [list $t_high $b_hi
         set end    [expr {$link % 2 ? "high" : "low"}]
         foreach position [list $first $second] {
             if {$kind eq "T"} {
-                set x [bar_x $position]
+                set x [bar_x $bar_first $position]
                 if {$end eq "low"} {
                     vwire m1 $x [expr {$track - 0.13}] [expr {$bar_y + 0.5}]
                 } else {
@@ -201,7 +120,7 @@ foreach kind {T B} low_track [list $t_low $b_low] high_track [list $t_high $b_hi
                 bar_end B $position $end $track
             }
         }
-        hwire $layer [expr {[bar_x $first] - 0.13}] [expr {[bar_x $second] + 0.13}] $track
+        hwire $layer [expr {[bar_x $bar_first $first] - 0.13}] [expr {[bar_x $bar_first $second] + 0.13}] $track
     }
 }
 
@@ -214,25 +133,25 @@ bar_end T $rt_first low $line(b)
 bar_end T $rt_last  low $line(tap)
 bar_end B $rb_last  low $line(tap)
 bar_end B $rb_first low $line(s)
-set line_west(b)   [bar_x $rt_first]
-set line_west(tap) [bar_x $rb_last]
-set line_west(s)   [bar_x $rb_first]
+set line_west(b)   [bar_x $bar_first $rt_first]
+set line_west(tap) [bar_x $bar_first $rb_last]
+set line_west(s)   [bar_x $bar_first $rb_first]
 
 # RZ halves joined at the top, x and xz below
-rect m1 [expr {[bar_x 41] - 0.125}] [expr {$rz_head - 0.5}] [expr {[bar_x 42] + 0.125}] [expr {$rz_head + 0.5}]
+rect m1 [expr {[bar_x $bar_first 41] - 0.125}] [expr {$rz_head - 0.5}] [expr {[bar_x $bar_first 42] + 0.125}] [expr {$rz_head + 0.5}]
 foreach position {41 42} net {x xz} {
-    set x [bar_x $position]
+    set x [bar_x $bar_first $position]
     vwire m1 $x [expr {$line($net) - 0.13}] [expr {$bar_y + 0.5}]
     via12 $x $line($net) h
     set line_west($net) $x
 }
 
 # bar ring, dummies on it at both ends
-set array_x1 [expr {[bar_x 42] + 0.175 + 1.0 + $wall}]
+set array_x1 [expr {[bar_x $bar_first 42] + 0.175 + 1.0 + $wall}]
 set array_y1 [expr {$b_high + 0.5 + $wall}]
 ring p 0 0 $array_x1 $array_y1
 foreach position [list -1 $count] {
-    set x [bar_x $position]
+    set x [bar_x $bar_first $position]
     vwire m1 $x 0.3 [expr {$bar_y + 0.5}]
     vwire m1 $x [expr {$dummy_top - 0.5}] [expr {$array_y1 - 0.3}]
 }
@@ -243,7 +162,7 @@ foreach position [list -1 $count] {
 
 # Turned half a turn so that the bottom plate's fourth metal strip lies
 # west and the top plate can leave east.
-set cap_x  [expr {($bar_x0 + [bar_x 42]) / 2.0}]
+set cap_x  [expr {([bar_x $bar_first -1] + [bar_x $bar_first 42]) / 2.0}]
 set ct_y   [expr {$bar_y + 54.0 - 11.2}]
 set cc_y   [expr {$ct_y - 11.2 - 1.5 - 8.2}]
 place CT cap_mim_m3_1 $cap_x $ct_y 180 w 22 l 22 wmax 50 lmax 50

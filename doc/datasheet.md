@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.7 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
+ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.75 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
 
 Process and mismatch move the thresholds, so the comparator trims itself at power-up. The calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by 100 mV through a MIM ratio off the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips.
 
@@ -218,7 +218,7 @@ Every leaf cell is drawn by its own Magic script with the kit's device generator
 |---|---|---|
 | divider | 346 | 50 equal units in one row, a dummy at each end |
 | peak_detector | 971 | six sink units and their diode in one row, diode in the middle, dummies at the ends |
-| bandpass | 5,967 | C_HP as a 2 x 2 array, the floor divider's ten units in one row with dummies |
+| bandpass | 5,967 | C_HP as a 2 x 2 array, the floor divider's twelve units in one row with dummies |
 | vm_buffer | 4,654 | RT and RB interleaved unit by unit, the six FVF devices in one row |
 | bias | 455 | output and master units in one common-centroid row about the reference diode |
 | comparator | 9,321 | unequal input pair in common centroid with dummies, 1:4 mirror about its diode |

@@ -187,3 +187,19 @@ vm_buffer held a 0 V source between x and the shunt device's gate for the Tian p
 ## 32. Detector fault under the drawn layout
 
 The planted fault that took one sink unit's gate off its mirror patched only the schematic. With the detector drawn, that patch could no longer match the layout, and the gate bus is one strip that a single slip cannot cut. The fault is now a sink unit whose drain is left off env, in the schematic and in `layout/peak_detector.tcl` alike.
+
+## 33. First payload bits and 15% depth
+
+With the input pole, the chip-width error at ff, 1.98 V, 85 C with res and cap high was -134.6 to +144.4 ns, and +97.95 ns at slow_cold, both in the first eight payload bits, and 15% depth gave 3 bit errors at tt (6 missing 500 ns low chips). The budget was set from the whole-chain runs of that design (`signoff sim` of prbs, every cell extracted, with inp and inpf saved).
+
+Idle carrier leaves the full-carrier level of inp at V_m, while in data it sits near +200 mV, so the high-pass baseline must move by half the swing when the preamble starts. The floor clamp takes the first dips, and what is left is the gap between the floor and the steady trough of a 1000 ns dip (about -205 mV at every corner). It decays with the high-pass alone over the rest of the preamble. With the floor at 0.7 V_m (-257, -272 and -293 mV at slow_cold, tt and ff with 1.98 V) the gap was 50 to 90 mV, and the 500 ns dips at payload start still reached -184 mV at tt and -183 mV at the ff/rc-high crossing against -150 and -136 mV later in the payload. A baseline b low moves a falling crossing earlier and a rising crossing later by about b over the slope at the thresholds (about 2 mV/ns), so the low chips of the first bits came out 30 to 80 ns long. A high-pass time constant that holds over the res and cap corners would have removed only the corner term. A floor nearer the trough removes the term at its source.
+
+At 15% depth the steady 1000 ns dips reach -136 mV, and a 500 ns dip after a 500 ns full chip reached only -96 to -113 mV at tt against a trimmed threshold near -99 mV. The 95 ns tank alone limits a 500 ns chip to about 0.88 of the 1000 ns swing (-120 mV at best), and the two 28 ns low-pass sections and the input pole take the rest. A shorter pole gives the 500 ns dips more swing but passes more ripple, so the pole was shortened only as far as the ripple row allows at fast_hot.
+
+| Attempt | Chip-width error (tt, slow_cold, fast_hot, ff/rc high, ss/rc low) | 15% depth at tt | Ripple at the decision (fast_hot) |
+|---|---|---|---|
+| before (floor 0.7 V_m, R_f 160 kOhm) | +-71.1, +-98.0, +-55.1, -134.6 to +144.4, not run | 3 bit errors | 10.0 mV |
+| floor 0.75 V_m (12 equal units tapped at 3) | -43.8 to +36.0, -40.0 to +34.6, -50.0 to +51.7, -64.7 to +67.0, -53.1 to +44.1 | 2 bit errors | 11.5 mV |
+| floor 0.75 V_m and R_f 120 kOhm | -46.4 to +44.6, -47.7 to +39.3, -58.0 to +51.3, -67.1 to +72.5, -51.5 to +43.7 | 0 bit errors | 14.3 mV |
+
+The attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. Both changes are built, so every row ran again on the drawn cells in CI. The floor at 0.75 V_m lies at -214, -226 and -244 mV over the corners, 9 mV or more below the steady trough, so the clamp rests in normal data at 25% depth and 2 V. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
