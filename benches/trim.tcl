@@ -18,24 +18,43 @@ set nominal [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}
 cd $env(SIGNOFF_DIR)
 
 # ----------------------------------------------------------------------------
-# Ramp plan (s, V)
+# Ramp plan (s, V, V/s)
 # ----------------------------------------------------------------------------
 
-# inp is ramped from V_m down to -160 mV and back to V_m, at the slow rate
-# below -40 mV, so both trip points are crossed slowly
-set ramp_slow   5e3
-set ramp_fast   50e3
-set ramp_top    -0.040
-set ramp_bottom -0.160
-set ramp_start  24e-6
+# inp leaves V_m at the ramp start and follows legs {level rate}. Each
+# threshold is read only inside a slow window wide enough for every corner
+# and sample, and only from read_guard into it, so a crossing on a fast leg
+# fails the run.
+set ramp_slow     5e3
+set ramp_fast     50e3
+set ramp_start    24e-6
+set read_guard    1e-6
 
-# code 0 trips below -160 mV at fast_hot
-set code0_bottom -0.260
+# Forced codes skip the calibration. settle holds inm at V_m until
+# forced_settle_end, past the supply's start-up overshoot.
+set forced_start      9e-6
+set forced_settle_end 8e-6
 
-proc ramp_stop {start rate bottom} {
-    global ramp_top
-    return [expr {$start + 2e-6 + ($ramp_top - 2 * $bottom) / $rate + 1e-6}]
-}
+# After trim the ramp turns at the threshold window's foot and rises slowly,
+# so a release of any height above the threshold is read at 5 mV/us.
+set trimmed_legs [list [list -0.080 $ramp_fast] [list -0.120 $ramp_slow] [list -0.035 $ramp_slow]]
+
+# code 16, falling edge only
+set pretrim_legs [list [list -0.075 $ramp_fast] [list -0.145 $ramp_slow]]
+
+# 50 mV/us run, 0 to -40 mV in 2 us first
+set fast_legs [list [list -0.040 20e3] [list -0.160 $ramp_fast] [list -0.030 $ramp_fast]]
+
+# codes 0 and 31: threshold window, fast turn, release window; code 0
+# trips near -164 mV at fast_hot
+set code0_legs  [list [list -0.115 $ramp_fast] [list -0.185 $ramp_slow] \
+                     [list -0.145 $ramp_fast] [list -0.085 $ramp_slow]]
+set code31_legs [list [list -0.055 $ramp_fast] [list -0.110 $ramp_slow] \
+                     [list -0.070 $ramp_fast] [list -0.015 $ramp_slow]]
+
+# The clock stops at the ramp start, because the logic is done by then and
+# its edges only shorten the timestep. Forced codes need no clock.
+set clock_pulses [expr {int(($ramp_start - 0.2e-6) / 295e-9)}]
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -54,11 +73,10 @@ proc forced_bits {code} {
     return [join $lines \n]
 }
 
-# The input pole's delay is inpf's lag behind inp 0.3 us into the falling
-# ramp, well above the falling threshold.
-proc pole_lag {ramp_start ramp_rate stop} {
+# The input pole's delay is inpf's lag behind inp 0.3 us into the 50 mV/us
+# leg, well above the falling threshold.
+proc pole_lag {ramp_start ramp_rate} {
     set at [expr {$ramp_start + 2.3e-6}]
-    if {$stop <= $at} { return "" }
     return [subst -nocommands {meas tran lag_inp find v(inp) at=$at
 meas tran lag_inpf find v(xslicer.inpf) at=$at
 let pole_delay_ns = (lag_inpf - lag_inp) / $ramp_rate * 1e9
@@ -68,17 +86,19 @@ echo "pole_delay_ns = \$&pole_delay_ns"}]
 # Every run is its own ngspice process from the same deck text, because the
 # Icarus model inside d_cosim does not restart on an ngspice reset. Only
 # parameter values differ, so each process draws the same mismatch.
-proc write_deck {path code ramp_start ramp_rate vref_scale ripple ramp_bottom stop} {
-    global env root ramp_top columns
+proc write_deck {path code points pulses settle_end vref_scale ripple stop pole} {
+    global env root columns
     set calibrate [expr {$code < 0}]
+    set corners {}
+    foreach point $points { lappend corners [format "%.9g %.6g" {*}$point] }
     set deck [open $path w]
     puts $deck "ravask trim: start-up search and comparator thresholds"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     puts $deck "
-.param calibrate=$calibrate ramp_start=$ramp_start ramp_rate=$ramp_rate vref_scale=$vref_scale
-.param ripple=$ripple
+.param calibrate=$calibrate vref_scale=$vref_scale clock_pulses=$pulses
+.param ripple=$ripple settle_end=$settle_end
 
 * supply with an optional 1 MHz ripple, reference, bias
 vsupply    supply 0 sin({vdd} {ripple / 2} 1e6)
@@ -91,37 +111,39 @@ rreference reference vref 1k
 vhalf      half_supply 0 {vdd / 2}
 
 * clock and enables; the logic stays in reset while calibrate is 0
-vclock     clock_source 0 pulse(0 {vdd} 0.2u 1n 1n 146.5n 295n)
+vclock     clock_source 0 pulse(0 {vdd} 0.2u 1n 1n 146.5n 295n {clock_pulses})
 rclock     clock_source clock 1k
 venable    enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
 renable    enable_source en 1k
 vcal       cal_source 0 pwl(0 0 1u 0 1.001u {vdd * calibrate})
 rcal       cal_source cal_en 1k
+* A forced code gets settle from power-up to settle_end, so that inm starts
+* from V_m and not from the supply's start-up overshoot.
+vsettle    settle_source 0 pwl(0 {vdd * (1 - calibrate)} {settle_end} {vdd * (1 - calibrate)} {settle_end + 1n} 0)
 
 * inp through a source resistance, ramped about V_m
-vramp      ramp 0 pwl(0 0 {ramp_start} 0 {ramp_start + 2u} $ramp_top
-+                 {ramp_start + 2u + [expr {-($ramp_bottom - $ramp_top)}] / ramp_rate} $ramp_bottom
-+                 {ramp_start + 2u + [expr {-($ramp_bottom - $ramp_top) - $ramp_bottom}] / ramp_rate} 0)
+vramp      ramp 0 pwl(0 0 [join $corners " "])
 binp       inp_source 0 v = v(vm) + v(ramp)
 rinp       inp_source inp 10k
 * inp's load in the chain, C_HP in series with the last low-pass capacitor
 cinp       inp 0 0.45p
 
 * calibration logic; with calibrate at 0 the bench forces the code with
-* settle, hold and inject low
+* hold and inject low
 * One threshold: a level between in_low and in_high reads as unknown, and
 * Icarus takes 0 to X and X to 1 as two rising clock edges.
 .model bridge_in  adc_bridge in_low=0.9 in_high=0.9
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model gate_and d_and rise_delay=0.1n fall_delay=0.1n
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/ravask_cal\"\]
-abridge_in  \[clock cal_en data cal_en\] \[clock_d cal_en_d data_d mode_d\] bridge_in
+abridge_in  \[clock cal_en data cal_en settle_source\] \[clock_d cal_en_d data_d mode_d forced_settle_d\] bridge_in
 acal        \[clock_d cal_en_d data_d\]
 +           \[settle_raw clamp_d hold_raw inject_raw valid_d trim4_raw trim3_raw trim2_raw trim1_raw trim0_raw\] logic
 .model gate_or d_or rise_delay=0.1n fall_delay=0.1n
 .model gate_not d_inverter rise_delay=0.1n fall_delay=0.1n
 anot        mode_d forced_d gate_not
-asettle     \[settle_raw mode_d\] settle_d gate_and
+asettle     \[settle_raw mode_d\] settle_logic gate_and
+aforced     \[settle_logic forced_settle_d\] settle_d gate_or
 ahold       \[hold_raw mode_d\] hold_d gate_and
 ainject     \[inject_raw mode_d\] inject_d gate_and
 [forced_bits [expr {max($code, 0)}]]
@@ -149,7 +171,7 @@ set wr_vecnames
 save [join $columns { }] v(xslicer.inpf)
 tran 1n $stop 0 20n
 wrdata [file rootname $path].txt [join $columns { }]
-[pole_lag $ramp_start $ramp_rate $stop]
+$pole
 .endc
 .end"
 close $deck
@@ -157,24 +179,28 @@ close $deck
 
 set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision) v(xslicer.inm)}
 
-# name, code (-1 calibrates), ramp rate, vref scale, ripple, ramp bottom and
-# stop time, a run that ends before the ramp reading only its code
+# name, code (-1 calibrates), ramp start, legs, vref scale, ripple and stop
+# time, a run that ends before the ramp reading only its code
 set runs [list \
-    calibrated -1 $ramp_slow 1    0    $ramp_bottom  ramp \
-    forced     16 $ramp_slow 1    0    $ramp_bottom  ramp]
+    calibrated -1 $ramp_start   $trimmed_legs 1    0    ramp \
+    forced     16 $forced_start $pretrim_legs 1    0    ramp]
 if {$nominal} {
     lappend runs \
-        fast       -1 $ramp_fast 1    0    $ramp_bottom  ramp \
-        small_step -1 $ramp_slow 0.85 0    $ramp_bottom  22e-6 \
-        large_step -1 $ramp_slow 1.3  0    $ramp_bottom  22e-6 \
-        rippled    -1 $ramp_slow 1    0.05 $ramp_bottom  22e-6 \
-        code0       0 $ramp_slow 1    0    $code0_bottom ramp \
-        code31     31 $ramp_slow 1    0    $ramp_bottom  ramp
+        fast       -1 $ramp_start   $fast_legs    1    0    ramp \
+        small_step -1 $ramp_start   $trimmed_legs 0.85 0    22e-6 \
+        large_step -1 $ramp_start   $trimmed_legs 1.3  0    22e-6 \
+        rippled    -1 $ramp_start   $trimmed_legs 1    0.05 22e-6 \
+        code0       0 $forced_start $code0_legs   1    0    ramp \
+        code31     31 $forced_start $code31_legs  1    0    ramp
 }
 
-foreach {name code rate scale ripple bottom stop} $runs {
-    if {$stop eq "ramp"} { set stop [ramp_stop $ramp_start $rate $bottom] }
-    write_deck $name.sp $code $ramp_start $rate $scale $ripple $bottom $stop
+foreach {name code start legs scale ripple stop} $runs {
+    set points [trim::ramp_points $start $legs]
+    if {$stop eq "ramp"} { set stop [expr {[lindex $points end 0] + 0.5e-6}] }
+    set pulses [expr {$code < 0 ? $clock_pulses : 1}]
+    set settle_end [expr {$code < 0 ? $stop : $forced_settle_end}]
+    set pole [expr {$name eq "fast" ? [pole_lag $start $ramp_fast] : ""}]
+    write_deck $name.sp $code $points $pulses $settle_end $scale $ripple $stop $pole
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         puts stderr "trim.tcl: ngspice failed on $name.sp: $message (see $name.log)"
         exit 1
@@ -184,6 +210,12 @@ foreach {name code rate scale ripple bottom stop} $runs {
 # ----------------------------------------------------------------------------
 # Measures
 # ----------------------------------------------------------------------------
+
+# trip offsets of a run, each read inside its slow window
+proc trips {rows start legs rate column names} {
+    global vdd read_guard
+    return [trim::windowed_trips $rows $start $legs $rate $column [expr {$vdd / 2}] $read_guard $names]
+}
 
 if {[catch {
     set calibrated [trim::load calibrated.txt]
@@ -195,14 +227,14 @@ if {[catch {
     set trial_list [trim::trials $calibrated $vdd]
     # Trip points are read at the undelayed decision, because feedback
     # switching can kick inp through the hold switch before data rises.
-    lassign [threshold::trip_points [trim::ramp_rows $calibrated $ramp_start 12] [expr {$vdd / 2}]] falling rising
-    lassign [threshold::trip_points [trim::ramp_rows $calibrated $ramp_start] [expr {$vdd / 2}]] data_falling data_rising
-    lassign [threshold::trip_points [trim::ramp_rows $forced $ramp_start 12] [expr {$vdd / 2}]] pretrim
-    if {[trim::code $forced $vdd $ramp_start] != 16} { error "the forced run did not hold code 16" }
+    lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 12 {threshold release}] falling rising
+    lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 1 {data_threshold data_release}] data_falling data_rising
+    lassign [trips $forced $forced_start $pretrim_legs $ramp_slow 12 pretrim] pretrim
+    if {[trim::code $forced $vdd $forced_start] != 16} { error "the forced run did not hold code 16" }
 
     if {$nominal} {
         set fast [trim::load fast.txt]
-        lassign [threshold::trip_points [trim::ramp_rows $fast $ramp_start 12] [expr {$vdd / 2}]] fast_falling fast_rising
+        lassign [trips $fast $ramp_start $fast_legs $ramp_fast 12 {fast_threshold fast_release}] fast_falling fast_rising
         set pole_delay [trim::log_figure fast.log pole_delay_ns]
         set rate_margin [trim::rate_margin [expr {($rising - $falling) * 1e3}] \
             [expr {($fast_rising - $fast_falling) * 1e3}] [expr {$ramp_slow * 1e-3}] [expr {$ramp_fast * 1e-3}] $pole_delay]
@@ -211,10 +243,10 @@ if {[catch {
             set extra($name) [list [trim::code $rows $vdd 21e-6] [trim::trials $rows $vdd]]
         }
         set rippled_code [trim::code [trim::load rippled.txt] $vdd 21e-6]
-        foreach name {code0 code31} forced_code {0 31} {
+        foreach name {code0 code31} forced_code {0 31} legs [list $code0_legs $code31_legs] {
             set rows [trim::load $name.txt]
-            if {[trim::code $rows $vdd $ramp_start] != $forced_code} { error "the $name run did not hold code $forced_code" }
-            lassign [threshold::trip_points [trim::ramp_rows $rows $ramp_start 12] [expr {$vdd / 2}]] code_falling code_rising
+            if {[trim::code $rows $vdd $forced_start] != $forced_code} { error "the $name run did not hold code $forced_code" }
+            lassign [trips $rows $forced_start $legs $ramp_slow 12 [list ${name}_threshold ${name}_release]] code_falling code_rising
             set forced_hysteresis($name) [expr {$code_rising - $code_falling}]
         }
     }

@@ -451,3 +451,81 @@ alone, worked cases through the change before it was built.
      - minor
      - ``prbs`` prints the bias pin level.
      - ``prbs`` prints ibias_pin_v (0.748 V at tt, ``signoff sim``, one run).
+
+3. Review of the built design (decision repair and drawn front end)
+===================================================================
+
+One reader reviewed the built receiver with every cell extracted and ran
+the crossings, the model bench and a 15% depth case. The table lists each
+finding with the change made and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - At ff, 1.98 V, 85 C with res and cap high the chip-width error was
+       -134.6 to +144.4 ns, worst in the first eight payload bits, because
+       the high-pass still settled from the idle level.
+     - serious
+     - Floor clamp moved from 0.7 to 0.75 V_m, near the steady trough,
+       so the first dips set the baseline (design note 33).
+     - ``prbs`` in ``signoff/crossing.toml`` at ff/1.98 V/85 C/rc high and
+       ss/1.62 V/0 C/rc low (rows crossing_decode and
+       crossing_chip_width); crossing table of design note 20 rerun.
+   * - 51
+     - The model had no input pole; the same pulses differed by up to
+       86 ns while the judged gap compared only the two lists' extremes.
+     - serious
+     - The input pole and the output stage's edges are equations in the
+       model with parameters from block benches.
+     - ``model`` at every corner (row model_pulse_agreement) and the 15%
+       transistor run at tt (row model_depth15_agreement).
+   * - 52
+     - 15% depth gave 3 bit errors at tt on transistors.
+     - serious
+     - Input pole shortened from 160 to 120 kOhm within the ripple row
+       (design note 33).
+     - ``model`` at tt prints transistor_bit_errors_15pct.
+   * - 53
+     - CI took 177 CPU-min, about 90 minutes on 2 cores.
+     - serious
+     - Trim ramps slow only across the threshold windows; model_droop has
+       a bench of its own, so its planted fault reruns no whole chain.
+     - ``.ci/run`` prints its wall and CPU time; README records both.
+   * - 54
+     - Whole-chain rows read "on the schematic" because the fixture's kit
+       inverters were simulated from their SPICE.
+     - minor
+     - Each kit inverter is a ``[[cell]]`` with the kit's layout,
+       extracted.
+     - signoff's status column of the whole-chain rows.
+   * - 55
+     - bandpass MFS was a pfet_01v8 of L 0.15, off while en is low, and
+       leaked about 20 nA at fast_hot.
+     - minor
+     - L 0.35.
+     - ``off`` at every corner.
+   * - 56
+     - ripple_decision's limit rested on an older hysteresis.
+     - minor
+     - Limit set to 17.7 mV, half the smallest hysteresis measured.
+     - ``prbs`` at every corner.
+   * - 57
+     - The bias layout claimed outputs symmetric about the reference while
+       ib_bp stood four pitches away.
+     - minor
+     - Output row redrawn symmetric about the master pair, ib_bp on its
+       centroid.
+     - ``bias_out`` in ``signoff/frontend.toml`` at every corner.
+   * - 58
+     - At ff/85 C the nominal code was 26 of 31 and a 0.7 step ended at 31.
+     - minor
+     - None here; the range is re-centred with the drop-in block.
+     - ``trim`` at the crossings (design note 20); trim_range_flag stays in
+       ``signoff/pending``.

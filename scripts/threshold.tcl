@@ -5,25 +5,38 @@
 namespace eval threshold {}
 
 # rows {time data inp vm}: the first falling output edge, then the first
-# rising one after it, each as v(inp) - v(vm) interpolated at the edge
-proc threshold::trip_points {rows logic_threshold} {
+# rising one after it, each as {time offset} with the offset v(inp) - v(vm)
+# interpolated at the edge; wanted "fall" stops after the falling edge
+proc threshold::trip_edges {rows logic_threshold {wanted {fall rise}}} {
+    if {$wanted ni {fall {fall rise}}} { error "unknown edges '$wanted'" }
     set result {}
-    set wanted fall
+    set next fall
     set previous [lindex $rows 0]
     foreach row [lrange $rows 1 end] {
         lassign $previous time_a data_a inp_a vm_a
         lassign $row time_b data_b inp_b vm_b
         set above_a [expr {$data_a >= $logic_threshold}]
         set above_b [expr {$data_b >= $logic_threshold}]
-        if {$above_a != $above_b && ($above_b ? "rise" : "fall") eq $wanted} {
+        if {$above_a != $above_b && ($above_b ? "rise" : "fall") eq $next} {
             set share [expr {($logic_threshold - $data_a) / ($data_b - $data_a)}]
-            lappend result [expr {($inp_a - $vm_a) + $share * (($inp_b - $vm_b) - ($inp_a - $vm_a))}]
-            if {$wanted eq "rise"} { return $result }
-            set wanted rise
+            set time [expr {$time_a + $share * ($time_b - $time_a)}]
+            set offset [expr {($inp_a - $vm_a) + $share * (($inp_b - $vm_b) - ($inp_a - $vm_a))}]
+            lappend result [list $time $offset]
+            if {[llength $result] == [llength $wanted]} { return $result }
+            set next rise
         }
         set previous $row
     }
-    error "the output did not [expr {$wanted eq "fall" ? "fall" : "rise again"}] during the ramp"
+    error "the output did not [expr {$next eq "fall" ? "fall" : "rise again"}] during the ramp"
+}
+
+# offsets of the falling and the rising edge
+proc threshold::trip_points {rows logic_threshold} {
+    set result {}
+    foreach edge [threshold::trip_edges $rows $logic_threshold] {
+        lappend result [lindex $edge 1]
+    }
+    return $result
 }
 
 # value of column index at the last sample before time

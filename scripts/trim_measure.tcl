@@ -68,6 +68,80 @@ proc trim::trials {rows vdd} {
     return $result
 }
 
+# ----------------------------------------------------------------------------
+# Ramp plan and slow windows
+# ----------------------------------------------------------------------------
+
+# inp - vm leaves 0 V at start and runs through legs {level rate}, rates in
+# V/s; the result is the pwl's corners {time level}
+proc trim::ramp_points {start legs} {
+    if {[llength $legs] == 0} { error "a ramp needs at least one leg" }
+    set time $start
+    set level 0.0
+    set points [list [list $time $level]]
+    foreach leg $legs {
+        lassign $leg target rate
+        if {[llength $leg] != 2 || ![string is double -strict $target] || ![string is double -strict $rate]} {
+            error "ramp leg '$leg' is not {level rate}"
+        }
+        if {$rate <= 0 || $target == $level} { error "ramp leg '$leg' does not move" }
+        set time [expr {$time + abs($target - $level) / $rate}]
+        set level $target
+        lappend points [list $time $level]
+    }
+    return $points
+}
+
+# {begin end} of every unbroken run of legs at rate
+proc trim::windows {start legs rate} {
+    set points [trim::ramp_points $start $legs]
+    set windows {}
+    set open 0
+    foreach leg $legs corner [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        set matches [expr {abs([lindex $leg 1] - $rate) <= 1e-9 * $rate}]
+        if {$matches && !$open} {
+            lappend windows [list [lindex $previous 0] [lindex $corner 0]]
+        } elseif {$matches} {
+            lset windows end 1 [lindex $corner 0]
+        }
+        set open $matches
+    }
+    if {[llength $windows] == 0} { error "no leg at [format %g [expr {$rate * 1e-3}]] mV/us" }
+    return $windows
+}
+
+# The offset of a trip edge {time offset}. An edge earlier than guard into
+# a window may come from a crossing at the rate before it, and one after the
+# window's end was not crossed at its rate, so both fail.
+proc trim::read_in_window {edge windows guard name} {
+    lassign $edge time offset
+    foreach window $windows {
+        lassign $window begin end
+        if {$time >= $begin + $guard && $time <= $end} { return $offset }
+    }
+    set spans {}
+    foreach window $windows {
+        lappend spans [format "%.3f to %.3f us" [expr {([lindex $window 0] + $guard) * 1e6}] [expr {[lindex $window 1] * 1e6}]]
+    }
+    error [format "%s at %.2f mV came at %.3f us, outside its slow windows (%s)" \
+               $name [expr {$offset * 1e3}] [expr {$time * 1e6}] [join $spans ", "]]
+}
+
+# Trip offsets of one output column (1 data, 12 decision) over a planned
+# ramp, each read inside a window at rate. names label the falling edge
+# and, where given, the rising one after it.
+proc trim::windowed_trips {rows start legs rate column logic_threshold guard names} {
+    if {[llength $names] < 1 || [llength $names] > 2} { error "expected one or two edge names, got '$names'" }
+    set windows [trim::windows $start $legs $rate]
+    set wanted [lrange {fall rise} 0 [llength $names]-1]
+    set edges [threshold::trip_edges [trim::ramp_rows $rows $start $column] $logic_threshold $wanted]
+    set result {}
+    foreach edge $edges name $names {
+        lappend result [trim::read_in_window $edge $windows $guard $name]
+    }
+    return $result
+}
+
 # {time output inp vm} from the ramp start, the output being data (column 1)
 # or the undelayed decision (column 12)
 proc trim::ramp_rows {rows start {output 1}} {

@@ -282,6 +282,96 @@ check "release -62 mV" {[near [lindex $trip 1] -0.062 0.0011]} $trip
 check "hysteresis is release less falling threshold" {[near [expr {[lindex $trip 1] - [lindex $trip 0]}] 0.038 0.0015]}
 fails "no output edge fails" { threshold::trip_points {{0 1.8 0.9 0.9} {1e-6 1.8 0.8 0.9}} 0.9 }
 
+set edges [threshold::trip_edges $rows 0.9]
+check "falling edge at 9.95 us" {[near [lindex $edges 0 0] 9.95e-6 1e-9]} $edges
+check "rising edge at 23.75 us" {[near [lindex $edges 1 0] 23.75e-6 1e-9]} $edges
+set edges [threshold::trip_edges $rows 0.9 fall]
+check "falling edge alone" {[llength $edges] == 1 && [near [lindex $edges 0 1] -0.0995 1e-6]} $edges
+fails "edges other than fall, rise fail" { threshold::trip_edges $rows 0.9 rise }
+
+# ----------------------------------------------------------------------------
+# Ramp plan and slow windows
+# ----------------------------------------------------------------------------
+
+set legs {{-0.080 50e3} {-0.120 5e3} {-0.035 5e3}}
+set points [trim::ramp_points 24e-6 $legs]
+check "ramp corners at 24, 25.6, 33.6 and 50.6 us" {[llength $points] == 4
+    && [near [lindex $points 1 0] 25.6e-6 1e-12] && [near [lindex $points 2 0] 33.6e-6 1e-12]
+    && [near [lindex $points 3 0] 50.6e-6 1e-12] && [lindex $points 3 1] == -0.035} $points
+set windows [trim::windows 24e-6 $legs 5e3]
+check "one slow window from 25.6 to 50.6 us" {[llength $windows] == 1
+    && [near [lindex $windows 0 0] 25.6e-6 1e-12] && [near [lindex $windows 0 1] 50.6e-6 1e-12]} $windows
+set windows [trim::windows 24e-6 {{-0.040 20e3} {-0.160 50e3} {-0.030 50e3}} 50e3]
+check "fast window from 26 to 31 us" {[llength $windows] == 1
+    && [near [lindex $windows 0 0] 26e-6 1e-12] && [near [lindex $windows 0 1] 31e-6 1e-12]} $windows
+set windows [trim::windows 0 {{-0.010 5e3} {-0.020 50e3} {-0.030 5e3}} 5e3]
+check "two slow windows about a fast leg" {[llength $windows] == 2
+    && [near [lindex $windows 0 1] 2e-6 1e-12] && [near [lindex $windows 1 0] 2.2e-6 1e-12]
+    && [near [lindex $windows 1 1] 4.2e-6 1e-12]} $windows
+fails "no leg at the rate fails" { trim::windows 24e-6 $legs 20e3 }
+fails "a leg that does not move fails" { trim::ramp_points 0 {{-0.040 5e3} {-0.040 5e3}} }
+fails "a leg without a rate fails" { trim::ramp_points 0 {{-0.040}} }
+fails "a garbled leg fails" { trim::ramp_points 0 {{-0.040 fast}} }
+fails "a negative rate fails" { trim::ramp_points 0 {{-0.040 -5e3}} }
+fails "an empty ramp fails" { trim::ramp_points 0 {} }
+
+set windows {{25.6e-6 30e-6} {40e-6 50.6e-6}}
+check "trip inside the first window read" {[trim::read_in_window {28e-6 -0.1} $windows 1e-6 test] == -0.1}
+check "trip inside the second window read" {[trim::read_in_window {45e-6 -0.06} $windows 1e-6 test] == -0.06}
+fails "trip before the guard fails" { trim::read_in_window {26.5e-6 -0.1} $windows 1e-6 test }
+fails "trip between the windows fails" { trim::read_in_window {35e-6 -0.1} $windows 1e-6 test }
+fails "trip inside the second window's guard fails" { trim::read_in_window {40.5e-6 -0.1} $windows 1e-6 test }
+fails "trip after the last window fails" { trim::read_in_window {50.7e-6 -0.1} $windows 1e-6 test }
+
+# trim rows every 20 ns over a planned ramp about vm = 0.9 V, the decision
+# (column 12) falling at fall and rising at rise
+proc planned_rows {start legs fall rise} {
+    set points [trim::ramp_points $start $legs]
+    set stop [expr {[lindex $points end 0] + 0.5e-6}]
+    set rows {}
+    set decision 1.8
+    for {set i 0} {$i * 20e-9 <= $stop - $start} {incr i} {
+        set time [expr {$start + $i * 20e-9}]
+        set offset [lindex $points end 1]
+        foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+            if {$time <= [lindex $to 0]} {
+                set share [expr {($time - [lindex $from 0]) / ([lindex $to 0] - [lindex $from 0])}]
+                set offset [expr {[lindex $from 1] + $share * ([lindex $to 1] - [lindex $from 1])}]
+                break
+            }
+        }
+        if {$decision > 0.9 && $offset <= $fall} { set decision 0.0 }
+        if {$decision < 0.9 && $offset >= $rise} { set decision 1.8 }
+        lappend rows [list $time $decision [expr {0.9 + $offset}] 0.9 0.9 0.0 1.8 1.8 0 0 0 0 $decision 0.9]
+    }
+    return $rows
+}
+
+set rows [planned_rows 24e-6 $legs -0.100 -0.062]
+set trips [trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 {threshold release}]
+check "windowed threshold -100 mV" {[near [lindex $trips 0] -0.100 0.0002]} $trips
+check "windowed release -62 mV" {[near [lindex $trips 1] -0.062 0.0002]} $trips
+set trips [trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 threshold]
+check "windowed threshold alone" {[llength $trips] == 1 && [near [lindex $trips 0] -0.100 0.0002]} $trips
+set rows [planned_rows 24e-6 $legs -0.078 -0.050]
+fails "threshold crossed on the fast leg fails" { trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 {threshold release} }
+set rows [planned_rows 24e-6 $legs -0.083 -0.050]
+fails "threshold inside the guard fails" { trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 {threshold release} }
+set rows [planned_rows 24e-6 $legs -0.100 -0.030]
+fails "release above the window's top fails" { trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 {threshold release} }
+set rows [planned_rows 24e-6 $legs -0.130 -0.050]
+fails "threshold below the window's foot fails" { trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 threshold }
+fails "three edge names fail" { trim::windowed_trips $rows 24e-6 $legs 5e3 12 0.9 1e-6 {a b c} }
+
+# falling window, a fast leg up, then the release window
+set split {{-0.050 50e3} {-0.110 5e3} {-0.070 50e3} {-0.015 5e3}}
+set rows [planned_rows 9e-6 $split -0.080 -0.040]
+set trips [trim::windowed_trips $rows 9e-6 $split 5e3 12 0.9 1e-6 {threshold release}]
+check "split windows: threshold -80 mV, release -40 mV" {[near [lindex $trips 0] -0.080 0.0002]
+    && [near [lindex $trips 1] -0.040 0.0002]} $trips
+set rows [planned_rows 9e-6 $split -0.080 -0.090]
+fails "split windows: release on the fast leg fails" { trim::windowed_trips $rows 9e-6 $split 5e3 12 0.9 1e-6 {threshold release} }
+
 # ----------------------------------------------------------------------------
 # Trim runs: trials and codes
 # ----------------------------------------------------------------------------
