@@ -8,6 +8,13 @@ source [file join $root scripts manchester.tcl]
 source [file join $root scripts frame_read.tcl]
 source [file join $root scripts model_fit.tcl]
 
+# "droop" runs only the decks that the model's droop needs
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "full"}]
+if {[llength $argv] > 1 || $mode ni {full droop}} {
+    puts stderr "usage: model.tcl ?droop?"
+    exit 2
+}
+
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "model.tcl: $name is not set"
@@ -15,10 +22,12 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     }
 }
 set vdd $env(SIGNOFF_VDD)
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
 cd $env(SIGNOFF_DIR)
 
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set frame_25 [file join $root tests cases frame_1m.inc]
+set frame_15 [file join [pwd] frame_15.inc]
 
 # ----------------------------------------------------------------------------
 # Deck runner
@@ -48,7 +57,10 @@ proc run_deck {name body expected} {
 
 proc figures_of {path expected} {
     set handle [open $path]
-    set figures [model_fit::echoed [read $handle]]
+    if {[catch {set figures [model_fit::echoed [read $handle]]} message]} {
+        close $handle
+        fail "$path: $message"
+    }
     close $handle
     foreach name $expected {
         if {![dict exists $figures $name]} { fail "$path has no figure $name" }
@@ -56,14 +68,31 @@ proc figures_of {path expected} {
     return $figures
 }
 
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# pwl text from {time value ...}
+proc pwl {points} {
+    set text "pwl("
+    foreach {time value} $points { append text [format " %.9g %.6g" $time $value] }
+    return "$text )"
+}
+
 # ----------------------------------------------------------------------------
-# Shared fixture: supply, bias, enable
+# Shared fixtures: supply, bias, enable, and the slicer
 # ----------------------------------------------------------------------------
 
-# the bias outputs that a deck leaves free are loaded as by their blocks
-proc fixture {used} {
-    set text {
-vsupply    vdd 0 dc {vdd} ac 1
+# The bias outputs that a deck leaves free are loaded as by their blocks.
+# The supply carries an ac source only where its own gain is read, so that
+# it stays out of the other decks' ac responses.
+proc fixture {used {supply_ac 0}} {
+    set text "
+vsupply    vdd 0 dc {vdd} ac $supply_ac"
+    append text {
 vground    vss 0 0
 bbench     vdd ibias i = {ibias} * (1 - exp(-max(v(vdd) - v(ibias), 0) / 0.05))
 venable    en 0 {vdd}
@@ -75,44 +104,70 @@ xbias      vdd vss en ibias ib_pd ib_vm ib_cmp ib_dac ib_bp bias
     return $text
 }
 
-# ----------------------------------------------------------------------------
-# Transistor prbs run, started first and read last
-# ----------------------------------------------------------------------------
-
-# The prbs bench deck with its fixture inlined, the project's paths filled in
-# and the calibration logic compiled afresh in this folder.
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+# comparator and trim DAC at a code, settle, hold and inject low
+proc slicer {code} {
+    global vdd
+    set text "
+vreference vref 0 {vref}
+vsettle    settle 0 0
+vhold      hold 0 0
+vinject    inject 0 0
+"
+    foreach bit {0 1 2 3 4} {
+        append text [format "%-10s trim%d 0 %s\n" vt$bit $bit [expr {(($code >> $bit) & 1) ? $vdd : 0}]]
+    }
+    append text "xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparator
+xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
+"
     return $text
 }
 
-if {[catch {exec iverilog -g2012 -o ravask_cal [file join $root rtl ravask_cal.sv] 2>@1} message]} {
-    fail "iverilog failed on ravask_cal.sv: $message"
+# ----------------------------------------------------------------------------
+# Transistor prbs runs, started early and read last
+# ----------------------------------------------------------------------------
+
+# The prbs bench deck with its fixture inlined, the project's paths filled in,
+# the frame replaced and the calibration logic compiled afresh in this folder.
+# The run at the prbs frame also writes the chain's nodes for the plots.
+proc start_transistors {name frame} {
+    global root env frame_25
+    set prbs [read_text [file join $root benches prbs.sp]]
+    set chain [read_text [file join $root benches chain.inc]]
+    set prbs [string map [list {.include $ROOT/benches/chain.inc} $chain \
+                  {.include $ROOT/tests/cases/frame_1m.inc} ".include $frame"] $prbs]
+    set written "wrdata ${name}_data.txt v(data)"
+    if {$frame eq $frame_25} {
+        append written "\nwrdata chain.txt v(coil) v(xdut.inp) v(xdut.vm) v(data)"
+    }
+    set prbs [string map [list {$ROOT/build/rtl/ravask_cal} [file join [pwd] ravask_cal] {$ROOT} $root \
+                  {save v(data)} {save v(coil) v(xdut.inp) v(xdut.vm) v(data)} \
+                  {wrdata data.txt v(data)} $written {$PDK_ROOT} $env(PDK_ROOT)] $prbs]
+    set handle [open $name.sp w]
+    puts $handle "ravask model: transistor prbs run at the same corner"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    puts $handle [join [lrange [split $prbs "\n"] 1 end] "\n"]
+    close $handle
+    file delete -force $name.status
+    exec sh -c "ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status" &
 }
-set prbs [read_text [file join $root benches prbs.sp]]
-set chain [read_text [file join $root benches chain.inc]]
-set prbs [string map [list {.include $ROOT/benches/chain.inc} $chain] $prbs]
-set prbs [string map [list {$ROOT/build/rtl/ravask_cal} [file join [pwd] ravask_cal] {$ROOT} $root \
-              {save v(data)} {save v(coil) v(xdut.inp) v(xdut.vm) v(data)} \
-              {wrdata data.txt v(data)} "wrdata transistor_data.txt v(data)\nwrdata chain.txt v(coil) v(xdut.inp) v(xdut.vm) v(data)" \
-              {$PDK_ROOT} $env(PDK_ROOT)] $prbs]
-set handle [open transistor.sp w]
-puts $handle "ravask model: transistor prbs run at the same corner"
-puts $handle ".include $env(SIGNOFF_HEADER)"
-puts $handle ".include $env(SIGNOFF_NETLIST)"
-puts $handle [join [lrange [split $prbs "\n"] 1 end] "\n"]
-close $handle
-file delete -force transistor.status
-exec sh -c {ngspice -b transistor.sp > transistor.log 2>&1; echo $? > transistor.status} &
+
+proc wait_transistors {name} {
+    while {![file exists $name.status] || [string trim [read_text $name.status]] eq ""} {
+        after 2000
+    }
+    if {[string trim [read_text $name.status]] ne "0"} { fail "ngspice failed on $name.sp (see $name.log)" }
+    return [figures_of $name.log {trim_code valid_us}]
+}
 
 # ----------------------------------------------------------------------------
 # V_m: level and supply sensitivity
 # ----------------------------------------------------------------------------
 
 # vm's load in the chain: R_HP string, floor divider and R_ref
-set figures [run_deck vm [string map [list @fixture@ [fixture {ib_vm}] @vdd@ $vdd @vdd_high@ [expr {$vdd + 0.05}]] {
+proc vm_deck {} {
+    global vdd
+    return [run_deck vm [string map [list @fixture@ [fixture {ib_vm} 1] @vdd@ $vdd @vdd_high@ [expr {$vdd + 0.05}]] {
 @fixture@
 xvm        vdd vss en ib_vm vm vm_buffer
 rload      vm vss 0.6meg
@@ -132,12 +187,14 @@ let gain = mag(v(vm))
 echo "vm_gain_1mhz = $&gain"
 .endc
 }] {vm_nominal vm_high vm_gain_1mhz}]
+}
 
 # ----------------------------------------------------------------------------
 # Divider: tap over coil at the carrier, detector attached
 # ----------------------------------------------------------------------------
 
-set figures [dict merge $figures [run_deck divider [string map [list @fixture@ [fixture {ib_pd}]] {
+proc divider_deck {} {
+    return [run_deck divider [string map [list @fixture@ [fixture {ib_pd}]] {
 @fixture@
 vcoil      coil 0 dc 0 ac 1
 xdivider   coil tap vss divider
@@ -150,17 +207,18 @@ ac lin 1 13.56e6 13.56e6
 let ratio = mag(v(tap))
 echo "divider_ratio = $&ratio"
 .endc
-}] {divider_ratio}]]
+}] {divider_ratio}]
+}
 
 # ----------------------------------------------------------------------------
 # Detector: follower current against tap at two env levels, sink current
 # ----------------------------------------------------------------------------
 
 # current into env (the follower's less the sink's) as tap is swept
-set env_levels {low 0.7 high 1.2}
-set sweeps {}
-foreach {name level} $env_levels {
-    append sweeps "
+proc follower_deck {} {
+    set sweeps {}
+    foreach {name level} {low 0.7 high 1.2} {
+        append sweeps "
 alter venv dc = $level
 dc vtap 0 2.5 0.002
 let sink = -i(venv)\[0\]
@@ -174,8 +232,8 @@ echo \"sink_$name = \$&sink\"
 echo \"tap_low_$name = \$&tap_low\"
 echo \"tap_high_$name = \$&tap_high\"
 "
-}
-set figures [dict merge $figures [run_deck follower [string map [list @fixture@ [fixture {ib_pd}] @sweeps@ $sweeps] {
+    }
+    return [run_deck follower [string map [list @fixture@ [fixture {ib_pd}] @sweeps@ $sweeps] {
 @fixture@
 vtap       tap 0 0
 xdetector  vdd vss ib_pd tap env peak_detector
@@ -185,7 +243,8 @@ venv       env 0 0.7
 set num_threads=1
 @sweeps@
 .endc
-}] {sink_low tap_low_low tap_high_low sink_high tap_low_high tap_high_high}]]
+}] {sink_low tap_low_low tap_high_low sink_high tap_low_high tap_high_high}]
+}
 
 # ----------------------------------------------------------------------------
 # Detector droop with the band-pass attached
@@ -193,7 +252,8 @@ set num_threads=1
 
 # tap held, then dropped: env first falls at the sink current over its own
 # capacitance, then slower as the band-pass's capacitors follow it
-set figures [dict merge $figures [run_deck droop [string map [list @fixture@ [fixture {ib_pd ib_bp}] @vm@ [dict get $figures vm_nominal]] {
+proc droop_deck {vm} {
+    return [run_deck droop [string map [list @fixture@ [fixture {ib_pd ib_bp}] @vm@ $vm] {
 @fixture@
 vtap       tap 0 pwl(0 1.5 3u 1.5 3.001u 0)
 xdetector  vdd vss ib_pd tap env peak_detector
@@ -210,37 +270,47 @@ meas tran env_start find v(env) at=3.007u
 meas tran env_end find v(env) at=3.228u
 let droop_local = (env_first - env_start) / 5e-9
 let droop_rate = (env_start - env_end) / 221e-9
+echo "env_start = $&env_start"
 echo "droop_local = $&droop_local"
 echo "droop_rate = $&droop_rate"
 .endc
-}] {droop_local droop_rate}]]
+}] {env_start droop_local droop_rate}]
+}
 
 # ----------------------------------------------------------------------------
-# Band-pass: low-pass and high-pass time constants, floor clamp
+# Band-pass loaded by the comparator, and the comparator's input pole
 # ----------------------------------------------------------------------------
 
 # inp over env: magnitude at 20 kHz and 200 kHz for the high-pass and its
 # resistive loss, complex at 1, 2 and 5 MHz for the low-pass pair; the
-# first low-pass resistor as env's input resistance at 200 MHz
-set responses {}
-set response_names {floor_ratio}
-foreach {name frequency} {low 20e3 mid 200e3} {
-    append responses "ac lin 1 $frequency $frequency\nlet gain_$name = mag(v(inp))\necho \"gain_$name = \$&gain_$name\"\n"
-    lappend response_names gain_$name
-}
-append responses "ac lin 1 200e6 200e6\nlet input_resistance = real(v(env) / (-i(venv)))\necho \"input_resistance = \$&input_resistance\"\n"
-lappend response_names input_resistance
-foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
-    append responses "ac lin 1 $frequency $frequency\nlet real_$name = real(v(inp))\nlet imag_$name = imag(v(inp))\n"
-    append responses "echo \"real_$name = \$&real_$name\"\necho \"imag_$name = \$&imag_$name\"\n"
-    lappend response_names real_$name imag_$name
-}
-set figures [dict merge $figures [run_deck bandpass [string map [list @fixture@ [fixture {ib_bp}] @vm@ [dict get $figures vm_nominal] @responses@ $responses] {
+# first low-pass resistor as env's input resistance at 200 MHz. C_f loads
+# inp through R_f, so the comparator hangs on inp as in the chain, and
+# inpf over inp at the same frequencies gives the input pole.
+proc bandpass_deck {vm} {
+    set responses {}
+    set names {floor_ratio}
+    foreach {name frequency} {low 20e3 mid 200e3} {
+        append responses "ac lin 1 $frequency $frequency\nlet gain_$name = mag(v(inp))\necho \"gain_$name = \$&gain_$name\"\n"
+        lappend names gain_$name
+    }
+    append responses "ac lin 1 200e6 200e6\nlet input_resistance = real(v(env) / (-i(venv)))\necho \"input_resistance = \$&input_resistance\"\n"
+    lappend names input_resistance
+    foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
+        append responses "ac lin 1 $frequency $frequency\n"
+        foreach {prefix ratio} {"" v(inp) pole_ v(xslicer.inpf)/v(inp)} {
+            append responses "let ${prefix}real_$name = real($ratio)\nlet ${prefix}imag_$name = imag($ratio)\n"
+            append responses "echo \"${prefix}real_$name = \$&${prefix}real_$name\"\necho \"${prefix}imag_$name = \$&${prefix}imag_$name\"\n"
+            lappend names ${prefix}real_$name ${prefix}imag_$name
+        }
+    }
+    return [run_deck bandpass [string map [list @fixture@ [fixture {ib_bp ib_cmp ib_dac}] @slicer@ [slicer 16] \
+                                  @vm@ $vm @responses@ $responses] {
 @fixture@
 venv       env 0 dc 1.0 ac 1
 vvm        vm 0 @vm@
 vclamp     clamp 0 0
 xfilter    vdd vss env clamp vm inp ib_bp bandpass
+@slicer@
 
 .control
 set num_threads=1
@@ -249,14 +319,15 @@ let floor_ratio = v(xfilter.floor) / v(vm)
 echo "floor_ratio = $&floor_ratio"
 @responses@
 .endc
-}] $response_names]]
+}] $names]
+}
 
 # inp forced 60 mV below and above the floor and 100 mV above V_m: the
 # injector's current and R_HP
-set floor_level [expr {[dict get $figures floor_ratio] * [dict get $figures vm_nominal]}]
-set figures [dict merge $figures [run_deck floor [string map [list @fixture@ [fixture {ib_bp}] \
-        @vm@ [dict get $figures vm_nominal] @below@ [expr {$floor_level - 0.06}] \
-        @above@ [expr {$floor_level + 0.06}] @over@ [expr {[dict get $figures vm_nominal] + 0.1}]] {
+proc floor_deck {vm floor_ratio} {
+    set floor_level [expr {$floor_ratio * $vm}]
+    return [run_deck floor [string map [list @fixture@ [fixture {ib_bp}] @vm@ $vm \
+            @below@ [expr {$floor_level - 0.06}] @above@ [expr {$floor_level + 0.06}] @over@ [expr {$vm + 0.1}]] {
 @fixture@
 venv       env 0 1.0
 vvm        vm 0 @vm@
@@ -278,7 +349,8 @@ op
 let current_over = i(vinp)
 echo "current_over = $&current_over"
 .endc
-}] {current_below current_above current_over}]]
+}] {current_below current_above current_over}]
+}
 
 # ----------------------------------------------------------------------------
 # Comparator: thresholds at every code, supply sensitivity
@@ -287,7 +359,8 @@ echo "current_over = $&current_over"
 # Thresholds come from transients, because a DC sweep of the Schmitt trigger
 # loses its state at every point in the simulator's HSPICE mode. Near each
 # trip point inp is ramped at 5 mV/us, the trim bench's rate.
-set slicer_fixture [string map [list @fixture@ [fixture {ib_cmp ib_dac}] @vm@ [dict get $figures vm_nominal]] {
+proc slicer_fixture {vm} {
+    return [string map [list @fixture@ [fixture {ib_cmp ib_dac}] @vm@ $vm] {
 @fixture@
 vvm        vm 0 @vm@
 vreference vref 0 {vref}
@@ -303,12 +376,6 @@ xslicer    vdd vss ib_cmp inp vm vref settle hold inject itrim data en comparato
 xtrim      vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 itrim trim_dac
 xload      data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
 }]
-
-# pwl text from {time value ...}
-proc pwl {points} {
-    set text "pwl("
-    foreach {time value} $points { append text [format " %.9g %.6g" $time $value] }
-    return "$text )"
 }
 
 # Each segment runs one code and a list of inp points relative to its start.
@@ -373,18 +440,6 @@ let difference = v(inp) - v(vm)
 " [concat {*}$names]]
 }
 
-# first pass at codes 0, 16 and 31: wide ramps at 20 mV/us
-set anchors {0 16 31}
-set wide {0 -0.02 1e-6 -0.02 10e-6 -0.2 19e-6 -0.02 20e-6 -0.02}
-lassign [segments $slicer_fixture $vdd $anchors 20e-6 [list $wide $wide $wide]] deck inp starts
-set names {}
-foreach code $anchors { lappend names [list coarse_falling_$code coarse_rising_$code] }
-set figures [dict merge $figures [ramp_deck anchors $deck $inp [expr {[llength $anchors] * 20e-6}] \
-    $starts $names 1e-6 10e-6]]
-
-# Second pass at every code: 14 mV windows about the first pass's estimate,
-# reaching further where a slow comparator trips late on a fast ramp. The
-# last segment repeats code 16 at vdd + 50 mV.
 proc estimate {figures kind code} {
     if {$code > 16} { lassign {16 31} low high } else { lassign {0 16} low high }
     set a [dict get $figures coarse_${kind}_$low]
@@ -392,79 +447,205 @@ proc estimate {figures kind code} {
     return [expr {$a + ($b - $a) * double($code - $low) / ($high - $low)}]
 }
 
-set codes {}
-set points {}
-set names {}
-for {set code 0} {$code < 33} {incr code} {
-    set falling [estimate $figures falling [expr {$code == 32 ? 16 : $code}]]
-    set rising [estimate $figures rising [expr {$code == 32 ? 16 : $code}]]
-    lappend codes [expr {$code == 32 ? 16 : $code}]
-    lappend points [list 0 -0.02 1e-6 -0.02 1.1e-6 [expr {$falling + 0.010}] 1.3e-6 [expr {$falling + 0.010}] \
-        4.1e-6 [expr {$falling - 0.004}] 4.2e-6 [expr {$rising - 0.010}] 4.4e-6 [expr {$rising - 0.010}] \
-        7.2e-6 [expr {$rising + 0.004}] 7.3e-6 -0.02 7.5e-6 -0.02]
-    lappend names [expr {$code == 32 ? {falling_supply rising_supply} : [list falling_$code rising_$code]}]
-}
-lassign [segments $slicer_fixture $vdd $codes 7.5e-6 $points] deck inp starts
-set supply_start [lindex $starts end]
-set deck [string map [list "vsupply    vdd 0 dc {vdd} ac 1" \
-    "vsupply    vdd 0 [pwl [list 0 $vdd [expr {$supply_start - 0.5e-6}] $vdd $supply_start [expr {$vdd + 0.05}]]]"] $deck]
-set figures [dict merge $figures [ramp_deck thresholds $deck $inp [expr {[llength $codes] * 7.5e-6}] \
-    $starts $names 1.1e-6 4.2e-6]]
+# First pass at codes 0, 16 and 31: wide ramps at 20 mV/us. Second pass at
+# every code: 14 mV windows about the first pass's estimate, reaching
+# further where a slow comparator trips late on a fast ramp. The last
+# segment repeats code 16 at vdd + 50 mV.
+proc threshold_decks {vm} {
+    global vdd
+    set anchors {0 16 31}
+    set wide {0 -0.02 1e-6 -0.02 10e-6 -0.2 19e-6 -0.02 20e-6 -0.02}
+    lassign [segments [slicer_fixture $vm] $vdd $anchors 20e-6 [list $wide $wide $wide]] deck inp starts
+    set names {}
+    foreach code $anchors { lappend names [list coarse_falling_$code coarse_rising_$code] }
+    set figures [ramp_deck anchors $deck $inp [expr {[llength $anchors] * 20e-6}] $starts $names 1e-6 10e-6]
 
-# ----------------------------------------------------------------------------
-# Comparator: inject step, edge delays, reference time constant
-# ----------------------------------------------------------------------------
+    set codes {}
+    set points {}
+    set names {}
+    for {set code 0} {$code < 33} {incr code} {
+        set falling [estimate $figures falling [expr {$code == 32 ? 16 : $code}]]
+        set rising [estimate $figures rising [expr {$code == 32 ? 16 : $code}]]
+        lappend codes [expr {$code == 32 ? 16 : $code}]
+        lappend points [list 0 -0.02 1e-6 -0.02 1.1e-6 [expr {$falling + 0.010}] 1.3e-6 [expr {$falling + 0.010}] \
+            4.1e-6 [expr {$falling - 0.004}] 4.2e-6 [expr {$rising - 0.010}] 4.4e-6 [expr {$rising - 0.010}] \
+            7.2e-6 [expr {$rising + 0.004}] 7.3e-6 -0.02 7.5e-6 -0.02]
+        lappend names [expr {$code == 32 ? {falling_supply rising_supply} : [list falling_$code rising_$code]}]
+    }
+    lassign [segments [slicer_fixture $vm] $vdd $codes 7.5e-6 $points] deck inp starts
+    set supply_start [lindex $starts end]
+    set deck [string map [list "vsupply    vdd 0 dc {vdd} ac 0" \
+        "vsupply    vdd 0 [pwl [list 0 $vdd [expr {$supply_start - 0.5e-6}] $vdd $supply_start [expr {$vdd + 0.05}]]]"] $deck]
+    return [dict merge $figures [ramp_deck thresholds $deck $inp [expr {[llength $codes] * 7.5e-6}] \
+        $starts $names 1.1e-6 4.2e-6]]
+}
 
 # the code whose falling threshold lies nearest V_m - 100 mV
-set delay_code 0
-for {set code 0} {$code < 32} {incr code} {
-    if {abs([dict get $figures falling_$code] + 0.1) < abs([dict get $figures falling_$delay_code] + 0.1)} {
-        set delay_code $code
+proc nominal_code {figures} {
+    set best 0
+    for {set code 0} {$code < 32} {incr code} {
+        if {abs([dict get $figures falling_$code] + 0.1) < abs([dict get $figures falling_$best] + 0.1)} {
+            set best $code
+        }
     }
+    return $best
 }
 
-# held is stepped by inject between settles, then inp is ramped through both
-# thresholds at about the chain's slope, then vm steps by 20 mV and inm
-# follows through R_ref C_ref for 1 us
-set slope 1.5e6
-set ramp [expr {0.4 / $slope}]
-set vm_level [dict get $figures vm_nominal]
-set delay_fixture [string map [list \
-    "vvm        vm 0 $vm_level"     "vvm        vm 0 pwl(0 $vm_level 8u $vm_level 8.001u [expr {$vm_level + 0.02}])" \
-    "vsettle    settle 0 0"         "vsettle    settle 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0)" \
-    "vhold      hold 0 0"           "vhold      hold 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)" \
-    "vinject    inject 0 0"         "vinject    inject 0 pwl(0 0 2.3u 0 2.301u {vdd} 3.5u {vdd} 3.501u 0)" \
-    @trim0@ [expr {($delay_code & 1) ? $vdd : 0}] @trim1@ [expr {($delay_code & 2) ? $vdd : 0}] \
-    @trim2@ [expr {($delay_code & 4) ? $vdd : 0}] @trim3@ [expr {($delay_code & 8) ? $vdd : 0}] \
-    @trim4@ [expr {($delay_code & 16) ? $vdd : 0}]] $slicer_fixture]
-set figures [dict merge $figures [run_deck delays "$delay_fixture
+proc code_levels {code} {
+    global vdd
+    set map {}
+    foreach bit {0 1 2 3 4} { lappend map @trim$bit@ [expr {(($code >> $bit) & 1) ? $vdd : 0}] }
+    return $map
+}
+
+# ----------------------------------------------------------------------------
+# Comparator: trips behind the pole at three ramp rates
+# ----------------------------------------------------------------------------
+
+# inp ramps from 50 mV above the release to 50 mV below the falling
+# threshold and back at each rate, and the decision's trip is read on inpf
+proc rates_deck {figures code} {
+    global vdd cells
+    set top [expr {[dict get $figures rising_$code] + 0.05}]
+    set bottom [expr {[dict get $figures falling_$code] - 0.05}]
+    set span [expr {$top - $bottom}]
+    set time 0.5e-6
+    set points [list 0 $top $time $top]
+    set measures {}
+    set names {}
+    set count 0
+    foreach {name rate} $model_fit::trip_rates {
+        incr count
+        set time [expr {$time + $span / $rate}]
+        lappend points $time $bottom
+        set time [expr {$time + 0.5e-6}]
+        lappend points $time $bottom
+        set time [expr {$time + $span / $rate}]
+        lappend points $time $top
+        set time [expr {$time + 0.5e-6}]
+        lappend points $time $top
+        foreach direction {fall rise} kind {falling rising} {
+            append measures "meas tran t_${kind}_$name when v(xslicer.decision)=[expr {$vdd / 2}] $direction=$count
+meas tran trip_${kind}_$name find difference at=t_${kind}_$name
+echo \"trip_${kind}_$name = \$&trip_${kind}_$name\"
+"
+            lappend names trip_${kind}_$name
+        }
+    }
+    return [run_deck rates "[string map [code_levels $code] [slicer_fixture [dict get $figures vm_nominal]]]
+vinp       inp vm [pwl $points]
+.include $cells
+
+.control
+set num_threads=1
+save v(xslicer.decision) v(xslicer.inpf) v(xslicer.inm)
+tran 0.5n $time 0 0.5n
+let difference = v(xslicer.inpf) - v(xslicer.inm)
+$measures
+.endc
+" $names]
+}
+
+# ----------------------------------------------------------------------------
+# Comparator: inject step, output stage, reference time constant
+# ----------------------------------------------------------------------------
+
+# Held is stepped by inject one cycle after settle falls, as in a trial, and
+# read against inm where the logic samples comp, four cycles into the step.
+# Then inp is ramped through both thresholds at about the chain's slope,
+# and vm steps by 20 mV while inm follows through R_ref C_ref for 1 us.
+proc delays_deck {figures code} {
+    global vdd cells
+    set slope 1.5e6
+    set ramp [expr {0.4 / $slope}]
+    set vm_level [dict get $figures vm_nominal]
+    set deck [string map [list \
+        "vvm        vm 0 $vm_level"     "vvm        vm 0 pwl(0 $vm_level 8u $vm_level 8.001u [expr {$vm_level + 0.02}])" \
+        "vsettle    settle 0 0"         "vsettle    settle 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0)" \
+        "vhold      hold 0 0"           "vhold      hold 0 pwl(0 {vdd} 4u {vdd} 4.001u 0)" \
+        "vinject    inject 0 0"         "vinject    inject 0 pwl(0 0 2.3u 0 2.301u {vdd} 3.5u {vdd} 3.501u 0)"] \
+        [string map [code_levels $code] [slicer_fixture $vm_level]]]
+    set half [expr {$vdd / 2}]
+    return [run_deck delays "$deck
 vinp       inp vm pwl(0 0.2 5u 0.2 [expr {5e-6 + $ramp}] -0.2 6.5u -0.2 [expr {6.5e-6 + $ramp}] 0.2)
 .include $cells
 
 .control
 set num_threads=1
-save v(data) v(inp) v(vm) v(xslicer.inm) v(xslicer.held)
-tran 1n 9.2u 0 2n
-let difference = v(inp) - v(xslicer.inm)
-let held = v(xslicer.held) - v(vm)
-meas tran held_before find held at=2.25u
-meas tran held_after find held at=3.2u
-let inject_step = held_before - held_after
+save v(data) v(vm) v(xslicer.inm) v(xslicer.held) v(xslicer.decision) v(xslicer.ramp)
+tran 1n 9.2u 0 1n
+let trial = v(xslicer.inm) - v(xslicer.held)
+meas tran inject_step find trial at=3.45u
 echo \"inject_step = \$&inject_step\"
-meas tran cross_fall when difference=[dict get $figures falling_$delay_code] fall=1 td=4.5u
-meas tran data_fall when v(data)=[expr {$vdd / 2}] fall=1 td=4.5u
-meas tran cross_rise when difference=[dict get $figures rising_$delay_code] rise=1 td=6u
-meas tran data_rise when v(data)=[expr {$vdd / 2}] rise=1 td=6u
-let fall_delay = data_fall - cross_fall
-let rise_delay = data_rise - cross_rise
+meas tran decision_fall when v(xslicer.decision)=$half fall=1 td=4.5u
+meas tran data_fall when v(data)=$half fall=1 td=4.5u
+let fall_delay = data_fall - decision_fall
 echo \"fall_delay = \$&fall_delay\"
-echo \"rise_delay = \$&rise_delay\"
+meas tran decision_rise when v(xslicer.decision)=$half rise=1 td=6u
+meas tran data_rise when v(data)=$half rise=1 td=6u
+let ramp_delay = data_rise - decision_rise
+let ramp_early_at = 0.2 * ramp_delay
+let ramp_late_at = 0.7 * ramp_delay
+let early_time = decision_rise + ramp_early_at
+let late_time = decision_rise + ramp_late_at
+meas tran ramp_early find v(xslicer.ramp) at=\$&early_time
+meas tran ramp_late find v(xslicer.ramp) at=\$&late_time
+echo \"ramp_delay = \$&ramp_delay\"
+echo \"ramp_early_at = \$&ramp_early_at\"
+echo \"ramp_late_at = \$&ramp_late_at\"
+echo \"ramp_early = \$&ramp_early\"
+echo \"ramp_late = \$&ramp_late\"
 meas tran inm_before find v(xslicer.inm) at=7.99u
 meas tran inm_after find v(xslicer.inm) at=9.001u
 echo \"inm_rise = \$&inm_after\"
 echo \"inm_start = \$&inm_before\"
 .endc
-" {inject_step fall_delay rise_delay inm_rise inm_start}]]
+" {inject_step fall_delay ramp_delay ramp_early_at ramp_late_at ramp_early ramp_late inm_rise inm_start}]
+}
+
+# ----------------------------------------------------------------------------
+# Droop bench: the detector's decks and the model's droop
+# ----------------------------------------------------------------------------
+
+# the band-pass deck gives the ladder's input resistance
+if {$mode eq "droop"} {
+    set figures [vm_deck]
+    set figures [dict merge $figures [follower_deck] [droop_deck [dict get $figures vm_nominal]] \
+                     [bandpass_deck [dict get $figures vm_nominal]]]
+    if {[catch {
+        set droop [model_fit::droop [model_fit::detector_parameters $figures]]
+    } message]} {
+        fail "parameters: $message"
+    }
+    puts [format "droop_mv_per_ns = %.3f" [expr {$droop * 1e-6}]]
+    puts [format "droop_block_mv_per_ns = %.3f" [expr {[dict get $figures droop_rate] * 1e-6}]]
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Transistor runs and block benches
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    exec iverilog -g2012 -o ravask_cal [file join $root rtl ravask_cal.sv] 2>@1
+    exec tclsh [file join $root scripts frame.tcl] -depth 0.15 $frame_15 2>@1
+} message]} {
+    fail "build: $message"
+}
+start_transistors transistor $frame_25
+
+set figures [vm_deck]
+set vm [dict get $figures vm_nominal]
+set figures [dict merge $figures [divider_deck] [follower_deck] [droop_deck $vm] [bandpass_deck $vm]]
+set figures [dict merge $figures [floor_deck $vm [dict get $figures floor_ratio]] [threshold_decks $vm]]
+set code [nominal_code $figures]
+dict set figures rates_code $code
+set figures [dict merge $figures [rates_deck $figures $code] [delays_deck $figures $code]]
+
+# At tt the transistors also run the 15% frame. It starts once the block
+# decks are done, so that no more than two ngspice runs share the corner.
+set depth_run [expr {$corner eq "tt"}]
+if {$depth_run} { start_transistors transistor_15 $frame_15 }
 
 # ----------------------------------------------------------------------------
 # Parameter file
@@ -475,7 +656,7 @@ foreach name {SIGNOFF_VREF SIGNOFF_IBIAS} {
 }
 if {[catch {
     set parameters [model_fit::parameters $figures $vdd $env(SIGNOFF_VREF) $env(SIGNOFF_IBIAS)]
-    model_fit::write parameters.txt $parameters "written by benches/model.tcl from its block benches at [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {one corner}}]"
+    model_fit::write parameters.txt $parameters "written by benches/model.tcl from its block benches at [expr {$corner ne {} ? $corner : {one corner}}]"
 } message]} {
     fail "parameters: $message"
 }
@@ -484,9 +665,7 @@ if {[catch {
 # Model runs: the prbs frame and the same frame at 15% depth
 # ----------------------------------------------------------------------------
 
-set frame_15 [file join [pwd] frame_15.inc]
 if {[catch {
-    exec tclsh [file join $root scripts frame.tcl] -depth 0.15 $frame_15 2>@1
     exec iverilog -g2012 -o model_tb [file join $root benches model_tb.sv] \
         [file join $root model ravask_model.sv] [file join $root rtl ravask_cal.sv] 2>@1
 } message]} {
@@ -500,32 +679,31 @@ foreach {name frame} [list model_25 $frame_25 model_15 $frame_15] {
     set model_log($name) [figures_of $name.log {trim_code valid_at_ns}]
 }
 
-# ----------------------------------------------------------------------------
-# Transistor run, waited for
-# ----------------------------------------------------------------------------
-
-while {![file exists transistor.status] || [string trim [read_text transistor.status]] eq ""} {
-    after 2000
-}
-if {[string trim [read_text transistor.status]] ne "0"} { fail "ngspice failed on transistor.sp (see transistor.log)" }
-set transistor_log [figures_of transistor.log {trim_code valid_us}]
+set transistor_log [wait_transistors transistor]
+if {$depth_run} { set transistor_15_log [wait_transistors transistor_15] }
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
+# each run's chip-width errors and bit errors against its frame
+proc measured {data frame} {
+    set framing [frame_read $frame]
+    return [manchester::measure [manchester::read_columns $data 2] [frame_threshold] \
+        [dict get $framing bits] [dict get $framing start] [dict get $framing chip]]
+}
+
 if {[catch {
-    set threshold [frame_threshold]
-    set frame [frame_read $frame_25]
-    set frame_low [frame_read $frame_15]
-    set measured(transistor) [manchester::measure [manchester::read_columns transistor_data.txt 2] $threshold \
-        [dict get $frame bits] [dict get $frame start] [dict get $frame chip]]
-    set measured(model_25) [manchester::measure [manchester::read_columns model_25.txt 2] $threshold \
-        [dict get $frame bits] [dict get $frame start] [dict get $frame chip]]
-    set measured(model_15) [manchester::measure [manchester::read_columns model_15.txt 2] $threshold \
-        [dict get $frame_low bits] [dict get $frame_low start] [dict get $frame_low chip]]
+    set measured(transistor) [measured transistor_data.txt $frame_25]
+    set measured(model_25) [measured model_25.txt $frame_25]
+    set measured(model_15) [measured model_15.txt $frame_15]
     lassign [model_fit::agreement [dict get $measured(model_25) width_errors] \
                  [dict get $measured(transistor) width_errors]] gap pulse_difference
+    if {$depth_run} {
+        set measured(transistor_15) [measured transistor_15_data.txt $frame_15]
+        lassign [model_fit::agreement [dict get $measured(model_15) width_errors] \
+                     [dict get $measured(transistor_15) width_errors]] gap_15 pulse_difference_15
+    }
 } message]} {
     fail "measure: $message"
 }
@@ -538,7 +716,7 @@ proc figure {line} {
     puts $summary $line
 }
 
-set code [dict get $model_log(model_25) trim_code]
+set trim_code [dict get $model_log(model_25) trim_code]
 lassign [manchester::range [dict get $measured(model_25) width_errors]] model_least model_greatest
 lassign [manchester::range [dict get $measured(transistor) width_errors]] transistor_least transistor_greatest
 figure [format "chip_width_gap_ns = %.2f" [expr {$gap * 1e9}]]
@@ -553,9 +731,15 @@ figure [format "chip_width_error_15pct_ns = %.2f" [expr {$low_greatest * 1e9}]]
 figure [format "transistor_chip_width_error_ns = %.2f" [expr {$transistor_least * 1e9}]]
 figure [format "transistor_chip_width_error_ns = %.2f" [expr {$transistor_greatest * 1e9}]]
 figure "transistor_bit_errors = [dict get $measured(transistor) bit_errors]"
-figure "trim_code = $code"
+if {$depth_run} {
+    set errors_15 [dict get $measured(transistor_15) bit_errors]
+    figure "transistor_bit_errors_15pct = $errors_15"
+    figure "bit_error_difference_15pct = [expr {abs([dict get $measured(model_15) bit_errors] - $errors_15)}]"
+    figure [format "pulse_difference_15pct_ns = %.2f" [expr {$pulse_difference_15 * 1e9}]]
+}
+figure "trim_code = $trim_code"
 figure "transistor_trim_code = [dict get $transistor_log trim_code]"
-figure [format "threshold_mv = %.2f" [expr {[dict get $parameters threshold_falling_$code] * 1e3}]]
+figure [format "threshold_mv = %.2f" [expr {[dict get $parameters threshold_falling_$trim_code] * 1e3}]]
 figure [format "droop_mv_per_ns = %.3f" [expr {[model_fit::droop $parameters] * 1e-6}]]
 figure [format "droop_block_mv_per_ns = %.3f" [expr {[dict get $figures droop_rate] * 1e-6}]]
 figure [format "valid_us = %.2f" [expr {([dict get $model_log(model_25) valid_at_ns] - 1000.5) * 1e-3}]]

@@ -173,10 +173,10 @@ module model_tb;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) $fatal(1, "model_tb: cannot write %s", trace_path);
-      $fdisplay(trace_file, " time coil env inp vm inm data");
+      $fdisplay(trace_file, " time coil env inp inpf vm inm data");
       forever begin
         #2.0;
-        $fdisplay(trace_file, "%.6e %.5f %.5f %.5f %.5f %.5f %0d", $realtime * 1e-9, coil, dut.env, dut.inp,
+        $fdisplay(trace_file, "%.6e %.5f %.5f %.5f %.5f %.5f %.5f %0d", $realtime * 1e-9, coil, dut.env, dut.inp, dut.inpf,
                   dut.vm, dut.inm, data);
       end
     end

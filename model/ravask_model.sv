@@ -28,14 +28,15 @@ module ravask_model #(
 
   real vdd_nominal, vref_nominal, ibias_nominal;
   real divider_ratio;
-  real follower_offset, follower_body, follower_gain, sink_current, env_capacitance, ladder_resistance;
+  real follower_offset, follower_body, follower_gain, sink_current, env_capacitance, ladder_resistance, ladder_tau;
   real lowpass_slow_tau, lowpass_fast_tau, highpass_gain, highpass_tau, floor_ratio, floor_slew;
   real vm_nominal, vm_supply, vm_tau;
   real threshold_falling [0:31];
   real hysteresis        [0:31];
-  real threshold_supply, fall_delay, rise_delay, reference_tau, inject_step;
+  real threshold_supply, reference_tau, inject_step;
+  real pole_tau, fall_integral, rise_integral, fall_delay, ramp_slope, ramp_trip;
 
-  localparam int ScalarCount = 24;
+  localparam int ScalarCount = 29;
 
   task automatic read_parameters;
     string path, name, line;
@@ -87,10 +88,15 @@ module ravask_model #(
           else if (name == "vm_supply"        ) begin vm_supply         = value; index = 17; end
           else if (name == "vm_tau"           ) begin vm_tau            = value; index = 18; end
           else if (name == "threshold_supply" ) begin threshold_supply  = value; index = 19; end
-          else if (name == "fall_delay"       ) begin fall_delay        = value; index = 20; end
-          else if (name == "rise_delay"       ) begin rise_delay        = value; index = 21; end
-          else if (name == "reference_tau"    ) begin reference_tau     = value; index = 22; end
-          else if (name == "inject_step"      ) begin inject_step       = value; index = 23; end
+          else if (name == "reference_tau"    ) begin reference_tau     = value; index = 20; end
+          else if (name == "inject_step"      ) begin inject_step       = value; index = 21; end
+          else if (name == "pole_tau"         ) begin pole_tau          = value; index = 22; end
+          else if (name == "fall_integral"    ) begin fall_integral     = value; index = 23; end
+          else if (name == "rise_integral"    ) begin rise_integral     = value; index = 24; end
+          else if (name == "fall_delay"       ) begin fall_delay        = value; index = 25; end
+          else if (name == "ramp_slope"       ) begin ramp_slope        = value; index = 26; end
+          else if (name == "ramp_trip"        ) begin ramp_trip         = value; index = 27; end
+          else if (name == "ladder_tau"       ) begin ladder_tau        = value; index = 28; end
           else $fatal(1, "ravask_model: unknown parameter %s in %s", name, path);
           if (seen[index]) $fatal(1, "ravask_model: %s given twice in %s", name, path);
           seen[index] = 1;
@@ -125,12 +131,12 @@ module ravask_model #(
   // Node voltages (V) and comparator state
   // ------------------------------------------------------------------------
 
-  real tap, env, lp1, lp2, lp2_previous, inp, vm, inm, held, held_base;
-  real step, slow_keep, fast_keep, highpass_keep, vm_keep, reference_keep;
+  real tap, env, ladder, lp1, lp2, lp2_previous, inp, inpf, vm, inm, held, held_base;
+  real step, slow_keep, fast_keep, highpass_keep, vm_keep, reference_keep, pole_keep, ladder_keep;
   real overdrive, threshold, current_scale, vm_target, comparator_in;
-  bit  decision, pending;
-  logic pending_level;
-  realtime pending_time;
+  real integral, ramp;
+  bit  decision, falling;
+  realtime fall_time;
 
   initial begin
     read_parameters();
@@ -140,11 +146,15 @@ module ravask_model #(
     highpass_keep  = $exp(-step / highpass_tau);
     vm_keep        = $exp(-step / vm_tau);
     reference_keep = $exp(-step / reference_tau);
+    pole_keep      = $exp(-step / pole_tau);
+    ladder_keep    = $exp(-step / ladder_tau);
 
-    tap = 0.0;  env = 0.0;  lp1 = 0.0;  lp2 = 0.0;  lp2_previous = 0.0;
-    inp = 0.0;  vm  = 0.0;  inm = 0.0;  held = 0.0; held_base = 0.0;
+    tap = 0.0;  env = 0.0;  ladder = 0.0;  lp1 = 0.0;  lp2 = 0.0;  lp2_previous = 0.0;
+    inp = 0.0;  inpf = 0.0; vm  = 0.0;  inm = 0.0;  held = 0.0; held_base = 0.0;
+    integral = -rise_integral;
+    ramp     = 0.0;
     decision = 1'b0;
-    pending  = 1'b0;
+    falling  = 1'b0;
     data     = 1'b0;
 
     forever begin
@@ -169,15 +179,18 @@ module ravask_model #(
     // Detector. The follower pulls env towards tap less its threshold with
     // the conductance it has at that overdrive, while the sink and the first
     // low-pass resistor drain it; env moves by the exact first-order step.
+    // The resistor's far end is the ladder's input as env sees it, which
+    // follows env through ladder_tau.
     overdrive = tap - env - (follower_offset + follower_body * env);
     follower_conductance = (overdrive > 0.0 && current_scale > 0.0) ? follower_gain * overdrive : 0.0;
     env_conductance = follower_conductance + 1.0 / ladder_resistance;
-    env_target = (follower_conductance * (env + overdrive) + lp1 / ladder_resistance
+    env_target = (follower_conductance * (env + overdrive) + ladder / ladder_resistance
                   - sink_current * current_scale) / env_conductance;
     env = env_target + (env - env_target) * $exp(-step * env_conductance / env_capacitance);
     if (env < 0.0) env = 0.0;
+    ladder = env + (ladder - env) * ladder_keep;
 
-    // two low-pass sections
+    // two low-pass sections, fitted to inp over env
     lp2_previous = lp2;
     lp1 = env + (lp1 - env) * slow_keep;
     lp2 = lp1 + (lp2 - lp1) * fast_keep;
@@ -200,37 +213,48 @@ module ravask_model #(
     end
     held = held_base - (inject === 1'b1 ? inject_step * vref / vref_nominal : 0.0);
 
-    // Comparator: a Schmitt trigger on the code's thresholds (read at
-    // 5 mV/us), each edge reaching data after its own delay. A decision that turns
-    // back before its edge is out is lost, as in the output stage.
-    comparator_in = (hold === 1'b1 ? held : inp) - inm;
+    // input pole R_f C_f, ahead of the hold switch
+    inpf = inp + (inpf - inp) * pole_keep;
+    comparator_in = (hold === 1'b1 ? held : inpf) - inm;
+
     if (current_scale == 0.0) begin
+      integral = -rise_integral;
       decision = 1'b0;
-      pending  = 1'b0;
+      falling  = 1'b0;
+      ramp     = vdd;
       data     = 1'b0;
     end else begin
-      threshold = threshold_falling[trim] + threshold_supply * (vdd - vdd_nominal);
-      if (decision && comparator_in < threshold) begin
-        decision = 1'b0;
-        schedule(1'b0, fall_delay);
-      end else if (!decision && comparator_in > threshold + hysteresis[trim]) begin
+      // The first stage integrates the overdrive past the static threshold
+      // of the decision's state on itrim, which the itrim clamp holds within
+      // rise_integral below the trip point and the mirror within
+      // fall_integral above it. The decision turns where the integral
+      // crosses zero.
+      threshold = threshold_falling[trim] + threshold_supply * (vdd - vdd_nominal)
+                + (decision ? 0.0 : hysteresis[trim]);
+      integral = integral + (comparator_in - threshold) * current_scale * step;
+      if (integral > fall_integral) integral = fall_integral;
+      if (integral < -rise_integral) integral = -rise_integral;
+      if (decision && integral < 0.0) begin
+        decision  = 1'b0;
+        falling   = 1'b1;
+        fall_time = $realtime + fall_delay * 1e9;
+      end else if (!decision && integral > 0.0) begin
         decision = 1'b1;
-        schedule(1'b1, rise_delay);
+        falling  = 1'b0;
       end
-      if (pending && $realtime >= pending_time) begin
-        data    = pending_level;
-        pending = 1'b0;
-      end
-    end
-  endtask
 
-  task automatic schedule(input logic level, input real delay);
-    if (data == level) begin
-      pending = 1'b0;
-    end else begin
-      pending       = 1'b1;
-      pending_level = level;
-      pending_time  = $realtime + delay * 1e9;
+      // The output stage precharges its ramp capacitor to vdd while the
+      // decision is low and discharges it by a mirrored current after it
+      // rises, so the ramp restarts after every low. Data rises once the
+      // ramp reaches the inverter's trip point, taken to scale with vdd.
+      if (!decision) ramp = vdd;
+      else           ramp = ramp - ramp_slope * current_scale * step;
+      if (falling && $realtime >= fall_time) begin
+        data    = 1'b0;
+        falling = 1'b0;
+      end else if (decision && ramp <= ramp_trip * vdd / vdd_nominal) begin
+        data = 1'b1;
+      end
     end
   endtask
 

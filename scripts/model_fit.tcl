@@ -2,7 +2,11 @@
 # model_fit.tcl    model parameters from block bench figures
 # ----------------------------------------------------------------------------
 
-namespace eval model_fit {}
+# ramp rates of the comparator's trip deck, and of its threshold deck (V/s)
+namespace eval model_fit {
+    variable trip_rates     {200k 2e5 500k 5e5 1500k 1.5e6}
+    variable threshold_rate 5e3
+}
 
 # "name = value" lines of an ngspice log; a repeated name keeps its last value
 proc model_fit::echoed {text} {
@@ -99,18 +103,126 @@ proc model_fit::step_tau {reached step after} {
     return [expr {-$after / log(1.0 - $share)}]
 }
 
+# First-order pole from complex responses {f re im ...} of its output over
+# its input, 1 / H = 1 + j w tau at each frequency; the time constants must
+# agree within 20%, and the real part of 1 / H within 10% of one.
+proc model_fit::input_pole {responses} {
+    if {[llength $responses] < 3 || [llength $responses] % 3} { error "pole responses '$responses' are not {f re im ...}" }
+    set taus {}
+    foreach {frequency real imag} $responses {
+        set norm [expr {double($real) * $real + double($imag) * $imag}]
+        if {$norm <= 0} { error "pole response at $frequency Hz is zero" }
+        set inverse_real [expr {$real / $norm}]
+        set tau [expr {-$imag / $norm / (2 * acos(-1) * $frequency)}]
+        if {abs($inverse_real - 1.0) > 0.1 || $tau <= 0} {
+            error "response $real + j $imag at $frequency Hz is not a first-order pole"
+        }
+        lappend taus $tau
+    }
+    set mean [expr {[tcl::mathop::+ {*}$taus] / [llength $taus]}]
+    foreach tau $taus {
+        if {abs($tau - $mean) > 0.2 * $mean} { error "pole time constants $taus disagree" }
+    }
+    return $mean
+}
+
+# Output-stage ramp from two readings of the ramp node after the decision
+# rises and the delay from the decision to data: the slope, and the level
+# that a ramp from vdd reaches when data rises
+proc model_fit::ramp {early late early_at late_at delay vdd} {
+    if {$late_at <= $early_at} { error "ramp read at $early_at and $late_at, not in order" }
+    set slope [expr {double($early - $late) / ($late_at - $early_at)}]
+    if {$slope <= 0} { error "ramp reads $early then $late, not falling" }
+    set trip [expr {$vdd - $slope * [positive ramp_delay $delay]}]
+    if {$trip <= 0 || $trip >= $vdd} { error "ramp trips at $trip V, outside the supply" }
+    return [list $slope $trip]
+}
+
+# The decision integrates its overdrive from a clamped state, so a ramp at
+# rate r trips sqrt(2 r integral) past the static threshold. Least squares
+# of trip = theta - sign sqrt(2 integral) sqrt(r) through {rate trip ...},
+# sign 1 for a falling ramp; returns theta and the integral (V s).
+proc model_fit::integrator {points sign} {
+    if {[llength $points] < 6 || [llength $points] % 2} { error "trip points '$points' are not three or more {rate trip}" }
+    if {$sign ni {1 -1}} { error "sign $sign is not 1 or -1" }
+    foreach name {s_1 s_x s_xx s_y s_xy} { set $name 0.0 }
+    foreach {rate trip} $points {
+        if {![string is double -strict $rate] || $rate <= 0 || ![string is double -strict $trip]} {
+            error "trip point $rate $trip is not a positive rate and a level"
+        }
+        set x [expr {-$sign * sqrt($rate)}]
+        set s_1  [expr {$s_1 + 1}]
+        set s_x  [expr {$s_x + $x}]
+        set s_xx [expr {$s_xx + $x * $x}]
+        set s_y  [expr {$s_y + $trip}]
+        set s_xy [expr {$s_xy + $x * $trip}]
+    }
+    set determinant [expr {$s_1 * $s_xx - $s_x * $s_x}]
+    if {$determinant <= 0} { error "trip points need two rates or more" }
+    set slope [expr {($s_1 * $s_xy - $s_x * $s_y) / $determinant}]
+    set theta [expr {($s_y - $slope * $s_x) / $s_1}]
+    if {$slope <= 0} { error "trips do not move away from the threshold as the rate grows" }
+    set residue 0.0
+    foreach {rate trip} $points {
+        set residue [expr {$residue + ($trip - $theta + $sign * $slope * sqrt($rate)) ** 2}]
+    }
+    if {sqrt($residue / $s_1) > 3e-3} { error "trips do not follow an integrating decision (rms [expr {sqrt($residue / $s_1)}] V)" }
+    return [list $theta [expr {$slope * $slope / 2.0}]]
+}
+
+# Env's mean fall from level over window after the follower stops, by the
+# model's detector: the sink and the ladder's first resistor drain env's own
+# capacitance while the ladder's input follows env through tau.
+proc model_fit::env_fall {sink capacitance resistance tau level window} {
+    set step 0.5e-9
+    set env $level
+    set ladder $level
+    set keep [expr {exp(-$step / $tau)}]
+    set count [expr {round($window / $step)}]
+    for {set i 0} {$i < $count} {incr i} {
+        set env [expr {$env - ($sink + ($env - $ladder) / $resistance) * $step / $capacitance}]
+        set ladder [expr {$env + ($ladder - $env) * $keep}]
+    }
+    return [expr {($level - $env) / ($count * $step)}]
+}
+
+# The ladder's time constant as env sees it, from the droop deck's mean fall
+# over 221 ns: a fast ladder leaves env falling at the sink's rate alone, a
+# slow one feeds it back through the first resistor.
+proc model_fit::ladder_tau {sink capacitance resistance level rate} {
+    set fastest [env_fall $sink $capacitance $resistance 1e-12 $level 221e-9]
+    set slowest [env_fall $sink $capacitance $resistance 1.0 $level 221e-9]
+    if {$rate >= $fastest || $rate <= $slowest} {
+        error "droop of $rate V/s lies outside the ladder's reach ($slowest to $fastest V/s)"
+    }
+    set low 1e-12
+    set high 1.0
+    for {set i 0} {$i < 100} {incr i} {
+        set tau [expr {sqrt($low * $high)}]
+        if {[env_fall $sink $capacitance $resistance $tau $level 221e-9] > $rate} { set low $tau } else { set high $tau }
+    }
+    return $tau
+}
+
 proc model_fit::max_of {a b} { return [expr {$a > $b ? $a : $b}] }
 
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
 
-# figures of the block benches to the model's parameters, in file order
+# Figures of the block benches to the model's parameters, in file order,
+# one procedure for each block so that a bench can measure only some.
 proc model_fit::parameters {figures vdd vref ibias} {
     set p [dict create vdd_nominal $vdd vref_nominal $vref ibias_nominal $ibias]
     dict set p divider_ratio [positive divider_ratio [dict get $figures divider_ratio]]
+    set p [dict merge $p [detector_parameters $figures] [bandpass_parameters $figures]]
+    set p [dict merge $p [floor_parameters $figures [dict get $p highpass_tau]]]
+    set p [dict merge $p [vm_parameters $figures] [comparator_parameters $figures $vdd]]
+    return $p
+}
 
-    # follower at two env levels, threshold linear in env (body effect)
+# follower at two env levels, threshold linear in env (body effect)
+proc model_fit::detector_parameters {figures} {
     set levels {low 0.7 high 1.2}
     set gains {}
     set thresholds {}
@@ -126,9 +238,15 @@ proc model_fit::parameters {figures vdd vref ibias} {
     set sink [positive sink_current [expr {([dict get $figures sink_low] + [dict get $figures sink_high]) / 2.0}]]
     dict set p sink_current $sink
     dict set p env_capacitance [expr {$sink / [positive droop_local [dict get $figures droop_local]]}]
-    dict set p ladder_resistance [positive input_resistance [dict get $figures input_resistance]]
+    set resistance [positive input_resistance [dict get $figures input_resistance]]
+    dict set p ladder_resistance $resistance
+    dict set p ladder_tau [ladder_tau $sink [dict get $p env_capacitance] $resistance \
+                               [dict get $figures env_start] [positive droop_rate [dict get $figures droop_rate]]]
+    return $p
+}
 
-    # band-pass and its floor
+# band-pass with the comparator's input on inp
+proc model_fit::bandpass_parameters {figures} {
     lassign [highpass [dict get $figures gain_low] [dict get $figures gain_mid] 20e3] loss highpass
     set responses {}
     foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
@@ -139,27 +257,68 @@ proc model_fit::parameters {figures vdd vref ibias} {
     dict set p lowpass_fast_tau $fast
     dict set p highpass_gain $loss
     dict set p highpass_tau $highpass
+    return $p
+}
+
+# floor clamp: the injector's current over C_HP, from R_HP and tau_HP
+proc model_fit::floor_parameters {figures highpass} {
     dict set p floor_ratio [positive floor_ratio [dict get $figures floor_ratio]]
     set resistance [positive r_hp [expr {-0.1 / [dict get $figures current_over]}]]
     set injector [positive floor_current [expr {[dict get $figures current_below] - [dict get $figures current_above] - 0.12 / $resistance}]]
     dict set p floor_slew [expr {$injector * $resistance / $highpass}]
+    return $p
+}
 
-    # V_m
+proc model_fit::vm_parameters {figures} {
     set vm [positive vm_nominal [dict get $figures vm_nominal]]
     set supply [expr {([dict get $figures vm_high] - $vm) / 0.05}]
     dict set p vm_nominal $vm
     dict set p vm_supply $supply
     dict set p vm_tau [pole_tau [expr {abs($supply)}] [dict get $figures vm_gain_1mhz] 1e6]
+    return $p
+}
 
-    # comparator
+# Input pole, thresholds, decision and output ramp. The thresholds read at
+# 5 mV/us through the pole lie past the static ones by the pole's lag and
+# the decision's own. The fitted static thresholds at the rates code give
+# that lag, which is taken out at every code.
+proc model_fit::comparator_parameters {figures vdd} {
+    variable trip_rates
+    variable threshold_rate
+    set responses {}
+    foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
+        lappend responses $frequency [dict get $figures pole_real_$name] [dict get $figures pole_imag_$name]
+    }
+    set pole [input_pole $responses]
+    dict set p pole_tau $pole
+
+    # trip levels behind the pole at the rates code, the slow ramp included
+    set code [dict get $figures rates_code]
+    set falling [list $threshold_rate [expr {[dict get $figures falling_$code] + $threshold_rate * $pole}]]
+    set rising [list $threshold_rate [expr {[dict get $figures rising_$code] - $threshold_rate * $pole}]]
+    foreach {name rate} $trip_rates {
+        lappend falling $rate [dict get $figures trip_falling_$name]
+        lappend rising $rate [dict get $figures trip_rising_$name]
+    }
+    lassign [integrator $falling 1] fall_static fall_integral
+    lassign [integrator $rising -1] rise_static rise_integral
+    dict set p fall_integral $fall_integral
+    dict set p rise_integral $rise_integral
+    set fall_lag [expr {$fall_static - [dict get $figures falling_$code]}]
+    set rise_lag [expr {[dict get $figures rising_$code] - $rise_static}]
+
     dict set p threshold_supply [expr {([dict get $figures falling_supply] - [dict get $figures falling_16]) / 0.05}]
-    foreach name {fall_delay rise_delay inject_step} {
+    foreach name {fall_delay inject_step} {
         dict set p $name [positive $name [dict get $figures $name]]
     }
+    lassign [ramp [dict get $figures ramp_early] [dict get $figures ramp_late] \
+                  [dict get $figures ramp_early_at] [dict get $figures ramp_late_at] [dict get $figures ramp_delay] $vdd] slope trip
+    dict set p ramp_slope $slope
+    dict set p ramp_trip $trip
     dict set p reference_tau [step_tau [expr {[dict get $figures inm_rise] - [dict get $figures inm_start]}] 0.02 1e-6]
     for {set code 0} {$code < 32} {incr code} {
-        set falling [dict get $figures falling_$code]
-        set rising [dict get $figures rising_$code]
+        set falling [expr {[dict get $figures falling_$code] + $fall_lag}]
+        set rising [expr {[dict get $figures rising_$code] - $rise_lag}]
         if {$falling >= 0 || $rising <= $falling} { error "code $code: thresholds $falling and $rising out of order" }
         dict set p threshold_falling_$code $falling
         dict set p hysteresis_$code [expr {$rising - $falling}]
@@ -217,20 +376,9 @@ proc model_fit::histogram {values width} {
 # ----------------------------------------------------------------------------
 
 # env's mean fall over the two carrier periods after the follower stops,
-# from 1.1 V with the low-pass settled, by the model's own equations and time
+# from 1.1 V with the ladder settled, by the model's own equations and time
 # step; a dip's leading edge reaches the threshold within about that time
 proc model_fit::droop {p} {
-    set step 0.5e-9
-    set capacitance [dict get $p env_capacitance]
-    set resistance [dict get $p ladder_resistance]
-    set slow_keep [expr {exp(-$step / [dict get $p lowpass_slow_tau])}]
-    set env 1.1
-    set lp1 1.1
-    set window [expr {2 / 13.56e6}]
-    set count [expr {round($window / $step)}]
-    for {set i 0} {$i < $count} {incr i} {
-        set env [expr {$env - ([dict get $p sink_current] + ($env - $lp1) / $resistance) * $step / $capacitance}]
-        set lp1 [expr {$env + ($lp1 - $env) * $slow_keep}]
-    }
-    return [expr {(1.1 - $env) / ($count * $step)}]
+    return [env_fall [dict get $p sink_current] [dict get $p env_capacitance] [dict get $p ladder_resistance] \
+                [dict get $p ladder_tau] 1.1 [expr {2 / 13.56e6}]]
 }

@@ -67,6 +67,49 @@ check step_tau {[near [model_fit::step_tau $reached 0.02 1e-6] 5e-6 1e-12]}
 fails step_tau_overshoot { model_fit::step_tau 0.03 0.02 1e-6 }
 fails step_tau_wrong_sign { model_fit::step_tau -0.003 0.02 1e-6 }
 
+# 46 ns input pole seen at 1, 2 and 5 MHz
+proc pole_response {frequency tau} {
+    set x [expr {2 * acos(-1) * $frequency * $tau}]
+    return [list $frequency [expr {1.0 / (1 + $x * $x)}] [expr {-$x / (1 + $x * $x)}]]
+}
+set poles [concat [pole_response 1e6 46e-9] [pole_response 2e6 46e-9] [pole_response 5e6 46e-9]]
+check input_pole {[near [model_fit::input_pole $poles] 46e-9 1e-12]}
+check input_pole_one_frequency {[near [model_fit::input_pole [pole_response 2e6 23e-9]] 23e-9 1e-12]}
+fails input_pole_leading { model_fit::input_pole [list 2e6 [lindex [pole_response 2e6 46e-9] 1] [expr {-[lindex [pole_response 2e6 46e-9] 2]}]] }
+fails input_pole_two_poles { model_fit::input_pole [concat [lowpass_response 2e6 46e-9 46e-9]] }
+fails input_pole_disagree { model_fit::input_pole [concat [pole_response 1e6 46e-9] [pole_response 5e6 92e-9]] }
+fails input_pole_garbled { model_fit::input_pole {2e6 0.7} }
+
+# ramp from 1.8 V at 6 V/us, read at 35 and 122 ns, data 175 ns after the decision
+set early [expr {1.8 - 6e6 * 35e-9}]
+set late  [expr {1.8 - 6e6 * 122e-9}]
+lassign [model_fit::ramp $early $late 35e-9 122e-9 175e-9 1.8] slope trip
+check ramp_slope {[near $slope 6e6 1]}
+check ramp_trip {[near $trip 0.75 1e-9]}
+fails ramp_reads_swapped { model_fit::ramp $late $early 35e-9 122e-9 175e-9 1.8 }
+fails ramp_times_swapped { model_fit::ramp $early $late 122e-9 35e-9 175e-9 1.8 }
+fails ramp_below_ground { model_fit::ramp $early $late 35e-9 122e-9 400e-9 1.8 }
+fails ramp_no_delay { model_fit::ramp $early $late 35e-9 122e-9 -1e-9 1.8 }
+
+# integrating decision: -97 mV and 0.22 V ns falling, -64 mV and 0.37 V ns rising
+proc trips {theta integral sign rates} {
+    set points {}
+    foreach rate $rates { lappend points $rate [expr {$theta - $sign * sqrt(2 * $integral * $rate)}] }
+    return $points
+}
+set rates {5e3 2e5 5e5 1.5e6}
+lassign [model_fit::integrator [trips -0.097 0.22e-9 1 $rates] 1] theta integral
+check integrator_falling {[near $theta -0.097 1e-9] && [near $integral 0.22e-9 1e-15]}
+lassign [model_fit::integrator [trips -0.064 0.37e-9 -1 $rates] -1] theta integral
+check integrator_rising {[near $theta -0.064 1e-9] && [near $integral 0.37e-9 1e-15]}
+lassign [model_fit::integrator [trips -0.097 0.22e-9 1 [lreverse $rates]] 1] theta integral
+check integrator_order {[near $theta -0.097 1e-9] && [near $integral 0.22e-9 1e-15]}
+fails integrator_sign_swapped { model_fit::integrator [trips -0.097 0.22e-9 1 $rates] -1 }
+fails integrator_two_points { model_fit::integrator {5e3 -0.098 2e5 -0.106} 1 }
+fails integrator_scattered { model_fit::integrator {5e3 -0.098 2e5 -0.090 5e5 -0.125 1.5e6 -0.110} 1 }
+fails integrator_garbled { model_fit::integrator {5e3 -0.098 2e5 x 5e5 -0.113} 1 }
+fails integrator_no_rate { model_fit::integrator {0 -0.098 2e5 -0.106 5e5 -0.113} 1 }
+
 # ----------------------------------------------------------------------------
 # Agreement and histogram
 # ----------------------------------------------------------------------------
@@ -83,6 +126,39 @@ check agreement_pulse_swapped {[near $largest 13e-9 1e-15]}
 fails agreement_lengths { model_fit::agreement {1e-9 2e-9} {1e-9} }
 fails agreement_empty { model_fit::agreement {} {} }
 
+# The same payload pulse is paired when one run loses a 500 ns low chip and
+# another has a 40 ns runt in a high chip: the lost chip and the high
+# before it differ by 500 ns or more, the runt's pulse by hundreds of ns,
+# and the pulses before them by nothing.
+set sent [frame_transitions $bits $start $chip]
+set first 0
+while {[lindex $sent $first 0] < $start + 16 * $chip - 1e-12} { incr first }
+for {set lost [expr {$first + 6}]} {$lost < [llength $sent] - 2} {incr lost} {
+    lassign [lindex $sent $lost] time direction
+    if {$direction eq "fall" && abs([lindex $sent $lost+1 0] - $time - $chip) < 1e-12} break
+}
+set pulse [expr {$lost - $first}]
+set clean [manchester::measure [waveform $sent 300e-9 0 0] 0.9 $bits $start $chip]
+set lossy [manchester::measure [waveform [lreplace $sent $lost $lost+1] 300e-9 0 0] 0.9 $bits $start $chip]
+set runt_at [expr {[lindex $sent $lost+1 0] + 300e-9 + 200e-9}]
+set runt [lsort -real -index 0 [concat [waveform $sent 300e-9 0 0] [list [list $runt_at 1.8] [list [expr {$runt_at + 2e-9}] 0.0] \
+              [list [expr {$runt_at + 40e-9}] 0.0] [list [expr {$runt_at + 42e-9}] 1.8]]]]
+set runty [manchester::measure $runt 0.9 $bits $start $chip]
+check pairing_lengths {[llength [dict get $lossy width_errors]] == [llength [dict get $clean width_errors]] && \
+                       [llength [dict get $runty width_errors]] == [llength [dict get $clean width_errors]]}
+set differences {}
+foreach a [dict get $lossy width_errors] b [dict get $clean width_errors] { lappend differences [expr {abs($a - $b)}] }
+check pairing_missing_neighbours {[lindex $differences $pulse-1] >= 999e-9 && [lindex $differences $pulse] >= 499e-9} \
+    [lrange $differences $pulse-1 $pulse]
+check pairing_missing_before {[tcl::mathop::+ 0 {*}[lrange $differences 0 $pulse-2]] < 1e-12}
+lassign [model_fit::agreement [dict get $lossy width_errors] [dict get $clean width_errors]] gap largest
+check pairing_missing_largest {$largest >= 999e-9} $largest
+set differences {}
+foreach a [dict get $runty width_errors] b [dict get $clean width_errors] { lappend differences [expr {abs($a - $b)}] }
+check pairing_runt_pulse {[lindex $differences $pulse+1] > 100e-9 && [tcl::mathop::+ 0 {*}[lrange $differences 0 $pulse]] < 1e-12} \
+    [lrange $differences $pulse $pulse+1]
+check pairing_counts {[dict get $lossy missing] == 2 && [dict get $runty extra] == 2}
+
 set counts [model_fit::histogram {-15e-9 -5e-9 -1e-9 0 4e-9 9.9e-9 10e-9 21e-9} 10e-9]
 check histogram_bins {[llength $counts] == 10}
 check histogram_negative {[lindex $counts 0] == -2e-08 && [lindex $counts 1] == 1}
@@ -97,18 +173,36 @@ fails histogram_zero_width { model_fit::histogram {1 2} 0 }
 set bench [dict create divider_ratio 0.8 \
     tap_low_low [expr {0.7 + 0.25 + sqrt(10e-6 / 1e-3)}] tap_high_low [expr {0.7 + 0.25 + sqrt(60e-6 / 1e-3)}] \
     tap_low_high [expr {1.2 + 0.35 + sqrt(10e-6 / 1e-3)}] tap_high_high [expr {1.2 + 0.35 + sqrt(60e-6 / 1e-3)}] \
-    sink_low 6e-6 sink_high 6e-6 droop_rate 3e6 droop_local 6e6 input_resistance 54e3 \
+    sink_low 6e-6 sink_high 6e-6 droop_rate 3e6 droop_local 6e6 env_start 1.1 input_resistance 54e3 \
     gain_low [highpass_gain 20e3] gain_mid [highpass_gain 200e3] \
     real_1m [lindex [lowpass_response 1e6 80e-9 10e-9] 1] imag_1m [lindex [lowpass_response 1e6 80e-9 10e-9] 2] \
     real_2m [lindex [lowpass_response 2e6 80e-9 10e-9] 1] imag_2m [lindex [lowpass_response 2e6 80e-9 10e-9] 2] \
     real_5m [lindex [lowpass_response 5e6 80e-9 10e-9] 1] imag_5m [lindex [lowpass_response 5e6 80e-9 10e-9] 2] \
     floor_ratio 0.7 current_over -1e-7 current_below 1.72e-6 current_above 0.2e-6 \
     vm_nominal 0.9 vm_high 0.92 vm_gain_1mhz 0.4 falling_supply -0.1 \
-    fall_delay 30e-9 rise_delay 150e-9 inject_step 0.1 inm_rise $reached inm_start 0]
+    fall_delay 1e-9 inject_step 0.1 inm_rise $reached inm_start 0 rates_code 7 \
+    ramp_early $early ramp_late $late ramp_early_at 35e-9 ramp_late_at 122e-9 ramp_delay 175e-9]
+foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
+    lassign [pole_response $frequency 46e-9] - real imag
+    dict set bench pole_real_$name $real
+    dict set bench pole_imag_$name $imag
+}
 for {set code 0} {$code < 32} {incr code} {
     dict set bench falling_$code [expr {-0.15 + 0.002 * $code}]
     dict set bench rising_$code [expr {-0.11 + 0.002 * $code}]
 }
+
+# Trips at code 7 from static thresholds of -139 and -93 mV, 0.22 and
+# 0.37 V ns; the 5 mV/us readings through the 46 ns pole lie 1.71 and
+# 2.15 mV past them.
+foreach {name rate} {200k 2e5 500k 5e5 1500k 1.5e6} {
+    dict set bench trip_falling_$name [expr {-0.139 - sqrt(2 * 0.22e-9 * $rate)}]
+    dict set bench trip_rising_$name [expr {-0.093 + sqrt(2 * 0.37e-9 * $rate)}]
+}
+set fall_lag [expr {sqrt(2 * 0.22e-9 * 5e3) + 5e3 * 46e-9}]
+set rise_lag [expr {sqrt(2 * 0.37e-9 * 5e3) + 5e3 * 46e-9}]
+dict set bench falling_7 [expr {-0.139 - $fall_lag}]
+dict set bench rising_7 [expr {-0.093 + $rise_lag}]
 set parameters [model_fit::parameters $bench 1.8 1.2 2e-6]
 check parameters_body {[near [dict get $parameters follower_body] 0.2 1e-9]}
 check parameters_offset {[near [dict get $parameters follower_offset] 0.11 1e-9]}
@@ -119,8 +213,24 @@ check parameters_highpass_gain {[near [dict get $parameters highpass_gain] 0.9 1
 check parameters_vm_supply {[near [dict get $parameters vm_supply] 0.4 1e-9]}
 check parameters_reference {[near [dict get $parameters reference_tau] 5e-6 1e-12]}
 check parameters_threshold_supply {[near [dict get $parameters threshold_supply] 0.36 1e-9]}
-check parameters_hysteresis {[near [dict get $parameters hysteresis_7] 0.04 1e-12]}
-check parameters_count {[dict size $parameters] == 24 + 64}
+check parameters_pole {[near [dict get $parameters pole_tau] 46e-9 1e-12]}
+check parameters_integrals {[near [dict get $parameters fall_integral] 0.22e-9 1e-15] && [near [dict get $parameters rise_integral] 0.37e-9 1e-15]}
+check parameters_static_threshold {[near [dict get $parameters threshold_falling_7] -0.139 1e-9]}
+check parameters_static_hysteresis {[near [dict get $parameters hysteresis_7] 0.046 1e-9]}
+check parameters_other_code {[near [dict get $parameters threshold_falling_3] [expr {-0.144 + $fall_lag}] 1e-9] && \
+                             [near [dict get $parameters hysteresis_3] [expr {0.04 - $fall_lag - $rise_lag}] 1e-9]}
+check parameters_ramp {[near [dict get $parameters ramp_slope] 6e6 1] && [near [dict get $parameters ramp_trip] 0.75 1e-9]}
+check parameters_count {[dict size $parameters] == 29 + 64}
+check parameters_droop_subset {[model_fit::droop [model_fit::detector_parameters $bench]] == [model_fit::droop $parameters]}
+
+# The ladder's time constant behind the droop deck's 221 ns mean fall: a
+# 70 ns ladder found again, a faster fall than the sink alone allows fails.
+set rate [model_fit::env_fall 6e-6 1e-12 54e3 70e-9 1.1 221e-9]
+check ladder_tau {[near [model_fit::ladder_tau 6e-6 1e-12 54e3 1.1 $rate] 70e-9 0.1e-9]}
+check ladder_tau_parameters {[near [dict get $parameters ladder_tau] [model_fit::ladder_tau 6e-6 1e-12 54e3 1.1 3e6] 1e-15]}
+check env_fall_sink_alone {[near [model_fit::env_fall 6e-6 1e-12 54e3 1e-12 1.1 221e-9] 6e6 1e3]}
+fails ladder_tau_too_fast { model_fit::ladder_tau 6e-6 1e-12 54e3 1.1 7e6 }
+fails ladder_tau_too_slow { model_fit::ladder_tau 6e-6 1e-12 54e3 1.1 1e3 }
 
 # With no ladder current the model's droop is the sink over env's own
 # capacitance; the ladder slows it.
@@ -132,6 +242,8 @@ fails parameters_thresholds_swapped {
     model_fit::parameters [dict merge $bench {falling_3 -0.05 rising_3 -0.12}] 1.8 1.2 2e-6
 }
 fails parameters_negative_sink { model_fit::parameters [dict merge $bench {sink_low -6e-6 sink_high -6e-6}] 1.8 1.2 2e-6 }
+fails parameters_no_trips { model_fit::parameters [dict remove $bench trip_rising_500k] 1.8 1.2 2e-6 }
+fails parameters_no_pole { model_fit::parameters [dict remove $bench pole_imag_2m] 1.8 1.2 2e-6 }
 
 # ----------------------------------------------------------------------------
 # PRBS15 payload
