@@ -112,6 +112,25 @@ Each block's shortest bench was run once outside CI at four crossings of the spe
 
 No block stopped working and no row of the specification was missed. At ff, 1.98 V, 85 C with res and cap high, the high-pass is slowest and the first eight payload bits carry the +97.7 ns. This meets the +-125 ns row but not the +-75 ns target that applies at the three corners. With res and cap low the low-pass sections are fastest and pass the most ripple (53.1 mV).
 
+The table was run again with every cell drawn and extracted, the kit inverters from the kit's layout, the floor at 0.75 V_m and R_f at 120 kOhm (`signoff sim benches/crossings.toml BENCH --corner NAME`, one run each). The prbs figures of the last two columns come from `signoff/crossing.toml` in the CI run named in the README.
+
+| Block, bench, figure | ss, 1.62 V, 0 C, res and cap high | ff, 1.62 V, 85 C | ss, 1.62 V, 0 C, res and cap low | ff, 1.98 V, 85 C, res and cap high |
+|---|---|---|---|---|
+| divider, divider_ac, ratio | 0.8028 | 0.8035 | 0.8019 | 0.8042 |
+| vm_buffer, vmloop, phase margin | 73.0 deg | 65.5 deg | 63.0 deg | 67.6 deg |
+| peak_detector and bandpass, droop, fall rate | 3.34 mV/ns | 3.63 mV/ns | 3.70 mV/ns | 3.34 mV/ns |
+| same, ripple at inp | 18.4 mV | 28.2 mV | 44.8 mV | 19.2 mV |
+| comparator, delay, rising delay | 194.0 ns | 155.2 ns | 155.7 ns | 201.3 ns |
+| comparator and trim_dac, comparator_thresholds, hysteresis at code 16 | 34.6 mV | 37.5 mV | 34.5 mV | 39.8 mV |
+| bias to trim_dac, trim, threshold after trim | -99.3 mV (code 18) | -99.3 mV (code 26) | -97.3 mV (code 19) | -99.2 mV (code 26) |
+| same, hysteresis | 35.3 mV | 43.3 mV | 35.4 mV | 43.0 mV |
+| same, rate margin | -0.98 mV | -1.69 mV | -1.22 mV | -1.86 mV |
+| whole chain, prbs, bit errors | 0 | 0 | @SSLOW_BITS@ | @FFHIGH_BITS@ |
+| same, chip-width error | -35.0 to +35.1 ns | -69.5 to +65.3 ns | @SSLOW_CW@ | @FFHIGH_CW@ |
+| same, ripple at the decision | 4.2 mV | 6.1 mV | @SSLOW_RIP@ | @FFHIGH_RIP@ |
+
+No block stopped working, and every row of the specification holds at the four crossings. The chip width keeps the +-75 ns target at all four. The rate margin misses as it does at the three corners (design note 30). At ss/rc low the ripple at the decision is the largest of all runs, and the nominal code reaches 26 of 31 at both ff crossings, which the trim range's re-centring with the hard block must cover.
+
 ## 21. Hysteresis at the ends of the trim range
 
 Hysteresis set by device ratios rises with temperature, and the trim current shifts the mirror's balance, so `trim` repeats its ramp at nominal mismatch with codes 0 and 31 forced. The clean-clone CI run of this landing, with the drawn slicer, gave the figures below against the 25 to 55 mV limits.
@@ -201,5 +220,16 @@ At 15% depth the steady 1000 ns dips reach -136 mV, and a 500 ns dip after a 500
 | before (floor 0.7 V_m, R_f 160 kOhm) | +-71.1, +-98.0, +-55.1, -134.6 to +144.4, not run | 3 bit errors | 10.0 mV |
 | floor 0.75 V_m (12 equal units tapped at 3) | -43.8 to +36.0, -40.0 to +34.6, -50.0 to +51.7, -64.7 to +67.0, -53.1 to +44.1 | 2 bit errors | 11.5 mV |
 | floor 0.75 V_m and R_f 120 kOhm | -46.4 to +44.6, -47.7 to +39.3, -58.0 to +51.3, -67.1 to +72.5, -51.5 to +43.7 | 0 bit errors | 14.3 mV |
+| floor 0.75 V_m and R_f 100 kOhm, every cell drawn | not run, not run, -46.4 to +47.8, not run, not run | 1 bit error | 13.9 mV |
 
-The attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. Both changes are built, so every row ran again on the drawn cells in CI. The floor at 0.75 V_m lies at -214, -226 and -244 mV over the corners, 9 mV or more below the steady trough, so the clamp rests in normal data at 25% depth and 2 V. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
+The first three attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. The floor at 0.75 V_m and R_f at 120 kOhm are built. With every cell drawn the 15% frame at tt then lost two 500 ns low chips (2 bit errors, `signoff sim` of the same frame on the drawn cells), where the schematic band-pass had lost none, because the drawn band-pass's wiring slows inp slightly. The fourth attempt scaled R_f to 100 kOhm in the drawn comparator's extraction and still lost one chip, so the 15% target stays pending with 1 bit error as its best figure, and R_f stays at 120 kOhm, which keeps 3 mV more ripple margin at fast_hot. Every row ran again on the drawn cells in CI. The floor at 0.75 V_m lies at -214, -226 and -244 mV over the corners, 9 mV or more below the steady trough, so the clamp rests in normal data at 25% depth and 2 V. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
+
+## 34. Trim bench time and a start-up leftover
+
+Each trim mismatch sample ramped inp from -40 to -160 mV and back at 5 mV/us, so the 90 samples of CI took about 100 CPU-min. The ramp now moves at 50 mV/us outside windows about each threshold (falling after trim from -80 to -120 mV, release read on the way back up to -35 mV, pretrim from -75 to -145 mV, wider windows for codes 0 and 31) and at 5 mV/us across them. A trip that falls outside its window stops the bench with an error instead of being read at the fast rate. One sample at tt fell from about 50 to 21 CPU-s, and the nominal run from 177 to 106 CPU-s, with every figure within 0.1 mV (one `signoff sim` each, before and after, on the same cells).
+
+The forced-code runs used to idle until the calibrated run's ramp started at 24 us. Started at 9 us they read 0.76 mV more pretrim at slow_cold, because inm was still settling from the supply's start-up through R_ref and C_ref (1.6 mV left at 24 us, about 5 us time constant) and the old runs had carried that leftover too. The bench now holds settle high until 8 us, so inm starts from V_m, and the forced runs read the comparator alone. The off bench drops en at 25 us instead of 30 us, which keeps 10 to 50 us of off time with the burst.
+
+## 35. Model edges against the transistors
+
+With the pole in the circuit and none in the model, the same payload pulse differed by up to 69, 68 and 86 ns between model and transistors. The model now carries the input pole (its time constant from inpf over inp in the band-pass AC deck with the comparator on inp), a first stage that integrates the overdrive past its static threshold and is clamped on both sides (the itrim clamp), the output ramp that restarts after every low, and a ladder node behind env's first resistor. Fed with the transistors' own inpf, the comparator equations followed the transistor decision within 8 ns at 25% depth and 13 ns at 15%. In the model bench the pulse difference came to 37.1, 50.6 and 34.6 ns at tt, slow_cold and fast_hot (one `signoff sim` each). At slow_cold the model's low chips are about 20 ns short across the payload, and the cause is not found yet, so that target stays pending. At 15% depth the model decodes every bit where the transistors lose two 500 ns low chips at tt. The model's front end swings about 9% wider at 15%, and the count of lost chips moves from 1 to 8 with the ladder time constant alone, so a 15% bit count is a poor agreement figure for a circuit that sits this close to its threshold.
