@@ -45,12 +45,11 @@ set pretrim_legs [list [list -0.075 $ramp_fast] [list -0.145 $ramp_slow]]
 # 50 mV/us run, 0 to -40 mV in 2 us first
 set fast_legs [list [list -0.040 20e3] [list -0.160 $ramp_fast] [list -0.030 $ramp_fast]]
 
-# codes 0 and 31: threshold window, fast turn, release window; code 0
-# trips near -164 mV at fast_hot
-set code0_legs  [list [list -0.115 $ramp_fast] [list -0.185 $ramp_slow] \
-                     [list -0.145 $ramp_fast] [list -0.085 $ramp_slow]]
-set code31_legs [list [list -0.055 $ramp_fast] [list -0.110 $ramp_slow] \
-                     [list -0.070 $ramp_fast] [list -0.015 $ramp_slow]]
+# Codes 0 and 31 turn at the threshold window's foot and rise slowly, as
+# after trim, so that a release of any height is read; code 0 trips near
+# -164 mV at fast_hot.
+set code0_legs  [list [list -0.115 $ramp_fast] [list -0.185 $ramp_slow] [list -0.085 $ramp_slow]]
+set code31_legs [list [list -0.055 $ramp_fast] [list -0.110 $ramp_slow] [list -0.015 $ramp_slow]]
 
 # The clock stops at the ramp start, because the logic is done by then and
 # its edges only shorten the timestep. Forced codes need no clock.

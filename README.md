@@ -71,7 +71,7 @@ Four items stay in `signoff/pending`, which CI prints. The hysteresis read at 50
 
 ## 2. Set-up and commands
 
-The two commands below do all set-up on a fresh machine of the project's kind. The first installs what is missing, builds the netlists, the layouts and the logic, and runs the whole chain at the typical corner. The second runs what CI runs: the measurement tests and the whole sign-off of both configurations.
+The two commands below do all set-up on a fresh machine of the project's kind. The first installs what is missing, builds the netlists, the layouts and the logic, and runs the whole chain at the typical corner. The second runs what CI runs: the measurement tests and the whole sign-off of every configuration in signoff/, side by side, and it prints its own wall and CPU time.
 
 ```
 make demo
@@ -131,8 +131,8 @@ The receiver ships in the views below. The datasheet (`doc/datasheet.md`) descri
 | rtl | `ravask_cal.sv`, the calibration logic |
 | model | `ravask_model.sv`, the real-number model |
 | flow | configuration, constraints and run script of the OpenROAD flow of ravask_cal |
-| benches | ngspice decks, the shared whole-chain fixture, the trim search, the model bench (`model.tcl` with `model_tb.sv`), the logic bench (`logic.sh` with `logic_tb.sv`) and the corner-crossing configuration |
+| benches | ngspice decks, the shared whole-chain fixture, the trim search, the model bench (`model.tcl` with `model_tb.sv`), the logic bench (`logic.sh` with `logic_tb.sv`) and the configuration of the corner crossings that are run by hand |
 | scripts | frame generator, measurement scripts (Tcl), model parameter fits, the 4,096-bit model runs and the plot generator |
 | tests | measurement tests, stimuli and parameter files the project writes in `cases` (the `flow_*` files come from a flow run of ravask_cal, the route metrics edited to hold 3 DRC and 2 antenna violations), planted faults in `faults` |
-| signoff | sign-off configurations (`ravask.toml` for the whole receiver, `slicer.toml` for the drawn comparator and trim DAC, `frontend.toml` for the five drawn front-end cells), the locked limits and the pending list |
+| signoff | sign-off configurations (`ravask.toml` for the whole receiver, `slicer.toml` for the drawn comparator and trim DAC, `frontend.toml` for the five drawn front-end cells, `crossing.toml` for the whole chain at two crossings of the specification's ranges), the locked limits and the pending list |
 | doc | datasheet, 4,096-bit model runs, design review table, design notes and plots (`scripts/layout_png.py`, `scripts/plots.py`) |

@@ -154,13 +154,15 @@ model/ravask_model.sv is the real-number model of the hard block with ravask_cal
 | Block | Equation | Parameters |
 |---|---|---|
 | divider | tap = divider_ratio * coil | divider_ratio (ac at 13.56 MHz, detector attached) |
-| detector | C dv/dt = g_f (tap - v_t(env) - env) - I_sink - (env - lp1) / R_1, with g_f = k * overdrive and v_t = offset + body * env, solved as an exact first-order step | follower_gain k, follower_offset, follower_body (DC at two env levels), sink_current, env_capacitance (first 5 ns of a droop), ladder_resistance R_1 (env's input resistance at 200 MHz) |
+| detector | C dv/dt = g_f (tap - v_t(env) - env) - I_sink - (env - ladder) / R_1, the ladder node following env through ladder_tau, with g_f = k * overdrive and v_t = offset + body * env, solved as an exact first-order step | follower_gain k, follower_offset, follower_body (DC at two env levels), sink_current, env_capacitance (first 5 ns of a droop), ladder_resistance R_1 (env's input resistance at 200 MHz), ladder_tau |
 | low-pass | lp1 and lp2 as exact first-order steps | lowpass_slow_tau, lowpass_fast_tau (fitted to inp over env at 1, 2 and 5 MHz) |
 | high-pass | inp - V_m decays with highpass_tau and takes highpass_gain of each step of lp2 | highpass_tau, highpass_gain (inp over env at 20 and 200 kHz) |
 | clamp and floor | inp = V_m while clamp is high; below floor_ratio * V_m, inp rises at floor_slew | floor_ratio, floor_slew (injector current over C_HP) |
 | V_m | V_m follows vm_nominal + vm_supply * (vdd - vdd_nominal) through vm_tau | vm_nominal, vm_supply, vm_tau (op at vdd and vdd + 50 mV, gain at 1 MHz) |
 | reference | inm = V_m while settle is high, else follows V_m through reference_tau | reference_tau (step of V_m) |
-| comparator | data falls fall_delay after inp - inm crosses threshold_falling[trim], rises rise_delay after it crosses that plus hysteresis[trim]; while hold is high the held node stands in for inp, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps), threshold_supply, fall_delay and rise_delay (1.5 mV/ns ramps), inject_step |
+| input pole | inpf follows inp through pole_tau, ahead of the hold switch | pole_tau (inpf over inp in the band-pass ac deck, comparator attached) |
+| comparator | the first stage integrates (inpf - inm) less the threshold of the present state, threshold_falling[trim] or that plus hysteresis[trim], clamped to fall_integral above and rise_integral below (the itrim clamp); the decision turns where the integral changes sign; while hold is high the held node stands in for inpf, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps, less the lag found at three rates), threshold_supply, fall_integral and rise_integral (trips at 0.2, 0.5 and 1.5 mV/ns), inject_step |
+| output stage | data falls fall_delay after the decision; the ramp is held at vdd while the decision is low and falls at ramp_slope after it rises, and data rises where it reaches ramp_trip | fall_delay, ramp_slope, ramp_trip (delays deck) |
 
 The table below lists the parameters that the model bench measured at each corner in the runs of `make model-runs` recorded in doc/model_runs.md (commit 92179a6). Thresholds are relative to inm and shown at three of the 32 codes.
 

@@ -125,11 +125,11 @@ The table was run again with every cell drawn and extracted, the kit inverters f
 | bias to trim_dac, trim, threshold after trim | -99.3 mV (code 18) | -99.3 mV (code 26) | -97.3 mV (code 19) | -99.2 mV (code 26) |
 | same, hysteresis | 35.3 mV | 43.3 mV | 35.4 mV | 43.0 mV |
 | same, rate margin | -0.98 mV | -1.69 mV | -1.22 mV | -1.86 mV |
-| whole chain, prbs, bit errors | 0 | 0 | @SSLOW_BITS@ | @FFHIGH_BITS@ |
-| same, chip-width error | -35.0 to +35.1 ns | -69.5 to +65.3 ns | @SSLOW_CW@ | @FFHIGH_CW@ |
-| same, ripple at the decision | 4.2 mV | 6.1 mV | @SSLOW_RIP@ | @FFHIGH_RIP@ |
+| whole chain, prbs, bit errors | 0 | 0 | 0 | 0 |
+| same, chip-width error | -35.0 to +35.1 ns | -69.5 to +65.3 ns | -48.1 to +38.6 ns | -80.4 to +87.4 ns |
+| same, ripple at the decision | 4.2 mV | 6.1 mV | 14.4 mV | 3.4 mV |
 
-No block stopped working, and every row of the specification holds at the four crossings. The chip width keeps the +-75 ns target at all four. The rate margin misses as it does at the three corners (design note 30). At ss/rc low the ripple at the decision is the largest of all runs, and the nominal code reaches 26 of 31 at both ff crossings, which the trim range's re-centring with the hard block must cover.
+No block stopped working, and every row of the specification holds at the four crossings. The chip width keeps the +-75 ns target at three of them and misses it at ff/1.98 V/85 C/rc high (+87.4 ns in the first eight payload bits), where V_m is highest and the floor at 0.75 V_m lies farthest below the steady trough (-244 mV). The rate margin misses as it does at the three corners (design note 30). At ss/rc low the ripple at the decision is the largest of all runs, and the nominal code reaches 26 of 31 at both ff crossings, which the trim range's re-centring with the hard block must cover.
 
 ## 21. Hysteresis at the ends of the trim range
 
@@ -222,13 +222,15 @@ At 15% depth the steady 1000 ns dips reach -136 mV, and a 500 ns dip after a 500
 | floor 0.75 V_m and R_f 120 kOhm | -46.4 to +44.6, -47.7 to +39.3, -58.0 to +51.3, -67.1 to +72.5, -51.5 to +43.7 | 0 bit errors | 14.3 mV |
 | floor 0.75 V_m and R_f 100 kOhm, every cell drawn | not run, not run, -46.4 to +47.8, not run, not run | 1 bit error | 13.9 mV |
 
-The first three attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. The floor at 0.75 V_m and R_f at 120 kOhm are built. With every cell drawn the 15% frame at tt then lost two 500 ns low chips (2 bit errors, `signoff sim` of the same frame on the drawn cells), where the schematic band-pass had lost none, because the drawn band-pass's wiring slows inp slightly. The fourth attempt scaled R_f to 100 kOhm in the drawn comparator's extraction and still lost one chip, so the 15% target stays pending with 1 bit error as its best figure, and R_f stays at 120 kOhm, which keeps 3 mV more ripple margin at fast_hot. Every row ran again on the drawn cells in CI. The floor at 0.75 V_m lies at -214, -226 and -244 mV over the corners, 9 mV or more below the steady trough, so the clamp rests in normal data at 25% depth and 2 V. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
+The first three attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. The floor at 0.75 V_m and R_f at 120 kOhm are built. With every cell drawn the 15% frame at tt then lost two 500 ns low chips (2 bit errors, `signoff sim` of the same frame on the drawn cells), where the schematic band-pass had lost none, because the drawn band-pass's wiring slows inp slightly. The fourth attempt scaled R_f to 100 kOhm in the drawn comparator's extraction and still lost one chip, so the 15% target stays pending with 1 bit error as its best figure, and R_f stays at 120 kOhm, which keeps 3 mV more ripple margin at fast_hot. Every row ran again on the drawn cells in CI. There the chip width is -39.9 to +30.7, -35.0 to +35.1 and -44.5 to +47.7 ns at tt, slow_cold and fast_hot, -48.1 to +38.6 ns at ss/rc low, and -80.4 to +87.4 ns at ff/1.98 V/rc high, where the drawn band-pass's wiring costs 15 ns against the schematic run. That crossing misses the +-75 ns target, which stays pending. A floor referred to V_m by a fixed offset instead of a ratio would sit equally near the trough at every V_m and is the next candidate. The floor at 0.75 V_m lies at -214, -226 and -244 mV over the corners, 9 mV or more below the steady trough, so the clamp rests in normal data at 25% depth and 2 V. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
 
 ## 34. Trim bench time and a start-up leftover
 
 Each trim mismatch sample ramped inp from -40 to -160 mV and back at 5 mV/us, so the 90 samples of CI took about 100 CPU-min. The ramp now moves at 50 mV/us outside windows about each threshold (falling after trim from -80 to -120 mV, release read on the way back up to -35 mV, pretrim from -75 to -145 mV, wider windows for codes 0 and 31) and at 5 mV/us across them. A trip that falls outside its window stops the bench with an error instead of being read at the fast rate. One sample at tt fell from about 50 to 21 CPU-s, and the nominal run from 177 to 106 CPU-s, with every figure within 0.1 mV (one `signoff sim` each, before and after, on the same cells).
 
 The forced-code runs used to idle until the calibrated run's ramp started at 24 us. Started at 9 us they read 0.76 mV more pretrim at slow_cold, because inm was still settling from the supply's start-up through R_ref and C_ref (1.6 mV left at 24 us, about 5 us time constant) and the old runs had carried that leftover too. The bench now holds settle high until 8 us, so inm starts from V_m, and the forced runs read the comparator alone. The off bench drops en at 25 us instead of 30 us, which keeps 10 to 50 us of off time with the burst.
+
+The first clean-clone CI run with the windows failed twice. The planted fault that ties the comparator's feedback steering off left code 31 with no hysteresis, so its release came on the fast turn at slow_cold and the bench stopped instead of printing a failing hysteresis. Codes 0 and 31 now turn at the foot of their threshold window and rise slowly, as the trimmed run does, so a release of any height is read (the fault then reads 0.15 to 2.11 mV at fast_hot and slow_cold, `signoff sim` on a patched copy). The logic bench's hand-set parameter file still named the model's old rise_delay, and with the model's integrating first stage a 0.1 LSB overdrive was not decided before the read. The file now carries the new parameters, with the first stage integrating 100 times faster than at tt, because that bench checks the search and not the comparator.
 
 ## 35. Model edges against the transistors
 
