@@ -491,7 +491,9 @@ finding with the change made and the run that covers it.
      - serious
      - Input pole shortened from 160 to 120 kOhm within the ripple row
        (design note 33).
-     - ``model`` at tt prints transistor_bit_errors_15pct.
+     - ``model`` at tt prints transistor_bit_errors_15pct: 2 bit errors in
+       the CI run named in the README, so the target is pending with its
+       attempts (design note 33).
    * - 53
      - CI took 177 CPU-min, about 90 minutes on 2 cores.
      - serious

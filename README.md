@@ -15,39 +15,41 @@ ravask is the downlink ASK demodulator of an inductively powered implant SoC on 
 
 ## 1. Results
 
-The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit b06a449 (2026-12-23, run with an empty HOME and a bare environment), which ended SIGNOFF OPEN with every failing item on the pending list. All seven leaf cells are simulated from their extracted layouts (capacitance only) in every bench, with ravask_cal in Icarus through d_cosim; the inter-cell wiring of the future top cell is not in any run yet. signoff writes "on the schematic" for a row whose bench also holds the fixture's kit inverters, and "met" for the model, the logic and the routed logic rows.
+The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit 520e98e (2026-12-23, run with an empty HOME and a bare environment), which ended SIGNOFF OPEN with every failing item on the pending list. All seven leaf cells and the fixture's kit inverters are simulated from their extracted layouts (capacitance only) in every bench, with ravask_cal in Icarus through d_cosim. The inter-cell wiring of the future top cell is not in any run yet. signoff writes "met" for the model, the logic and the routed logic rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, transistors with the extracted core | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -97.08 | mV | fast_hot sample 8 | -100.95 | -97.08 | met |
-| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -103.61 | mV | tt sample 1 | -126.9 | -93.75 | measured (stretch) |
-| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 35.41 | mV | slow_cold | 35.41 | 43.1 | met |
-| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 97.95 | ns | slow_cold | -91.01 | 97.95 | met on the schematic |
-| Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met on the schematic |
-| Supply current, bench bias included | at most 70 | 34.347 | uA | tt | 34.347 | 34.347 | met on the schematic |
+| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, transistors with the extracted core | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -97.03 | mV | fast_hot sample 27 | -100.9 | -97.03 | met |
+| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -114.81 | mV | tt sample 1 | -129.68 | -93.64 | measured (stretch) |
+| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 35.25 | mV | slow_cold | 35.25 | 43.02 | met |
+| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 47.74 | ns | fast_hot | -44.48 | 47.74 | met |
+| Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met |
+| Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met |
+| Supply current, bench bias included | at most 70 | 34.352 | uA | tt | 34.352 | 34.352 | met |
 | Phase margin of the flipped-voltage-follower loop | at least 45 | 60.2 | deg | fast_hot | 60.2 | 72.954 | met |
-| Model chip-width error against the transistors at the same corner | at most 40 | 34.46 | ns | fast_hot | 9.91 | 34.46 | met |
+| Model chip-width error against the transistors at the same corner | at most 40 | 22.47 | ns | slow_cold | 1.08 | 22.47 | met |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow Liberty corner, 5% derate | at least 0 | 9.532 | ns | tt | 9.532 | 9.532 | met |
 | Worst hold slack, fast Liberty corner, 5% derate | at least 0 | 0.103 | ns | tt | 0.103 | 0.103 | met |
 | Detailed-route and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Bit errors at 15% depth, from the model | at most 0 | 0 | bits | tt | 0 | 0 | met (stretch) |
-| Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 29 | bits | tt | 29 | 29 | missed on the schematic (stretch) |
-| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.078962 | uA | fast_hot | 0.060439 | 0.078962 | met on the schematic |
-| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.442e-05 | V | fast_hot | 2.1395e-05 | 2.442e-05 | met on the schematic |
-| Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
-| Output transitions in 30 us of idle carrier, 6% disturbance switched on after calibration | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| Bit errors at 15% depth, from the model | at most 0 | 3 | bits | slow_cold | 0 | 3 | missed (stretch) |
+| Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 13 | bits | tt | 13 | 13 | missed (stretch) |
+| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.076553 | uA | fast_hot | 0.059839 | 0.076553 | met |
+| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.4395e-05 | V | fast_hot | 2.1462e-05 | 2.4395e-05 | met |
+| Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met |
+| Output transitions in 30 us of idle carrier, 6% disturbance switched on after calibration | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80287 |  | fast_hot | 0.80275 | 0.80287 | met |
-| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.34 | mV/ns | slow_cold | 3.34 | 3.677 | met |
-| Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | -0.1009 | ns | tt | -0.1009 | -0.0066 | met |
-| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 18 | 9.9594 | mV | fast_hot | 3.345 | 9.9594 | met on the schematic |
-| Comparator decision time at 5 mV overdrive from 20 mV beyond, input pole shorted | at most 150 | 55.8 | ns | fast_hot | 52.4 | 55.8 | met |
-| Margin of the hysteresis read at 50 and 5 mV/us against the input pole's share plus 2 mV | at least 0 | -1.99 | mV | fast_hot | -1.99 | -0.56 | missed |
-| Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.102 | mV/ns | slow_cold | 3.102 | 3.651 | met |
+| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.3414 | mV/ns | slow_cold | 3.3414 | 3.6773 | met |
+| Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | -0.1318 | ns | slow_cold | -0.1318 | 0.0215 | met |
+| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 17.7 | 12.315 | mV | fast_hot | 4.1809 | 12.315 | met |
+| Comparator decision time at 5 mV overdrive from 20 mV beyond, input pole shorted | at most 150 | 55.9 | ns | fast_hot | 52.4 | 55.9 | met |
+| Margin of the hysteresis read at 50 and 5 mV/us against the input pole's share plus 2 mV | at least 0 | -2.02 | mV | fast_hot | -2.02 | -0.61 | missed |
+| Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.25 | mV/ns | slow_cold | 3.25 | 3.698 | met |
+| Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 50.56 | ns | slow_cold | 34.61 | 50.56 | missed |
+| Bit errors at 15% depth, model against transistors on the same frame | at most 0 | 2 | bits | tt | 2 | 2 | missed |
 
 The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 5,967 um2, vm_buffer 4,654 um2, bias 455 um2).
 
@@ -55,19 +57,26 @@ The five drawn front-end cells are judged alone by `signoff run signoff/frontend
 |---|---|---|---|---|---|---|---|
 | Phase margin of the flipped-voltage-follower loop, extracted V_m buffer | at least 45 | 60.2 | deg | fast_hot | 60.2 | 72.954 | met |
 | Divider tap over coil at 13.56 MHz, drawn divider | at least 0.784, at most 0.816 | 0.80287 |  | fast_hot | 0.80275 | 0.80287 | met |
-| Steepest fall of env per carrier period after a dip, drawn detector, band-pass attached | at least 3 | 3.34 | mV/ns | slow_cold | 3.34 | 3.677 | met |
-| High-pass time constant from env to inp, drawn band-pass with the comparator's input pole | at least 4, at most 8 | 7.7674 | us | slow_cold | 5.2179 | 7.7674 | met |
+| Steepest fall of env per carrier period after a dip, drawn detector, band-pass attached | at least 3 | 3.3414 | mV/ns | slow_cold | 3.3414 | 3.6773 | met |
+| High-pass time constant from env to inp, drawn band-pass with the comparator's input pole | at least 4, at most 8 | 7.7686 | us | slow_cold | 5.2189 | 7.7686 | met |
 | Worst bias output current against half the input current, drawn bias | at most 5 | 3.4779 | % | slow_cold | 0.1152 | 3.4779 | met |
 
 The comparator and the trim DAC are judged by `signoff run signoff/slicer.toml`, which ended SIGNOFF PASS in the same run (comparator 9,321 um2, trim DAC 1,286 um2, the planted layout fault caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Hysteresis of the extracted comparator with the extracted trim DAC at mid-code | at least 25, at most 55 | 33.819 | mV | tt | 33.819 | 38.247 | met |
+| Hysteresis of the extracted comparator with the extracted trim DAC at mid-code | at least 25, at most 55 | 34.571 | mV | slow_cold | 34.571 | 40.095 | met |
+
+The whole chain is also run at the two crossings of the specification's ranges that stress the chip width, ff at 1.98 V and 85 C with res and cap high, and ss at 1.62 V and 0 C with res and cap low, by `signoff run signoff/crossing.toml`, which ended SIGNOFF PASS in the same run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, at the crossings | at most 0 | 0 | bits | ff_hot_rc_high | 0 | 0 | met |
+| Output chip-width error at 1 Mb/s at the crossings, every cell extracted | at least -125, at most 125 | 87.43 | ns | ff_hot_rc_high | -80.41 | 87.43 | met |
 
 Every planted fault was caught in the same run: the comparator's feedback steering tied off fails hysteresis, one detector sink unit with its drain left off env fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench.
 
-Four items stay in `signoff/pending`, which CI prints. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV (margin -0.56 to -1.99 mV) after three recorded attempts (`doc/design_notes.md`, section 30). The chip width misses the +-75 ns design target at slow_cold (+97.95 ns, the row's limit is +-125 ns). The trim code saturates at 0 or 31 with no flag. The hard block's chip-width row (`signoff/block.limits.toml`) waits for the drawn top cell. The stretch row at 2 Mb/s is missed with 29 bit errors.
+The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The model's pulse-by-pulse difference to the transistors misses its 40 ns target at slow_cold, and at 15% depth the transistors lose two 500 ns low chips at tt while the model decodes every bit. The chip width meets the +-75 ns design target at the three corners and at ss/rc low but not at ff/1.98 V/rc high. The trim code saturates at 0 or 31 with no flag, and the hard block's chip-width row (`signoff/block.limits.toml`) waits for the drawn top cell. The stretch rows at 15% depth from the model (3 bit errors at slow_cold) and at 2 Mb/s (13 bit errors) are missed.
 
 ## 2. Set-up and commands
 
@@ -80,7 +89,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 30 min 44 s of wall time and about 163 min of CPU time on 8 cores, with the three configurations side by side; that is 44 s over the 30-minute aim, and nothing else shared the machine during the run.
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 25 min 5 s of wall time and 143 min (8,581 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the four configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 72 minutes of wall time, inside the 120-minute limit of a CI run.
 
 Three more targets make what CI does not. `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 

@@ -81,36 +81,43 @@ The corners that every row is held at are listed below.
 
 ## 4. Electrical characteristics
 
-The table below still holds the figures of the clean-clone run on commit 3524854, before the front end was drawn; the README holds those of the run on b06a449, with all seven cells extracted. In the earlier run `signoff run signoff/ravask.toml` and `signoff run signoff/slicer.toml` both ended SIGNOFF PASS. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted slicer" means that the comparator and the trim DAC are simulated from their extracted layouts (capacitance only) and the other leaf cells from their schematics, with ravask_cal in Icarus through d_cosim. Limits are the specification's, except the rows marked project, which the design adds.
+The table below holds the figures of the clean-clone CI run named in the README, in which every configuration ended SIGNOFF PASS or OPEN with each failing item on the pending list. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted" means that all seven leaf cells and the kit inverters of the bench fixture are simulated from their extracted layouts (capacitance only), with ravask_cal in Icarus through d_cosim where the logic acts. Limits are the specification's, except the rows marked project, which the design adds.
 
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted slicer |
-| Chip-width error at 1 Mb/s | -50.8 | -37.3 to +41.4 | +58.5 | ns | +-125 | extracted slicer |
-| Falling threshold after trim, relative to V_m, with mismatch | -101.65 | -100.36 to -98.37 | -96.37 | mV | -112 to -88 | extracted slicer |
-| Falling threshold before trim (code 16), with mismatch | -132.71 | -119.12 to -98.28 | -92.22 | mV | printed | extracted slicer |
-| Hysteresis after calibration | 36.17 | 37.37 | 41.25 | mV | 25 to 55 | extracted slicer |
-| Hysteresis at codes 0 and 31 | 32.9 | 34.1 and 38.5 | 41.7 | mV | 25 to 55 (project) | extracted slicer |
-| Output transitions, 6% disturbance at 500 kHz from power-up, 30 us after valid | 0 | 0 | 0 | edges | 0 | extracted slicer |
-| Lowest inp - V_m under that disturbance | -78.8 | -71.5 | -66.0 | mV | | extracted slicer |
-| Output transitions, disturbance switched on after calibration | 0 | 0 | 0 | edges | 0 (project) | extracted slicer |
-| Calibration time, en to valid | 20.15 | 20.15 | 20.15 | us | 25 | extracted slicer with the logic |
-| Supply current, bias included | | 35.9 | | uA | 70 (tt) | extracted slicer |
-| Phase margin of the V_m loop | 60.2 | 67.6 | 73.7 | deg | 45 | schematic |
-| Divider ratio at 13.56 MHz | 0.8024 | 0.8024 | 0.8026 | | 0.784 to 0.816 (project) | schematic |
-| Detector droop, band-pass attached | 3.49 | 3.69 | 3.69 | mV/ns | 3 (project) | schematic |
-| Rising-edge delay of the output stage | 105.4 | 108.8 | 127.2 | ns | | extracted |
-| Delay after a 900 ns low less that after a 300 ns low | -0.003 | 0.000 | +0.004 | ns | +-5 (project) | extracted |
-| Latency, sent transition to data | 319 | 342 | 378 | ns | | extracted slicer |
-| Bit errors at 2 Mb/s, tt | | 5 | | bits | 0 (stretch, missed) | extracted slicer |
-| Hysteresis of the slicer alone at code 16 | 34.7 | | 39.8 | mV | 25 to 55 | extracted |
-| Model chip-width gap to the transistors | 7.2 | 7.2 | 22.2 | ns | 40 | model |
-| Bit errors at 15% depth | 0 | 0 | 0 | bits | 0 (stretch) | model |
-| Model droop over two carrier periods | 3.29 | 3.61 | 3.93 | mV/ns | 3 (project) | model |
+| Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted |
+| Chip-width error at 1 Mb/s | -44.5 | -39.9 to +30.7 | +47.7 | ns | +-125 | extracted |
+| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -80.4 | | +87.4 | ns | +-125 (project) | extracted |
+| Falling threshold after trim, relative to V_m, with mismatch | -100.90 | -100.07 to -98.44 | -97.03 | mV | -112 to -88 | extracted |
+| Falling threshold before trim (code 16), with mismatch | -129.68 | -116.62 to -99.29 | -93.64 | mV | printed | extracted |
+| Hysteresis after calibration | 35.25 | 38.00 | 43.02 | mV | 25 to 55 | extracted |
+| Hysteresis at codes 0 and 31 | 32.29 | 35.07 and 39.18 | 43.33 | mV | 25 to 55 (project) | extracted |
+| Output transitions, 6% disturbance at 500 kHz from power-up, 30 us after valid | 0 | 0 | 0 | edges | 0 | extracted |
+| Lowest inp - V_m under that disturbance | -73.96 | -67.10 | -61.09 | mV | | extracted |
+| Output transitions, disturbance switched on after calibration | 0 | 0 | 0 | edges | 0 (project) | extracted |
+| Calibration time, en to valid | 20.15 | 20.15 | 20.15 | us | 25 | extracted with the logic |
+| Supply current, bias included | | 34.4 | | uA | 70 (tt) | extracted |
+| Supply current with en low, bias included | 0.060 | 0.060 | 0.077 | uA | 0.1 (project) | extracted |
+| Phase margin of the V_m loop | 60.2 | 67.0 | 73.0 | deg | 45 | extracted |
+| Divider ratio at 13.56 MHz | 0.8027 | 0.8027 | 0.8029 | | 0.784 to 0.816 (project) | extracted |
+| Detector droop, band-pass attached | 3.34 | 3.68 | 3.68 | mV/ns | 3 (project) | extracted |
+| Ripple at the decision's input, idle carrier | 4.2 | 7.1 | 12.3 | mV p-p | 17.7 (project) | extracted |
+| Delay of the input pole | 31.2 | 37.8 | 45.0 | ns | | extracted |
+| Decision time at 5 mV overdrive, pole shorted | 52.4 | 53.5 | 55.9 | ns | 150 (project) | extracted |
+| Rising-edge delay of the output stage | 159.9 | 173.2 | 194.0 | ns | | extracted |
+| Delay after a 900 ns low less that after a 300 ns low | -0.13 | 0.02 | +0.02 | ns | +-5 (project) | extracted |
+| Latency, sent transition to data | 378 | 411 | 445 | ns | | extracted |
+| Bit errors at 2 Mb/s, tt | | 13 | | bits | 0 (stretch, missed) | extracted |
+| Hysteresis of the slicer alone at code 16 | 34.6 | | 40.1 | mV | 25 to 55 | extracted |
+| Model chip-width gap to the transistors | 1.1 | 1.1 | 22.5 | ns | 40 | model |
+| Model pulse difference to the transistors | 34.6 | 37.1 | 50.6 | ns | 40 (project, missed at slow_cold) | model |
+| Bit errors at 15% depth | 0 | 0 | 3 | bits | 0 (stretch, missed at slow_cold) | model |
+| Bit errors at 15% depth, tt | | 2 | | bits | model's count (project, missed) | extracted |
+| Model droop over two carrier periods | 3.25 | 3.51 | 3.70 | mV/ns | 3 (project) | model |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
 | Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
 
-The trim code found was 21, 18 and 27 at tt, slow_cold and fast_hot, and the same with 50 mV p-p of 1 MHz supply ripple except 26 at fast_hot. Noise is not simulated in transient; ngspice's devices are silent there.
+The trim code found was 21, 18 and 26 at tt, slow_cold and fast_hot, and the same with 50 mV p-p of 1 MHz supply ripple. Noise is not simulated in transient, because ngspice's devices are silent there.
 
 ## 5. Frame format and timing
 
@@ -164,47 +171,52 @@ model/ravask_model.sv is the real-number model of the hard block with ravask_cal
 | comparator | the first stage integrates (inpf - inm) less the threshold of the present state, threshold_falling[trim] or that plus hysteresis[trim], clamped to fall_integral above and rise_integral below (the itrim clamp); the decision turns where the integral changes sign; while hold is high the held node stands in for inpf, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps, less the lag found at three rates), threshold_supply, fall_integral and rise_integral (trips at 0.2, 0.5 and 1.5 mV/ns), inject_step |
 | output stage | data falls fall_delay after the decision; the ramp is held at vdd while the decision is low and falls at ramp_slope after it rises, and data rises where it reaches ramp_trip | fall_delay, ramp_slope, ramp_trip (delays deck) |
 
-The table below lists the parameters that the model bench measured at each corner in the runs of `make model-runs` recorded in doc/model_runs.md (commit 92179a6). Thresholds are relative to inm and shown at three of the 32 codes.
+The table below lists the parameters that the model bench measured at each corner in the clean-clone CI run named in the README. Thresholds are relative to inm, shown at three of the 32 codes, and are the static ones, with the first stage's lag at a 5 mV/us ramp taken out.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| divider_ratio |  | 0.7997 | 0.7995 | 0.7998 |
-| follower_gain | mA/V^2 | 1.050 | 1.172 | 0.825 |
-| follower_offset | V | 0.110 | 0.168 | 0.018 |
+| divider_ratio |  | 0.7996 | 0.7995 | 0.7997 |
+| follower_gain | mA/V^2 | 1.057 | 1.180 | 0.829 |
+| follower_offset | V | 0.110 | 0.168 | 0.017 |
 | follower_body |  | 0.165 | 0.163 | 0.167 |
-| sink_current | uA | 6.05 | 5.91 | 6.12 |
-| env_capacitance | pF | 0.905 | 1.002 | 0.816 |
-| ladder_resistance | kOhm | 59.1 | 63.9 | 54.1 |
-| lowpass_slow_tau | ns | 75.1 | 93.4 | 60.3 |
-| lowpass_fast_tau | ns | 11.6 | 13.8 | 8.8 |
-| highpass_gain |  | 0.883 | 0.881 | 0.885 |
-| highpass_tau | us | 5.75 | 7.06 | 4.61 |
-| floor_ratio |  | 0.70 | 0.70 | 0.70 |
-| floor_slew | mV/us | 232 | 113 | 411 |
-| vm_nominal | V | 0.897 | 0.843 | 0.946 |
-| vm_supply | V/V | 0.412 | 0.405 | 0.411 |
-| vm_tau | ns | 532 | 640 | 427 |
-| reference_tau | us | 5.19 | 6.25 | 4.26 |
-| inject_step | mV | 100.1 | 101.2 | 99.8 |
-| threshold_supply | mV/V | -3.4 | -5.3 | -1.5 |
-| fall_delay | ns | 36.9 | 41.4 | 33.6 |
-| rise_delay | ns | 183.1 | 200.2 | 187.3 |
-| threshold_falling_0 | mV | -146.7 | -138.8 | -165.0 |
-| hysteresis_0 | mV | 34.8 | 33.0 | 39.3 |
-| threshold_falling_16 | mV | -109.4 | -103.6 | -122.9 |
-| hysteresis_16 | mV | 37.1 | 35.7 | 41.4 |
-| threshold_falling_31 | mV | -80.0 | -75.9 | -89.3 |
-| hysteresis_31 | mV | 39.1 | 38.2 | 42.6 |
+| sink_current | uA | 6.05 | 5.91 | 6.13 |
+| env_capacitance | pF | 0.964 | 1.060 | 0.874 |
+| ladder_resistance | kOhm | 57.8 | 62.2 | 53.2 |
+| ladder_tau | ns | 70.2 | 81.1 | 63.9 |
+| lowpass_slow_tau | ns | 114.0 | 136.4 | 93.4 |
+| lowpass_fast_tau | ns | 5.4 | 7.5 | 3.8 |
+| highpass_gain |  | 0.842 | 0.838 | 0.845 |
+| highpass_tau | us | 6.42 | 7.91 | 5.16 |
+| floor_ratio |  | 0.75 | 0.75 | 0.75 |
+| floor_slew | mV/us | 207 | 101 | 367 |
+| vm_nominal | V | 0.898 | 0.844 | 0.947 |
+| vm_supply | V/V | 0.412 | 0.406 | 0.411 |
+| vm_tau | ns | 612 | 731 | 496 |
+| reference_tau | us | 5.34 | 6.46 | 4.36 |
+| inject_step | mV | 99.0 | 99.8 | 98.1 |
+| pole_tau | ns | 35.3 | 42.3 | 29.2 |
+| fall_integral | mV ns | 228 | 210 | 241 |
+| rise_integral | mV ns | 362 | 269 | 506 |
+| threshold_supply | mV/V | -2.0 | -3.3 | -2.0 |
+| fall_delay | ns | 0.62 | 0.86 | 0.54 |
+| ramp_slope | V/us | 6.31 | 5.41 | 7.26 |
+| ramp_trip | V | 0.697 | 0.538 | 0.821 |
+| threshold_falling_0 | mV | -144.6 | -137.2 | -162.7 |
+| hysteresis_0 | mV | 30.0 | 29.3 | 33.6 |
+| threshold_falling_16 | mV | -107.1 | -101.8 | -120.0 |
+| hysteresis_16 | mV | 32.1 | 31.8 | 35.1 |
+| threshold_falling_31 | mV | -77.6 | -74.0 | -86.3 |
+| hysteresis_31 | mV | 33.9 | 34.2 | 36.1 |
 
-The model bench runs the model on the prbs frame and on the same frame at 15% depth, and the transistors (extracted slicer) on the prbs frame, at the corner it runs at. The table below gives its figures from the clean-clone run of `bash .ci/run` on commit 3524854 (2026-12-23). The gap is the larger of the differences between the least and between the greatest chip-width errors of the model and the transistors, and the pulse difference is the largest difference of one pulse against the same pulse.
+The model bench runs the model on the prbs frame and on the same frame at 15% depth, and the transistors (every cell extracted) on the prbs frame at the corner it runs at, and on the 15% frame at tt. The table below gives its figures from the same CI run. The gap is the larger of the differences between the least and between the greatest chip-width errors of the model and the transistors, and the pulse difference is the largest difference of one payload pulse against the same pulse.
 
-| Corner | Model chip-width error | Transistor chip-width error | Gap | Pulse difference | Trim code, model and transistors | Bit errors at 15% depth |
-|---|---|---|---|---|---|---|
-| tt | -44.5 to +39.0 ns | -37.3 to +41.4 ns | 7.2 ns | 40.6 ns | 21, 21 | 0 |
-| slow_cold | -35.0 to +40.0 ns | -42.3 to +47.1 ns | 7.3 ns | 39.1 ns | 18, 18 | 0 |
-| fast_hot | -73.0 to +58.5 ns | -50.8 to +58.5 ns | 22.2 ns | 57.6 ns | 27, 27 | 0 |
+| Corner | Gap | Pulse difference | Bit errors at 15% depth, model | Bit errors at 15% depth, transistors |
+|---|---|---|---|---|
+| tt | 1.1 ns | 37.1 ns | 0 | 2 |
+| slow_cold | 22.5 ns | 50.6 ns | 3 | not run |
+| fast_hot | 1.5 ns | 34.6 ns | 0 | not run |
 
-The model runs 4,096-bit PRBS15 payloads in about 4.5 minutes each. At every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without, no bit was in error, and the chip-width errors stayed within -85.5 to +67.5 ns at 25% depth and -162 to +174.5 ns at 15% depth (doc/model_runs.md). The histogram below shows the runs without ripple.
+The 4,096-bit runs below were made with the model as it stood before the input pole (commit 92179a6) and have not been rerun with the current model. The model ran 4,096-bit PRBS15 payloads in about 4.5 minutes each. At every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without, no bit was in error, and the chip-width errors stayed within -85.5 to +67.5 ns at 25% depth and -162 to +174.5 ns at 15% depth (doc/model_runs.md). The histogram below shows the runs without ripple.
 
 ![Chip-width error histograms of the 4,096-bit model runs](chip_histogram.png)
 
