@@ -232,6 +232,8 @@ The forced-code runs used to idle until the calibrated run's ramp started at 24 
 
 The first clean-clone CI run with the windows failed twice. The planted fault that ties the comparator's feedback steering off left code 31 with no hysteresis, so its release came on the fast turn at slow_cold and the bench stopped instead of printing a failing hysteresis. Codes 0 and 31 now turn at the foot of their threshold window and rise slowly, as the trimmed run does, so a release of any height is read (the fault then reads 0.15 to 2.11 mV at fast_hot and slow_cold, `signoff sim` on a patched copy). The logic bench's hand-set parameter file still named the model's old rise_delay, and with the model's integrating first stage a 0.1 LSB overdrive was not decided before the read. The file now carries the new parameters, with the first stage integrating 100 times faster than at tt, because that bench checks the search and not the comparator.
 
+One hazard of the disturbance benches was found while timing them and is not mended. Their 30 us idle window after valid ends at 51.15 us, just ahead of the burst at 52 us. A search that takes its code-0 trial would raise valid near 23.2 us, and `disturb_post.tcl` would then stop with an error that the burst starts inside the idle window. No corner of the CI runs takes that trial today.
+
 ## 35. Model edges against the transistors
 
 With the pole in the circuit and none in the model, the same payload pulse differed by up to 69, 68 and 86 ns between model and transistors. The model now carries the input pole (its time constant from inpf over inp in the band-pass AC deck with the comparator on inp), a first stage that integrates the overdrive past its static threshold and is clamped on both sides (the itrim clamp), the output ramp that restarts after every low, and a ladder node behind env's first resistor. Fed with the transistors' own inpf, the comparator equations followed the transistor decision within 8 ns at 25% depth and 13 ns at 15%. In the model bench the pulse difference came to 37.1, 50.6 and 34.6 ns at tt, slow_cold and fast_hot (one `signoff sim` each). At slow_cold the model's low chips are about 20 ns short across the payload, and the cause is not found yet, so that target stays pending. At 15% depth the model decodes every bit where the transistors lose two 500 ns low chips at tt. The model's front end swings about 9% wider at 15%, and the count of lost chips moves from 1 to 8 with the ladder time constant alone, so a 15% bit count is a poor agreement figure for a circuit that sits this close to its threshold.
