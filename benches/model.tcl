@@ -211,6 +211,37 @@ echo "divider_ratio = $&ratio"
 }
 
 # ----------------------------------------------------------------------------
+# Detector at the carrier: mean env at the two levels of 25% depth
+# ----------------------------------------------------------------------------
+
+# The coil carries 2 V and then 1.2 V peak, each level long enough for env
+# and the band-pass's input to settle, and env is averaged over 14 whole
+# carrier periods at the end of each.
+proc carrier_deck {vm} {
+    set periods [expr {14 / 13.56e6}]
+    return [run_deck carrier [string map [list @fixture@ [fixture {ib_pd ib_bp}] @vm@ $vm \
+            @high_from@ [expr {4e-6 - $periods}] @low_from@ [expr {8e-6 - $periods}]] {
+@fixture@
+bcoil      coil 0 v = (time < 4u ? 2.0 : 1.2) * sin(2 * 3.14159265358979 * 13.56e6 * time)
+xdivider   coil tap vss divider
+xdetector  vdd vss ib_pd tap env peak_detector
+vvm        vm 0 @vm@
+vclamp     clamp 0 0
+xfilter    vdd vss env clamp vm inp ib_bp bandpass
+
+.control
+set num_threads=1
+save v(env)
+tran 0.5n 8u 0 0.5n
+meas tran env_carrier_high avg v(env) from=@high_from@ to=4u
+meas tran env_carrier_low avg v(env) from=@low_from@ to=8u
+echo "env_carrier_high = $&env_carrier_high"
+echo "env_carrier_low = $&env_carrier_low"
+.endc
+}] {env_carrier_high env_carrier_low}]
+}
+
+# ----------------------------------------------------------------------------
 # Detector: follower current against tap at two env levels, sink current
 # ----------------------------------------------------------------------------
 
@@ -323,17 +354,36 @@ echo "floor_ratio = $&floor_ratio"
 }
 
 # inp forced 60 mV below and above the floor and 100 mV above V_m: the
-# injector's current and R_HP
+# injector's current and R_HP. Then inp steps from 50 mV above the floor to
+# 10, 20 and 40 mV below it, and the floor comparator's turn-on (lift_n
+# falling) is timed after each step.
 proc floor_deck {vm floor_ratio} {
+    global vdd
     set floor_level [expr {$floor_ratio * $vm}]
-    return [run_deck floor [string map [list @fixture@ [fixture {ib_bp}] @vm@ $vm \
+    set measures {}
+    set names {current_below current_above current_over}
+    set time 2e-6
+    set points [list 0 [expr {$floor_level + 0.05}] $time [expr {$floor_level + 0.05}]]
+    foreach depth {10 20 40} {
+        lappend points [expr {$time + 1e-8}] [expr {$floor_level - $depth * 1e-3}]
+        append measures "meas tran on_$depth when v(xfilter.lift_n)=[expr {$vdd / 2}] fall=1 td=$time
+let floor_on_$depth = on_$depth - $time
+echo \"floor_on_$depth = \$&floor_on_$depth\"
+"
+        lappend names floor_on_$depth
+        set time [expr {$time + 1.5e-6}]
+        lappend points $time [expr {$floor_level - $depth * 1e-3}] [expr {$time + 1e-8}] [expr {$floor_level + 0.05}]
+        set time [expr {$time + 1.5e-6}]
+        lappend points $time [expr {$floor_level + 0.05}]
+    }
+    return [run_deck floor [string map [list @fixture@ [fixture {ib_bp}] @vm@ $vm @steps@ [pwl $points] @stop@ $time @measures@ $measures \
             @below@ [expr {$floor_level - 0.06}] @above@ [expr {$floor_level + 0.06}] @over@ [expr {$vm + 0.1}]] {
 @fixture@
 venv       env 0 1.0
 vvm        vm 0 @vm@
 vclamp     clamp 0 0
 xfilter    vdd vss env clamp vm inp ib_bp bandpass
-vinp       inp 0 @below@
+vinp       inp 0 dc @below@ @steps@
 
 .control
 set num_threads=1
@@ -348,8 +398,10 @@ alter vinp dc = @over@
 op
 let current_over = i(vinp)
 echo "current_over = $&current_over"
+tran 1n @stop@ 0 1n
+@measures@
 .endc
-}] {current_below current_above current_over}]
+}] $names]
 }
 
 # ----------------------------------------------------------------------------
@@ -502,12 +554,15 @@ proc code_levels {code} {
 # Comparator: trips behind the pole at three ramp rates
 # ----------------------------------------------------------------------------
 
-# inp ramps from 50 mV above the release to 50 mV below the falling
-# threshold and back at each rate, and the decision's trip is read on inpf
+# inp ramps from 250 mV above the release to 150 mV below the falling
+# threshold and back at each rate, and the decision's trip is read on inpf.
+# The ramps run on past the trip by more than the pole's lag at 1.5 mV/ns,
+# because a ramp that stops short leaves inpf slowing down at the trip and
+# reads the decision too fast.
 proc rates_deck {figures code} {
     global vdd cells
-    set top [expr {[dict get $figures rising_$code] + 0.05}]
-    set bottom [expr {[dict get $figures falling_$code] - 0.05}]
+    set top [expr {[dict get $figures rising_$code] + 0.25}]
+    set bottom [expr {[dict get $figures falling_$code] - 0.15}]
     set span [expr {$top - $bottom}]
     set time 0.5e-6
     set points [list 0 $top $time $top]
@@ -636,7 +691,7 @@ start_transistors transistor $frame_25
 
 set figures [vm_deck]
 set vm [dict get $figures vm_nominal]
-set figures [dict merge $figures [divider_deck] [follower_deck] [droop_deck $vm] [bandpass_deck $vm]]
+set figures [dict merge $figures [divider_deck] [carrier_deck $vm] [follower_deck] [droop_deck $vm] [bandpass_deck $vm]]
 set figures [dict merge $figures [floor_deck $vm [dict get $figures floor_ratio]] [threshold_decks $vm]]
 set code [nominal_code $figures]
 dict set figures rates_code $code

@@ -473,17 +473,21 @@ finding with the change made and the run that covers it.
        -134.6 to +144.4 ns, worst in the first eight payload bits, because
        the high-pass still settled from the idle level.
      - serious
-     - Floor clamp moved from 0.7 to 0.75 V_m, near the steady trough,
+     - Floor clamp moved from 0.7 to 0.77 V_m, near the steady trough,
        so the first dips set the baseline (design note 33).
      - ``prbs`` in ``signoff/crossing.toml`` at ff/1.98 V/85 C/rc high and
-       ss/1.62 V/0 C/rc low (rows crossing_decode and
-       crossing_chip_width); crossing table of design note 20 rerun.
+       ss/1.62 V/0 C/rc low (rows crossing_decode, crossing_chip_width and
+       crossing_chip_width_margin) and in ``signoff/ravask.toml`` at every
+       corner (row chip_width_margin, +-75 ns); crossing table of design
+       note 20 rerun.
    * - 51
      - The model had no input pole; the same pulses differed by up to
        86 ns while the judged gap compared only the two lists' extremes.
      - serious
-     - The input pole and the output stage's edges are equations in the
-       model with parameters from block benches.
+     - The input pole, the decision's integrating first stage and its
+       turn delay, the output ramp, the floor comparator's integrating
+       turn-on and the detector's levels at the carrier are equations in
+       the model with parameters from block benches (design note 35).
      - ``model`` at every corner (row model_pulse_agreement) and the 15%
        transistor run at tt (row model_depth15_agreement).
    * - 52

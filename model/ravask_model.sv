@@ -29,14 +29,14 @@ module ravask_model #(
   real vdd_nominal, vref_nominal, ibias_nominal;
   real divider_ratio;
   real follower_offset, follower_body, follower_gain, sink_current, env_capacitance, ladder_resistance, ladder_tau;
-  real lowpass_slow_tau, lowpass_fast_tau, highpass_gain, highpass_tau, floor_ratio, floor_slew;
+  real lowpass_slow_tau, lowpass_fast_tau, highpass_gain, highpass_tau, floor_ratio, floor_slew, floor_integral;
   real vm_nominal, vm_supply, vm_tau;
   real threshold_falling [0:31];
   real hysteresis        [0:31];
   real threshold_supply, reference_tau, inject_step;
-  real pole_tau, fall_integral, rise_integral, fall_delay, ramp_slope, ramp_trip;
+  real pole_tau, fall_integral, rise_integral, fall_turn_delay, rise_turn_delay, fall_delay, ramp_slope, ramp_trip;
 
-  localparam int ScalarCount = 29;
+  localparam int ScalarCount = 32;
 
   task automatic read_parameters;
     string path, name, line;
@@ -97,6 +97,9 @@ module ravask_model #(
           else if (name == "ramp_slope"       ) begin ramp_slope        = value; index = 26; end
           else if (name == "ramp_trip"        ) begin ramp_trip         = value; index = 27; end
           else if (name == "ladder_tau"       ) begin ladder_tau        = value; index = 28; end
+          else if (name == "fall_turn_delay"  ) begin fall_turn_delay   = value; index = 29; end
+          else if (name == "rise_turn_delay"  ) begin rise_turn_delay   = value; index = 30; end
+          else if (name == "floor_integral"   ) begin floor_integral    = value; index = 31; end
           else $fatal(1, "ravask_model: unknown parameter %s in %s", name, path);
           if (seen[index]) $fatal(1, "ravask_model: %s given twice in %s", name, path);
           seen[index] = 1;
@@ -134,9 +137,9 @@ module ravask_model #(
   real tap, env, ladder, lp1, lp2, lp2_previous, inp, inpf, vm, inm, held, held_base;
   real step, slow_keep, fast_keep, highpass_keep, vm_keep, reference_keep, pole_keep, ladder_keep;
   real overdrive, threshold, current_scale, vm_target, comparator_in;
-  real integral, ramp;
-  bit  decision, falling;
-  realtime fall_time;
+  real integral, ramp, floor_sum;
+  bit  decision, falling, turning;
+  realtime fall_time, turn_time;
 
   initial begin
     read_parameters();
@@ -151,10 +154,12 @@ module ravask_model #(
 
     tap = 0.0;  env = 0.0;  ladder = 0.0;  lp1 = 0.0;  lp2 = 0.0;  lp2_previous = 0.0;
     inp = 0.0;  inpf = 0.0; vm  = 0.0;  inm = 0.0;  held = 0.0; held_base = 0.0;
-    integral = -rise_integral;
-    ramp     = 0.0;
+    integral  = -rise_integral;
+    ramp      = 0.0;
+    floor_sum = 0.0;
     decision = 1'b0;
     falling  = 1'b0;
+    turning  = 1'b0;
     data     = 1'b0;
 
     forever begin
@@ -196,12 +201,20 @@ module ravask_model #(
     lp2 = lp1 + (lp2 - lp1) * fast_keep;
 
     // High-pass to V_m, clamp and floor. R_HP against the low-pass
-    // resistors passes only highpass_gain of each step.
+    // resistors passes only highpass_gain of each step. The floor
+    // comparator integrates how far inp lies under the floor and turns the
+    // injector on once that passes floor_integral.
     if (clamp === 1'b1) begin
-      inp = vm;
+      inp       = vm;
+      floor_sum = 0.0;
     end else begin
       inp = vm + (inp + highpass_gain * (lp2 - lp2_previous) - vm) * highpass_keep;
-      if (inp < floor_ratio * vm && current_scale > 0.0) inp = inp + floor_slew * step;
+      if (inp < floor_ratio * vm && current_scale > 0.0) begin
+        floor_sum = floor_sum + (floor_ratio * vm - inp) * step;
+        if (floor_sum > floor_integral) inp = inp + floor_slew * step;
+      end else begin
+        floor_sum = 0.0;
+      end
     end
 
     // reference input and held gate
@@ -221,26 +234,33 @@ module ravask_model #(
       integral = -rise_integral;
       decision = 1'b0;
       falling  = 1'b0;
+      turning  = 1'b0;
       ramp     = vdd;
       data     = 1'b0;
     end else begin
       // The first stage integrates the overdrive past the static threshold
       // of the decision's state on itrim, which the itrim clamp holds within
       // rise_integral below the trip point and the mirror within
-      // fall_integral above it. The decision turns where the integral
-      // crosses zero.
+      // fall_integral above it. The decision turns a fixed delay after the
+      // integral changes sign, and not at all if the sign returns first.
       threshold = threshold_falling[trim] + threshold_supply * (vdd - vdd_nominal)
                 + (decision ? 0.0 : hysteresis[trim]);
       integral = integral + (comparator_in - threshold) * current_scale * step;
       if (integral > fall_integral) integral = fall_integral;
       if (integral < -rise_integral) integral = -rise_integral;
-      if (decision && integral < 0.0) begin
-        decision  = 1'b0;
-        falling   = 1'b1;
-        fall_time = $realtime + fall_delay * 1e9;
-      end else if (!decision && integral > 0.0) begin
-        decision = 1'b1;
-        falling  = 1'b0;
+      if ((decision && integral < 0.0) || (!decision && integral > 0.0)) begin
+        if (!turning) begin
+          turning   = 1'b1;
+          turn_time = $realtime + (decision ? fall_turn_delay : rise_turn_delay) * 1e9;
+        end
+        if ($realtime >= turn_time) begin
+          turning  = 1'b0;
+          decision = !decision;
+          falling  = !decision;
+          if (!decision) fall_time = $realtime + fall_delay * 1e9;
+        end
+      end else begin
+        turning = 1'b0;
       end
 
       // The output stage precharges its ramp capacitor to vdd while the

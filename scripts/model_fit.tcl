@@ -138,36 +138,104 @@ proc model_fit::ramp {early late early_at late_at delay vdd} {
     return [list $slope $trip]
 }
 
-# The decision integrates its overdrive from a clamped state, so a ramp at
-# rate r trips sqrt(2 r integral) past the static threshold. Least squares
-# of trip = theta - sign sqrt(2 integral) sqrt(r) through {rate trip ...},
-# sign 1 for a falling ramp; returns theta and the integral (V s).
-proc model_fit::integrator {points sign} {
+# The decision integrates its overdrive from a clamped state and turns a
+# fixed delay after the integral changes sign, so a ramp at rate r trips
+# sqrt(2 r integral) + r delay past the static threshold theta. Least
+# squares of sign (theta - trip) = a sqrt(r) + delay r through {rate trip
+# ...}, sign 1 for a falling ramp; returns the integral a^2 / 2 (V s) and
+# the delay (s).
+proc model_fit::integrator {points sign theta} {
     if {[llength $points] < 6 || [llength $points] % 2} { error "trip points '$points' are not three or more {rate trip}" }
     if {$sign ni {1 -1}} { error "sign $sign is not 1 or -1" }
-    foreach name {s_1 s_x s_xx s_y s_xy} { set $name 0.0 }
+    if {![string is double -strict $theta]} { error "static threshold '$theta' is not a number" }
+    foreach name {s_rr s_rl s_ll s_ry s_ly} { set $name 0.0 }
     foreach {rate trip} $points {
         if {![string is double -strict $rate] || $rate <= 0 || ![string is double -strict $trip]} {
             error "trip point $rate $trip is not a positive rate and a level"
         }
-        set x [expr {-$sign * sqrt($rate)}]
-        set s_1  [expr {$s_1 + 1}]
-        set s_x  [expr {$s_x + $x}]
-        set s_xx [expr {$s_xx + $x * $x}]
-        set s_y  [expr {$s_y + $trip}]
-        set s_xy [expr {$s_xy + $x * $trip}]
+        set root [expr {sqrt($rate)}]
+        set past [expr {$sign * ($theta - $trip)}]
+        set s_rr [expr {$s_rr + $root * $root}]
+        set s_rl [expr {$s_rl + $root * $rate}]
+        set s_ll [expr {$s_ll + $rate * $rate}]
+        set s_ry [expr {$s_ry + $root * $past}]
+        set s_ly [expr {$s_ly + $rate * $past}]
     }
-    set determinant [expr {$s_1 * $s_xx - $s_x * $s_x}]
-    if {$determinant <= 0} { error "trip points need two rates or more" }
-    set slope [expr {($s_1 * $s_xy - $s_x * $s_y) / $determinant}]
-    set theta [expr {($s_y - $slope * $s_x) / $s_1}]
+    set determinant [expr {$s_rr * $s_ll - $s_rl * $s_rl}]
+    if {$determinant <= 1e-9 * $s_rr * $s_ll} { error "trip points need two rates or more" }
+    set slope [expr {($s_ry * $s_ll - $s_rl * $s_ly) / $determinant}]
+    set delay [expr {($s_rr * $s_ly - $s_rl * $s_ry) / $determinant}]
     if {$slope <= 0} { error "trips do not move away from the threshold as the rate grows" }
+    if {$delay < 0} { error "trips grow slower than an integrating decision allows (delay $delay s)" }
     set residue 0.0
+    set count 0
     foreach {rate trip} $points {
-        set residue [expr {$residue + ($trip - $theta + $sign * $slope * sqrt($rate)) ** 2}]
+        set residue [expr {$residue + ($sign * ($theta - $trip) - $slope * sqrt($rate) - $delay * $rate) ** 2}]
+        incr count
     }
-    if {sqrt($residue / $s_1) > 3e-3} { error "trips do not follow an integrating decision (rms [expr {sqrt($residue / $s_1)}] V)" }
-    return [list $theta [expr {$slope * $slope / 2.0}]]
+    if {sqrt($residue / $count) > 3e-3} { error "trips do not follow an integrating decision (rms [expr {sqrt($residue / $count)}] V)" }
+    return [list [expr {$slope * $slope / 2.0}] $delay]
+}
+
+# Mean env over the last 14 of 40 carrier periods at a steady coil
+# amplitude, by the model's detector and ladder.
+proc model_fit::carrier_env {p amplitude} {
+    foreach name {divider_ratio follower_offset follower_body follower_gain sink_current env_capacitance ladder_resistance ladder_tau} {
+        set $name [dict get $p $name]
+    }
+    set step 0.5e-9
+    set omega [expr {2 * acos(-1) * 13.56e6}]
+    set per_period [expr {1.0 / 13.56e6 / $step}]
+    set count [expr {round(40 * $per_period)}]
+    set from [expr {round(26 * $per_period)}]
+    set keep [expr {exp(-$step / $ladder_tau)}]
+    set env [expr {max(0.0, ($divider_ratio * $amplitude - $follower_offset) / (1 + $follower_body) - 0.1)}]
+    set ladder $env
+    set sum 0.0
+    for {set i 0} {$i < $count} {incr i} {
+        set tap [expr {$divider_ratio * $amplitude * sin($omega * $i * $step)}]
+        set overdrive [expr {$tap - $env - ($follower_offset + $follower_body * $env)}]
+        set conductance [expr {$overdrive > 0 ? $follower_gain * $overdrive : 0.0}]
+        set total [expr {$conductance + 1.0 / $ladder_resistance}]
+        set target [expr {($conductance * ($env + $overdrive) + $ladder / $ladder_resistance - $sink_current) / $total}]
+        set env [expr {max(0.0, $target + ($env - $target) * exp(-$step * $total / $env_capacitance))}]
+        set ladder [expr {$env + ($ladder - $env) * $keep}]
+        if {$i >= $from} { set sum [expr {$sum + $env}] }
+    }
+    return [expr {$sum / ($count - $from)}]
+}
+
+# The follower's threshold and body factor refitted so that the model's
+# detector gives the mean env of the carrier deck at both amplitudes
+# (Newton steps on the two levels, the DC figures as the start).
+proc model_fit::carrier_fit {p env_high env_low amplitude_high amplitude_low} {
+    foreach value [list $env_high $env_low] {
+        if {![string is double -strict $value]} { error "carrier env '$value' is not a number" }
+    }
+    if {$env_high <= $env_low} { error "carrier env $env_high at $amplitude_high V is not above $env_low at $amplitude_low V" }
+    set offset [dict get $p follower_offset]
+    set body [dict get $p follower_body]
+    set delta 1e-3
+    for {set iteration 0} {$iteration < 20} {incr iteration} {
+        dict set p follower_offset $offset
+        dict set p follower_body $body
+        set error_high [expr {[carrier_env $p $amplitude_high] - $env_high}]
+        set error_low [expr {[carrier_env $p $amplitude_low] - $env_low}]
+        if {abs($error_high) < 1e-5 && abs($error_low) < 1e-5} { return $p }
+        dict set p follower_offset [expr {$offset + $delta}]
+        set high_offset [expr {([carrier_env $p $amplitude_high] - $env_high - $error_high) / $delta}]
+        set low_offset [expr {([carrier_env $p $amplitude_low] - $env_low - $error_low) / $delta}]
+        dict set p follower_offset $offset
+        dict set p follower_body [expr {$body + $delta}]
+        set high_body [expr {([carrier_env $p $amplitude_high] - $env_high - $error_high) / $delta}]
+        set low_body [expr {([carrier_env $p $amplitude_low] - $env_low - $error_low) / $delta}]
+        set determinant [expr {$high_offset * $low_body - $high_body * $low_offset}]
+        if {abs($determinant) < 1e-12} { error "carrier fit: the two levels do not separate threshold and body factor" }
+        set offset [expr {$offset - ($error_high * $low_body - $high_body * $error_low) / $determinant}]
+        set body [expr {$body - ($high_offset * $error_low - $error_high * $low_offset) / $determinant}]
+        if {$body < -0.5 || $body > 2.0} { error "carrier fit: body factor $body out of reach" }
+    }
+    error "carrier fit: no convergence (errors $error_high and $error_low V)"
 }
 
 # Env's mean fall from level over window after the follower stops, by the
@@ -216,6 +284,7 @@ proc model_fit::parameters {figures vdd vref ibias} {
     set p [dict create vdd_nominal $vdd vref_nominal $vref ibias_nominal $ibias]
     dict set p divider_ratio [positive divider_ratio [dict get $figures divider_ratio]]
     set p [dict merge $p [detector_parameters $figures] [bandpass_parameters $figures]]
+    set p [carrier_fit $p [dict get $figures env_carrier_high] [dict get $figures env_carrier_low] 2.0 1.2]
     set p [dict merge $p [floor_parameters $figures [dict get $p highpass_tau]]]
     set p [dict merge $p [vm_parameters $figures] [comparator_parameters $figures $vdd]]
     return $p
@@ -260,13 +329,35 @@ proc model_fit::bandpass_parameters {figures} {
     return $p
 }
 
-# floor clamp: the injector's current over C_HP, from R_HP and tau_HP
+# floor clamp: the injector's current over C_HP, from R_HP and tau_HP, and
+# the floor comparator's integral from its turn-on after each step
 proc model_fit::floor_parameters {figures highpass} {
     dict set p floor_ratio [positive floor_ratio [dict get $figures floor_ratio]]
     set resistance [positive r_hp [expr {-0.1 / [dict get $figures current_over]}]]
     set injector [positive floor_current [expr {[dict get $figures current_below] - [dict get $figures current_above] - 0.12 / $resistance}]]
     dict set p floor_slew [expr {$injector * $resistance / $highpass}]
+    set steps {}
+    foreach depth {10 20 40} {
+        lappend steps [expr {$depth * 1e-3}] [positive floor_on_$depth [dict get $figures floor_on_$depth]]
+    }
+    dict set p floor_integral [floor_integral $steps]
     return $p
+}
+
+# A comparator that integrates its overdrive d turns on after t = I / d.
+# Least squares of t against 1 / d through the origin over {depth time ...}.
+proc model_fit::floor_integral {steps} {
+    if {[llength $steps] < 4 || [llength $steps] % 2} { error "floor steps '$steps' are not two or more {depth time}" }
+    set sum_tx 0.0
+    set sum_xx 0.0
+    foreach {depth time} $steps {
+        if {![string is double -strict $depth] || $depth <= 0 || ![string is double -strict $time] || $time <= 0} {
+            error "floor step $depth $time is not a positive depth and time"
+        }
+        set sum_tx [expr {$sum_tx + $time / $depth}]
+        set sum_xx [expr {$sum_xx + 1.0 / ($depth * $depth)}]
+    }
+    return [expr {$sum_tx / $sum_xx}]
 }
 
 proc model_fit::vm_parameters {figures} {
@@ -292,20 +383,25 @@ proc model_fit::comparator_parameters {figures vdd} {
     set pole [input_pole $responses]
     dict set p pole_tau $pole
 
-    # trip levels behind the pole at the rates code, the slow ramp included
+    # Trip levels behind the pole at the rates code. The slow ramp's
+    # readings, less the pole's lag there, stand for the static thresholds,
+    # because the decision's own lag at 5 mV/us is below what the three
+    # fast rates resolve.
     set code [dict get $figures rates_code]
-    set falling [list $threshold_rate [expr {[dict get $figures falling_$code] + $threshold_rate * $pole}]]
-    set rising [list $threshold_rate [expr {[dict get $figures rising_$code] - $threshold_rate * $pole}]]
+    set fall_lag [expr {$threshold_rate * $pole}]
+    set rise_lag $fall_lag
+    set falling {}
+    set rising {}
     foreach {name rate} $trip_rates {
         lappend falling $rate [dict get $figures trip_falling_$name]
         lappend rising $rate [dict get $figures trip_rising_$name]
     }
-    lassign [integrator $falling 1] fall_static fall_integral
-    lassign [integrator $rising -1] rise_static rise_integral
+    lassign [integrator $falling 1 [expr {[dict get $figures falling_$code] + $fall_lag}]] fall_integral fall_turn_delay
+    lassign [integrator $rising -1 [expr {[dict get $figures rising_$code] - $rise_lag}]] rise_integral rise_turn_delay
     dict set p fall_integral $fall_integral
     dict set p rise_integral $rise_integral
-    set fall_lag [expr {$fall_static - [dict get $figures falling_$code]}]
-    set rise_lag [expr {[dict get $figures rising_$code] - $rise_static}]
+    dict set p fall_turn_delay $fall_turn_delay
+    dict set p rise_turn_delay $rise_turn_delay
 
     dict set p threshold_supply [expr {([dict get $figures falling_supply] - [dict get $figures falling_16]) / 0.05}]
     foreach name {fall_delay inject_step} {

@@ -91,24 +91,57 @@ fails ramp_times_swapped { model_fit::ramp $early $late 122e-9 35e-9 175e-9 1.8 
 fails ramp_below_ground { model_fit::ramp $early $late 35e-9 122e-9 400e-9 1.8 }
 fails ramp_no_delay { model_fit::ramp $early $late 35e-9 122e-9 -1e-9 1.8 }
 
-# integrating decision: -97 mV and 0.22 V ns falling, -64 mV and 0.37 V ns rising
-proc trips {theta integral sign rates} {
+# carrier fit: levels made with a threshold of 0.13 V and a body factor of
+# 0.25 are found again from 0.11 and 0.2
+set carrier [dict create divider_ratio 0.8 follower_offset 0.13 follower_body 0.25 follower_gain 1e-3 \
+    sink_current 6e-6 env_capacitance 1e-12 ladder_resistance 60e3 ladder_tau 80e-9]
+set carrier_high [model_fit::carrier_env $carrier 2.0]
+set carrier_low [model_fit::carrier_env $carrier 1.2]
+check carrier_env_levels {$carrier_high > 0.8 && $carrier_high < 1.2 && $carrier_low > 0.3 && $carrier_low < 0.6}
+check carrier_env_amplitude {[model_fit::carrier_env $carrier 2.0] > [model_fit::carrier_env [dict replace $carrier divider_ratio 0.4] 2.0] + 0.5}
+set carrier_start [dict replace $carrier follower_offset 0.11 follower_body 0.2]
+set fitted [model_fit::carrier_fit $carrier_start $carrier_high $carrier_low 2.0 1.2]
+check carrier_fit_found {[near [dict get $fitted follower_offset] 0.13 1e-4] && [near [dict get $fitted follower_body] 0.25 1e-4]}
+set swapped [model_fit::carrier_fit $carrier_start [expr {$carrier_high + 0.01}] $carrier_low 2.0 1.2]
+check carrier_fit_direction {[dict get $swapped follower_offset] < 0.13 || [dict get $swapped follower_body] < 0.25}
+fails carrier_fit_levels_swapped { model_fit::carrier_fit $carrier_start $carrier_low $carrier_high 2.0 1.2 }
+fails carrier_fit_garbled { model_fit::carrier_fit $carrier_start x $carrier_low 2.0 1.2 }
+fails carrier_fit_missing_parameter { model_fit::carrier_env [dict remove $carrier ladder_tau] 2.0 }
+
+# floor comparator integrating 4 mV us: 400, 200 and 100 ns at 10, 20 and 40 mV
+check floor_integral_exact {[near [model_fit::floor_integral {0.01 400e-9 0.02 200e-9 0.04 100e-9}] 4e-9 1e-15]}
+check floor_integral_order {[near [model_fit::floor_integral {0.04 100e-9 0.01 400e-9 0.02 200e-9}] 4e-9 1e-15]}
+check floor_integral_double {![near [model_fit::floor_integral {0.01 800e-9 0.02 400e-9 0.04 200e-9}] 4e-9 1e-9]}
+fails floor_integral_one_step { model_fit::floor_integral {0.01 400e-9} }
+fails floor_integral_garbled { model_fit::floor_integral {0.01 400e-9 0.02 x} }
+fails floor_integral_negative_time { model_fit::floor_integral {0.01 400e-9 0.02 -200e-9} }
+fails floor_integral_zero_depth { model_fit::floor_integral {0 400e-9 0.02 200e-9} }
+
+# integrating decision: -97 mV, 0.22 V ns and 12 ns falling, -64 mV,
+# 0.37 V ns and 22 ns rising
+proc trips {theta integral delay sign rates} {
     set points {}
-    foreach rate $rates { lappend points $rate [expr {$theta - $sign * sqrt(2 * $integral * $rate)}] }
+    foreach rate $rates { lappend points $rate [expr {$theta - $sign * (sqrt(2 * $integral * $rate) + $delay * $rate)}] }
     return $points
 }
-set rates {5e3 2e5 5e5 1.5e6}
-lassign [model_fit::integrator [trips -0.097 0.22e-9 1 $rates] 1] theta integral
-check integrator_falling {[near $theta -0.097 1e-9] && [near $integral 0.22e-9 1e-15]}
-lassign [model_fit::integrator [trips -0.064 0.37e-9 -1 $rates] -1] theta integral
-check integrator_rising {[near $theta -0.064 1e-9] && [near $integral 0.37e-9 1e-15]}
-lassign [model_fit::integrator [trips -0.097 0.22e-9 1 [lreverse $rates]] 1] theta integral
-check integrator_order {[near $theta -0.097 1e-9] && [near $integral 0.22e-9 1e-15]}
-fails integrator_sign_swapped { model_fit::integrator [trips -0.097 0.22e-9 1 $rates] -1 }
-fails integrator_two_points { model_fit::integrator {5e3 -0.098 2e5 -0.106} 1 }
-fails integrator_scattered { model_fit::integrator {5e3 -0.098 2e5 -0.090 5e5 -0.125 1.5e6 -0.110} 1 }
-fails integrator_garbled { model_fit::integrator {5e3 -0.098 2e5 x 5e5 -0.113} 1 }
-fails integrator_no_rate { model_fit::integrator {0 -0.098 2e5 -0.106 5e5 -0.113} 1 }
+set rates {2e5 5e5 1.5e6}
+lassign [model_fit::integrator [trips -0.097 0.22e-9 12e-9 1 $rates] 1 -0.097] integral delay
+check integrator_falling {[near $integral 0.22e-9 1e-15] && [near $delay 12e-9 1e-13]}
+lassign [model_fit::integrator [trips -0.064 0.37e-9 22e-9 -1 $rates] -1 -0.064] integral delay
+check integrator_rising {[near $integral 0.37e-9 1e-15] && [near $delay 22e-9 1e-13]}
+lassign [model_fit::integrator [trips -0.097 0.22e-9 12e-9 1 [lreverse $rates]] 1 -0.097] integral delay
+check integrator_order {[near $integral 0.22e-9 1e-15] && [near $delay 12e-9 1e-13]}
+lassign [model_fit::integrator [trips -0.097 0.22e-9 0 1 $rates] 1 -0.097] integral delay
+check integrator_no_delay {[near $integral 0.22e-9 1e-15] && abs($delay) < 1e-13}
+lassign [model_fit::integrator [trips -0.097 0.44e-9 12e-9 1 $rates] 1 -0.097] integral delay
+check integrator_double {![near $integral 0.22e-9 0.1e-9]}
+fails integrator_sign_swapped { model_fit::integrator [trips -0.097 0.22e-9 12e-9 1 $rates] -1 -0.097 }
+fails integrator_two_points { model_fit::integrator {2e5 -0.106 5e5 -0.113} 1 -0.097 }
+fails integrator_scattered { model_fit::integrator {2e5 -0.090 5e5 -0.125 1.5e6 -0.110 3e6 -0.100} 1 -0.097 }
+fails integrator_garbled { model_fit::integrator {2e5 x 5e5 -0.113 1.5e6 -0.120} 1 -0.097 }
+fails integrator_no_rate { model_fit::integrator {0 -0.098 2e5 -0.106 5e5 -0.113 1.5e6 -0.120} 1 -0.097 }
+fails integrator_same_rate { model_fit::integrator {2e5 -0.106 2e5 -0.106 2e5 -0.106} 1 -0.097 }
+fails integrator_no_threshold { model_fit::integrator [trips -0.097 0.22e-9 12e-9 1 $rates] 1 x }
 
 # ----------------------------------------------------------------------------
 # Agreement and histogram
@@ -179,9 +212,15 @@ set bench [dict create divider_ratio 0.8 \
     real_2m [lindex [lowpass_response 2e6 80e-9 10e-9] 1] imag_2m [lindex [lowpass_response 2e6 80e-9 10e-9] 2] \
     real_5m [lindex [lowpass_response 5e6 80e-9 10e-9] 1] imag_5m [lindex [lowpass_response 5e6 80e-9 10e-9] 2] \
     floor_ratio 0.7 current_over -1e-7 current_below 1.72e-6 current_above 0.2e-6 \
+    floor_on_10 400e-9 floor_on_20 200e-9 floor_on_40 100e-9 \
     vm_nominal 0.9 vm_high 0.92 vm_gain_1mhz 0.4 falling_supply -0.1 \
     fall_delay 1e-9 inject_step 0.1 inm_rise $reached inm_start 0 rates_code 7 \
     ramp_early $early ramp_late $late ramp_early_at 35e-9 ramp_late_at 122e-9 ramp_delay 175e-9]
+# carrier levels as the model's detector gives them with the DC threshold
+# and body factor, so that the carrier fit keeps them
+set detector [dict merge [dict create divider_ratio 0.8] [model_fit::detector_parameters $bench]]
+dict set bench env_carrier_high [model_fit::carrier_env $detector 2.0]
+dict set bench env_carrier_low [model_fit::carrier_env $detector 1.2]
 foreach {name frequency} {1m 1e6 2m 2e6 5m 5e6} {
     lassign [pole_response $frequency 46e-9] - real imag
     dict set bench pole_real_$name $real
@@ -193,14 +232,14 @@ for {set code 0} {$code < 32} {incr code} {
 }
 
 # Trips at code 7 from static thresholds of -139 and -93 mV, 0.22 and
-# 0.37 V ns; the 5 mV/us readings through the 46 ns pole lie 1.71 and
-# 2.15 mV past them.
+# 0.37 V ns, 12 and 22 ns; the 5 mV/us readings lie the 46 ns pole's lag
+# (0.23 mV) past the static thresholds at every code.
 foreach {name rate} {200k 2e5 500k 5e5 1500k 1.5e6} {
-    dict set bench trip_falling_$name [expr {-0.139 - sqrt(2 * 0.22e-9 * $rate)}]
-    dict set bench trip_rising_$name [expr {-0.093 + sqrt(2 * 0.37e-9 * $rate)}]
+    dict set bench trip_falling_$name [expr {-0.139 - sqrt(2 * 0.22e-9 * $rate) - 12e-9 * $rate}]
+    dict set bench trip_rising_$name [expr {-0.093 + sqrt(2 * 0.37e-9 * $rate) + 22e-9 * $rate}]
 }
-set fall_lag [expr {sqrt(2 * 0.22e-9 * 5e3) + 5e3 * 46e-9}]
-set rise_lag [expr {sqrt(2 * 0.37e-9 * 5e3) + 5e3 * 46e-9}]
+set fall_lag [expr {5e3 * 46e-9}]
+set rise_lag $fall_lag
 dict set bench falling_7 [expr {-0.139 - $fall_lag}]
 dict set bench rising_7 [expr {-0.093 + $rise_lag}]
 set parameters [model_fit::parameters $bench 1.8 1.2 2e-6]
@@ -209,18 +248,20 @@ check parameters_offset {[near [dict get $parameters follower_offset] 0.11 1e-9]
 check parameters_capacitance {[near [dict get $parameters env_capacitance] 1e-12 1e-18]}
 check parameters_ladder {[dict get $parameters ladder_resistance] == 54e3}
 check parameters_floor_slew {[near [dict get $parameters floor_slew] [expr {1.4e-6 / 5e-12}] 1]}
+check parameters_floor_integral {[near [dict get $parameters floor_integral] 4e-9 1e-15]}
 check parameters_highpass_gain {[near [dict get $parameters highpass_gain] 0.9 1e-6]}
 check parameters_vm_supply {[near [dict get $parameters vm_supply] 0.4 1e-9]}
 check parameters_reference {[near [dict get $parameters reference_tau] 5e-6 1e-12]}
 check parameters_threshold_supply {[near [dict get $parameters threshold_supply] 0.36 1e-9]}
 check parameters_pole {[near [dict get $parameters pole_tau] 46e-9 1e-12]}
 check parameters_integrals {[near [dict get $parameters fall_integral] 0.22e-9 1e-15] && [near [dict get $parameters rise_integral] 0.37e-9 1e-15]}
+check parameters_turn_delays {[near [dict get $parameters fall_turn_delay] 12e-9 1e-13] && [near [dict get $parameters rise_turn_delay] 22e-9 1e-13]}
 check parameters_static_threshold {[near [dict get $parameters threshold_falling_7] -0.139 1e-9]}
 check parameters_static_hysteresis {[near [dict get $parameters hysteresis_7] 0.046 1e-9]}
 check parameters_other_code {[near [dict get $parameters threshold_falling_3] [expr {-0.144 + $fall_lag}] 1e-9] && \
                              [near [dict get $parameters hysteresis_3] [expr {0.04 - $fall_lag - $rise_lag}] 1e-9]}
 check parameters_ramp {[near [dict get $parameters ramp_slope] 6e6 1] && [near [dict get $parameters ramp_trip] 0.75 1e-9]}
-check parameters_count {[dict size $parameters] == 29 + 64}
+check parameters_count {[dict size $parameters] == 32 + 64}
 check parameters_droop_subset {[model_fit::droop [model_fit::detector_parameters $bench]] == [model_fit::droop $parameters]}
 
 # The ladder's time constant behind the droop deck's 221 ns mean fall: a

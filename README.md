@@ -1,6 +1,6 @@
 # ravask
 
-ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and every transistor bench simulates all seven from their extracted layouts. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
+ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.77 V_m, near the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and every transistor bench simulates all seven from their extracted layouts. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
@@ -51,7 +51,7 @@ The table below is the specification table of `signoff run signoff/ravask.toml` 
 | Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 50.56 | ns | slow_cold | 34.61 | 50.56 | missed |
 | Bit errors at 15% depth, model against transistors on the same frame | at most 0 | 2 | bits | tt | 2 | 2 | missed |
 
-The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 5,967 um2, vm_buffer 4,654 um2, bias 455 um2).
+The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 6,299 um2, vm_buffer 4,654 um2, bias 455 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.75 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
+ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.77 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
 
 Process and mismatch move the thresholds, so the comparator trims itself at power-up. The calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by 100 mV through a MIM ratio off the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips.
 
@@ -161,17 +161,17 @@ model/ravask_model.sv is the real-number model of the hard block with ravask_cal
 | Block | Equation | Parameters |
 |---|---|---|
 | divider | tap = divider_ratio * coil | divider_ratio (ac at 13.56 MHz, detector attached) |
-| detector | C dv/dt = g_f (tap - v_t(env) - env) - I_sink - (env - ladder) / R_1, the ladder node following env through ladder_tau, with g_f = k * overdrive and v_t = offset + body * env, solved as an exact first-order step | follower_gain k, follower_offset, follower_body (DC at two env levels), sink_current, env_capacitance (first 5 ns of a droop), ladder_resistance R_1 (env's input resistance at 200 MHz), ladder_tau |
+| detector | C dv/dt = g_f (tap - v_t(env) - env) - I_sink - (env - ladder) / R_1, the ladder node following env through ladder_tau, with g_f = k * overdrive and v_t = offset + body * env, solved as an exact first-order step | follower_gain k (DC at two env levels), follower_offset, follower_body (DC at two env levels, then refitted so that the detector gives the carrier deck's mean env at 2 V and 1.2 V peak), sink_current, env_capacitance (first 5 ns of a droop), ladder_resistance R_1 (env's input resistance at 200 MHz), ladder_tau |
 | low-pass | lp1 and lp2 as exact first-order steps | lowpass_slow_tau, lowpass_fast_tau (fitted to inp over env at 1, 2 and 5 MHz) |
 | high-pass | inp - V_m decays with highpass_tau and takes highpass_gain of each step of lp2 | highpass_tau, highpass_gain (inp over env at 20 and 200 kHz) |
-| clamp and floor | inp = V_m while clamp is high; below floor_ratio * V_m, inp rises at floor_slew | floor_ratio, floor_slew (injector current over C_HP) |
+| clamp and floor | inp = V_m while clamp is high; below floor_ratio * V_m the floor comparator integrates how far inp lies under the floor, and once that passes floor_integral inp rises at floor_slew | floor_ratio, floor_slew (injector current over C_HP), floor_integral (turn-on after steps of 10, 20 and 40 mV under the floor) |
 | V_m | V_m follows vm_nominal + vm_supply * (vdd - vdd_nominal) through vm_tau | vm_nominal, vm_supply, vm_tau (op at vdd and vdd + 50 mV, gain at 1 MHz) |
 | reference | inm = V_m while settle is high, else follows V_m through reference_tau | reference_tau (step of V_m) |
 | input pole | inpf follows inp through pole_tau, ahead of the hold switch | pole_tau (inpf over inp in the band-pass ac deck, comparator attached) |
-| comparator | the first stage integrates (inpf - inm) less the threshold of the present state, threshold_falling[trim] or that plus hysteresis[trim], clamped to fall_integral above and rise_integral below (the itrim clamp); the decision turns where the integral changes sign; while hold is high the held node stands in for inpf, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps, less the lag found at three rates), threshold_supply, fall_integral and rise_integral (trips at 0.2, 0.5 and 1.5 mV/ns), inject_step |
+| comparator | the first stage integrates (inpf - inm) less the threshold of the present state, threshold_falling[trim] or that plus hysteresis[trim], clamped to fall_integral above and rise_integral below (the itrim clamp); the decision turns fall_turn_delay or rise_turn_delay after the integral changes sign; while hold is high the held node stands in for inpf, stepped down by inject_step | threshold_falling and hysteresis at every code (5 mV/us ramps, less the pole's lag), threshold_supply, fall_integral, rise_integral, fall_turn_delay and rise_turn_delay (trips at 0.2, 0.5 and 1.5 mV/ns on ramps that run well past both thresholds), inject_step |
 | output stage | data falls fall_delay after the decision; the ramp is held at vdd while the decision is low and falls at ramp_slope after it rises, and data rises where it reaches ramp_trip | fall_delay, ramp_slope, ramp_trip (delays deck) |
 
-The table below lists the parameters that the model bench measured at each corner in the clean-clone CI run named in the README. Thresholds are relative to inm, shown at three of the 32 codes, and are the static ones, with the first stage's lag at a 5 mV/us ramp taken out.
+The table below lists the parameters that the model bench measured at each corner in the clean-clone CI run named in the README. Thresholds are relative to inm, shown at three of the 32 codes, and are the static ones, with the pole's lag at a 5 mV/us ramp taken out.
 
 | Parameter | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -232,7 +232,7 @@ Every leaf cell is drawn by its own Magic script with the kit's device generator
 |---|---|---|
 | divider | 346 | 50 equal units in one row, a dummy at each end |
 | peak_detector | 971 | six sink units and their diode in one row, diode in the middle, dummies at the ends |
-| bandpass | 5,967 | C_HP as a 2 x 2 array, the floor divider's twelve units in one row with dummies |
+| bandpass | 6,299 | C_HP as a 2 x 2 array, the floor divider's thirteen units in one row with dummies |
 | vm_buffer | 4,654 | RT and RB interleaved unit by unit, the six FVF devices in one row |
 | bias | 455 | output and master units in one common-centroid row about the reference diode |
 | comparator | 9,321 | unequal input pair in common centroid with dummies, 1:4 mirror about its diode |
