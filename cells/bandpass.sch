@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 520 670 0 0 {name=l48 lab=clampb}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l49 lab=clamp}
 C {devices/lab_pin.sym} 520 730 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l51 lab=vss}
-T {---- floor clamp at 0.77 V_m ----} 0 620 0 0 0.3 0.3 {}
+T {---- floor clamp at 0.75 V_m ----} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RF1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l52 lab=vm}
 C {devices/lab_pin.sym} 0 730 0 1 {name=l53 lab=fd1}
@@ -158,17 +158,12 @@ C {devices/lab_pin.sym} 2180 700 0 0 {name=l124 lab=vss}
 T {floor divider unit} 2140 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2420 700 0 0 {name=RF12 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 670 0 1 {name=l125 lab=fd11}
-C {devices/lab_pin.sym} 2420 730 0 1 {name=l126 lab=fd12}
+C {devices/lab_pin.sym} 2420 730 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2400 700 0 0 {name=l127 lab=vss}
 T {floor divider unit} 2360 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2640 700 0 0 {name=RF13 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2640 670 0 1 {name=l128 lab=fd12}
-C {devices/lab_pin.sym} 2640 730 0 1 {name=l129 lab=vss}
-C {devices/lab_pin.sym} 2620 700 0 0 {name=l130 lab=vss}
-T {floor divider unit} 2580 740 0 0 0.2 0.2 {}
-T {floor 3 of 13 units below vm, 0.77 V_m,
-near the steady trough at every supply.
-3.25 mm of string, about 0.28 uA from vm} 2740 670 0 0 0.2 0.2 {}
+T {floor 3 of 12 units below vm. 250 um units
+keep the 3 mm string, so the divider still
+draws about 0.3 uA from vm} 2520 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 920 0 0 {name=MFA W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

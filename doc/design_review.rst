@@ -473,13 +473,15 @@ finding with the change made and the run that covers it.
        -134.6 to +144.4 ns, worst in the first eight payload bits, because
        the high-pass still settled from the idle level.
      - serious
-     - Floor clamp moved from 0.7 to 0.77 V_m, near the steady trough,
-       so the first dips set the baseline (design note 33).
+     - Floor clamp moved from 0.7 to 0.75 V_m, near the steady trough,
+       so the first dips set the baseline (design note 33); a floor at
+       0.77 V_m met +-75 ns at both crossings but lost it at ff/1.62 V and
+       was not kept.
      - ``prbs`` in ``signoff/crossing.toml`` at ff/1.98 V/85 C/rc high and
        ss/1.62 V/0 C/rc low (rows crossing_decode, crossing_chip_width and
-       crossing_chip_width_margin) and in ``signoff/ravask.toml`` at every
-       corner (row chip_width_margin, +-75 ns); crossing table of design
-       note 20 rerun.
+       crossing_chip_width_margin, the last pending at 87.4 ns) and in
+       ``signoff/ravask.toml`` at every corner (row chip_width_margin,
+       +-75 ns); crossing table of design note 20 rerun.
    * - 51
      - The model had no input pole; the same pulses differed by up to
        86 ns while the judged gap compared only the two lists' extremes.

@@ -23,7 +23,7 @@ set row_gap     1.5
 
 # resistor field: bar length and head span from the generator
 set bar_l     50
-set bar_count 87
+set bar_count 82
 set head_near [expr {$bar_l / 2.0 - 0.055}]
 set head_far  [expr {$bar_l / 2.0 + 2.05}]
 set bar_clear 1.2
@@ -177,11 +177,10 @@ set row_east [expr {$x - $group_gap}]
 # Resistor field
 # ----------------------------------------------------------------------------
 
-# 87 bars of 50 um in one generated array, west to east: R_HP as bars 0 to
-# 19 (four to a unit), a dummy, the floor divider as bars 21 to 85 (five to
-# a unit) and a dummy. Links alternate top and bottom, so the inp and vm
-# ends lie on the bottom side, where the taps leave on third metal. The
-# divider's vss end is the top of bar 85, strapped to the ring.
+# 82 bars of 50 um in one generated array, west to east: R_HP as bars 0 to
+# 19 (four to a unit), a dummy, the floor divider as bars 21 to 80 (five to
+# a unit) and a dummy. Links alternate top and bottom, so both ends of each
+# string lie on the bottom side, where the taps leave on third metal.
 set field_x0 0
 set field_y0 [expr {$ring_high + $row_gap}]
 set field_x1 [expr {$field_x0 + 2 * ($wall + $bar_clear) + ($bar_count - 1) * $bar_pitch}]
@@ -208,19 +207,19 @@ for {set bar 0} {$bar < 19} {incr bar} {
     link $bar [expr {$bar + 1}] [expr {$bar % 2 == 0 ? $head_top : $head_bottom}]
 }
 
-# floor divider, vm at bar 21, floor tap at the 35-36 link, vss at bar 85
-for {set bar 21} {$bar < 85} {incr bar} {
+# floor divider, vm at bar 21, floor tap at the 35-36 link, vss at bar 80
+for {set bar 21} {$bar < 80} {incr bar} {
     link $bar [expr {$bar + 1}] [expr {($bar - 21) % 2 == 0 ? $head_top : $head_bottom}]
 }
 
 # dummies and the vss end onto the ring
 set ring_top_mid    [expr {$field_y1 - $wall / 2.0}]
 set ring_bottom_mid [expr {$field_y0 + $wall / 2.0}]
-foreach bar {20 86} {
+foreach bar {20 81} {
     vwire m1 [bar_x $bar_first $bar] [lindex $head_top 0] $ring_top_mid 0.25
     vwire m1 [bar_x $bar_first $bar] $ring_bottom_mid [lindex $head_bottom 1] 0.25
 }
-vwire m1 [bar_x $bar_first 85] [lindex $head_top 0] $ring_top_mid 0.25
+vwire m1 [bar_x $bar_first 80] $ring_bottom_mid [lindex $head_bottom 1] 0.25
 
 # taps: second metal along the bottom heads and down into the gap above
 # the ring, then third metal risers down to the device row

@@ -121,7 +121,8 @@ while {[llength $waiting] || [llength $running]} {
 # Measures
 # ----------------------------------------------------------------------------
 
-set bin_ns 10
+set bin_ns   10
+set shown_ns 300
 set results {}
 foreach run $runs {
     set name [dict get $run name]
@@ -194,36 +195,53 @@ puts $handle ""
 puts $handle "## 2. Chip-width error histograms"
 puts $handle ""
 puts $handle "The table below counts the payload pulses of each run in $bin_ns ns bins of chip-width error,"
-puts $handle "each bin named by its lower edge. The same counts are in histogram.csv in the run folder."
+puts $handle "each bin named by its lower edge, from -$shown_ns to +$shown_ns ns, with the pulses beyond"
+puts $handle "counted at the two ends. The same counts, every bin, are in histogram.csv in the run folder."
 puts $handle ""
+
+# bins inside the shown span, pulses beyond it summed at each end
+set shown [expr {$shown_ns * 1e-9}]
 set bins {}
 foreach entry $results {
     if {[dict exists $entry histogram]} {
-        foreach {bin count} [dict get $entry histogram] { if {$bin ni $bins} { lappend bins $bin } }
+        foreach {bin count} [dict get $entry histogram] {
+            if {$bin >= -$shown - 1e-12 && $bin < $shown - 1e-12 && $bin ni $bins} { lappend bins $bin }
+        }
     }
 }
 set bins [lsort -real $bins]
 set filled {}
-for {set edge [lindex $bins 0]} {$edge <= [lindex $bins end] + 1e-12} {set edge [expr {$edge + $bin_ns * 1e-9}]} {
-    lappend filled $edge
+if {[llength $bins]} {
+    for {set edge [lindex $bins 0]} {$edge <= [lindex $bins end] + 1e-12} {set edge [expr {$edge + $bin_ns * 1e-9}]} {
+        lappend filled $edge
+    }
 }
 set bins $filled
-set header "| Run |"
-set rule "|---|"
+set header "| Run | below -$shown_ns |"
+set rule "|---|---|"
 foreach bin $bins {
     append header " [expr {round($bin * 1e9)}] |"
     append rule "---|"
 }
+append header " $shown_ns and above |"
+append rule "---|"
 puts $handle $header
 puts $handle $rule
 foreach entry $results {
     if {![dict exists $entry histogram]} continue
-    set line "| [dict get $entry name] |"
+    set below 0
+    set above 0
+    foreach {b c} [dict get $entry histogram] {
+        if {$b < -$shown - 1e-12} { incr below $c }
+        if {$b >= $shown - 1e-12} { incr above $c }
+    }
+    set line "| [dict get $entry name] | $below |"
     foreach bin $bins {
         set count 0
         foreach {b c} [dict get $entry histogram] { if {abs($b - $bin) < 1e-12} { set count $c } }
         append line " $count |"
     }
+    append line " $above |"
     puts $handle $line
 }
 close $handle

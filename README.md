@@ -1,6 +1,6 @@
 # ravask
 
-ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.77 V_m, near the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and every transistor bench simulates all seven from their extracted layouts. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
+ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and every transistor bench simulates all seven from their extracted layouts. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
@@ -15,7 +15,7 @@ ravask is the downlink ASK demodulator of an inductively powered implant SoC on 
 
 ## 1. Results
 
-The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit 520e98e (2026-12-23, run with an empty HOME and a bare environment), which ended SIGNOFF OPEN with every failing item on the pending list. All seven leaf cells and the fixture's kit inverters are simulated from their extracted layouts (capacitance only) in every bench, with ravask_cal in Icarus through d_cosim. The inter-cell wiring of the future top cell is not in any run yet. signoff writes "met" for the model, the logic and the routed logic rows.
+The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit 3c5f909 (2026-12-23, run with an empty HOME and a bare environment), which ended SIGNOFF OPEN with every failing item on the pending list. All seven leaf cells and the fixture's kit inverters are simulated from their extracted layouts (capacitance only) in every bench, with ravask_cal in Icarus through d_cosim. The inter-cell wiring of the future top cell is not in any run yet. signoff writes "met" for the model, the logic and the routed logic rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,40 +24,41 @@ The table below is the specification table of `signoff run signoff/ravask.toml` 
 | Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -97.03 | mV | fast_hot sample 27 | -100.9 | -97.03 | met |
 | Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -114.81 | mV | tt sample 1 | -129.68 | -93.64 | measured (stretch) |
 | Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 35.25 | mV | slow_cold | 35.25 | 43.02 | met |
-| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 47.74 | ns | fast_hot | -44.48 | 47.74 | met |
+| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 46.11 | ns | fast_hot | -42.47 | 46.11 | met |
 | Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met |
-| Supply current, bench bias included | at most 70 | 34.352 | uA | tt | 34.352 | 34.352 | met |
+| Supply current, bench bias included | at most 70 | 34.369 | uA | tt | 34.369 | 34.369 | met |
 | Phase margin of the flipped-voltage-follower loop | at least 45 | 60.2 | deg | fast_hot | 60.2 | 72.954 | met |
-| Model chip-width error against the transistors at the same corner | at most 40 | 22.47 | ns | slow_cold | 1.08 | 22.47 | met |
+| Model chip-width error against the transistors at the same corner | at most 40 | 8.39 | ns | fast_hot | 1.34 | 8.39 | met |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow Liberty corner, 5% derate | at least 0 | 9.532 | ns | tt | 9.532 | 9.532 | met |
 | Worst hold slack, fast Liberty corner, 5% derate | at least 0 | 0.103 | ns | tt | 0.103 | 0.103 | met |
 | Detailed-route and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Bit errors at 15% depth, from the model | at most 0 | 3 | bits | slow_cold | 0 | 3 | missed (stretch) |
+| Bit errors at 15% depth, from the model | at most 0 | 4 | bits | slow_cold | 0 | 4 | missed (stretch) |
 | Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 13 | bits | tt | 13 | 13 | missed (stretch) |
-| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.076553 | uA | fast_hot | 0.059839 | 0.076553 | met |
-| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.4395e-05 | V | fast_hot | 2.1462e-05 | 2.4395e-05 | met |
+| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.076661 | uA | fast_hot | 0.059962 | 0.076661 | met |
+| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.4378e-05 | V | fast_hot | 2.145e-05 | 2.4378e-05 | met |
 | Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Output transitions in 30 us of idle carrier, 6% disturbance switched on after calibration | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80287 |  | fast_hot | 0.80275 | 0.80287 | met |
-| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.3414 | mV/ns | slow_cold | 3.3414 | 3.6773 | met |
+| Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.3429 | mV/ns | slow_cold | 3.3429 | 3.6774 | met |
 | Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | -0.1318 | ns | slow_cold | -0.1318 | 0.0215 | met |
-| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 17.7 | 12.315 | mV | fast_hot | 4.1809 | 12.315 | met |
+| Output chip-width error at 1 Mb/s against the +-75 ns design margin, first payload bits included | at least -75, at most 75 | 46.11 | ns | fast_hot | -42.47 | 46.11 | met |
+| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 17.7 | 12.309 | mV | fast_hot | 4.1809 | 12.309 | met |
 | Comparator decision time at 5 mV overdrive from 20 mV beyond, input pole shorted | at most 150 | 55.9 | ns | fast_hot | 52.4 | 55.9 | met |
 | Margin of the hysteresis read at 50 and 5 mV/us against the input pole's share plus 2 mV | at least 0 | -2.02 | mV | fast_hot | -2.02 | -0.61 | missed |
-| Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.25 | mV/ns | slow_cold | 3.25 | 3.698 | met |
-| Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 50.56 | ns | slow_cold | 34.61 | 50.56 | missed |
-| Bit errors at 15% depth, model against transistors on the same frame | at most 0 | 2 | bits | tt | 2 | 2 | missed |
+| Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.25 | mV/ns | slow_cold | 3.25 | 3.682 | met |
+| Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 10.17 | ns | slow_cold | 7.91 | 10.17 | met |
+| Bit errors at 15% depth, model against transistors on the same frame | at most 0 | 0 | bits | tt | 0 | 0 | met |
 
-The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 6,299 um2, vm_buffer 4,654 um2, bias 455 um2).
+The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 5,967 um2, vm_buffer 4,654 um2, bias 455 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Phase margin of the flipped-voltage-follower loop, extracted V_m buffer | at least 45 | 60.2 | deg | fast_hot | 60.2 | 72.954 | met |
 | Divider tap over coil at 13.56 MHz, drawn divider | at least 0.784, at most 0.816 | 0.80287 |  | fast_hot | 0.80275 | 0.80287 | met |
-| Steepest fall of env per carrier period after a dip, drawn detector, band-pass attached | at least 3 | 3.3414 | mV/ns | slow_cold | 3.3414 | 3.6773 | met |
+| Steepest fall of env per carrier period after a dip, drawn detector, band-pass attached | at least 3 | 3.3429 | mV/ns | slow_cold | 3.3429 | 3.6774 | met |
 | High-pass time constant from env to inp, drawn band-pass with the comparator's input pole | at least 4, at most 8 | 7.7686 | us | slow_cold | 5.2189 | 7.7686 | met |
 | Worst bias output current against half the input current, drawn bias | at most 5 | 3.4779 | % | slow_cold | 0.1152 | 3.4779 | met |
 
@@ -72,11 +73,12 @@ The whole chain is also run at the two crossings of the specification's ranges t
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, at the crossings | at most 0 | 0 | bits | ff_hot_rc_high | 0 | 0 | met |
-| Output chip-width error at 1 Mb/s at the crossings, every cell extracted | at least -125, at most 125 | 87.43 | ns | ff_hot_rc_high | -80.41 | 87.43 | met |
+| Output chip-width error at 1 Mb/s at the crossings, every cell extracted | at least -125, at most 125 | -47.39 | ns | ff_hot_rc_high | -47.39 | 46.5 | met |
+| Output chip-width error at 1 Mb/s at the crossings against the +-75 ns design margin | at least -75, at most 75 | -47.39 | ns | ff_hot_rc_high | -47.39 | 46.5 | met |
 
 Every planted fault was caught in the same run: the comparator's feedback steering tied off fails hysteresis, one detector sink unit with its drain left off env fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench.
 
-The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The model's pulse-by-pulse difference to the transistors misses its 40 ns target at slow_cold, and at 15% depth the transistors lose two 500 ns low chips at tt while the model decodes every bit. The chip width meets the +-75 ns design target at the three corners and at ss/rc low but not at ff/1.98 V/rc high. The trim code saturates at 0 or 31 with no flag, and the hard block's chip-width row (`signoff/block.limits.toml`) waits for the drawn top cell. The stretch rows at 15% depth from the model (3 bit errors at slow_cold) and at 2 Mb/s (13 bit errors) are missed.
+The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. At 15% depth the transistors lose two 500 ns low chips at tt after three recorded attempts, and the model now loses the same two. The trim code saturates at 0 or 31 with no flag, and the hard block's chip-width row (`signoff/block.limits.toml`) waits for the drawn top cell. The stretch rows at 15% depth from the model (2, 4 and 0 bit errors at tt, slow_cold and fast_hot) and at 2 Mb/s (13 bit errors) are missed.
 
 ## 2. Set-up and commands
 
@@ -89,7 +91,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 25 min 5 s of wall time and 143 min (8,581 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the four configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 72 minutes of wall time, inside the 120-minute limit of a CI run.
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 4 s of wall time and 149 min (8,939 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the four configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 75 minutes of wall time, inside the 120-minute limit of a CI run.
 
 Three more targets make what CI does not. `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 

@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.77 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
+ravask recovers the 1 Mb/s Manchester downlink of an inductively powered implant from its 13.56 MHz coil voltage and delivers the chips as a logic signal on the 1.8 V rail. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope on a MIM hold capacitor drained by a 6 uA sink, and a passive RC band-pass removes the carrier ripple and the envelope's DC. The band-pass output inp is centred on a mid-level V_m held by a flipped-voltage-follower buffer, and a floor clamp keeps inp above 0.75 V_m. A Schmitt-trigger comparator slices inp against its reference input inm (V_m through a long RC). Both of its thresholds lie below V_m, so idle carrier reads as 1, and its output stage delays only the rising edge, by a current ramp that restarts after every low, to centre the chip widths.
 
 Process and mismatch move the thresholds, so the comparator trims itself at power-up. The calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by 100 mV through a MIM ratio off the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips.
 
@@ -86,8 +86,8 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
 | Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted |
-| Chip-width error at 1 Mb/s | -44.5 | -39.9 to +30.7 | +47.7 | ns | +-125 | extracted |
-| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -80.4 | | +87.4 | ns | +-125 (project) | extracted |
+| Chip-width error at 1 Mb/s | -42.5 | -39.2 to +29.5 | +46.1 | ns | +-125, and +-75 (project) | extracted |
+| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -47.4 | | +46.5 | ns | +-125 and +-75 (project) | extracted |
 | Falling threshold after trim, relative to V_m, with mismatch | -100.90 | -100.07 to -98.44 | -97.03 | mV | -112 to -88 | extracted |
 | Falling threshold before trim (code 16), with mismatch | -129.68 | -116.62 to -99.29 | -93.64 | mV | printed | extracted |
 | Hysteresis after calibration | 35.25 | 38.00 | 43.02 | mV | 25 to 55 | extracted |
@@ -106,14 +106,14 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Decision time at 5 mV overdrive, pole shorted | 52.4 | 53.5 | 55.9 | ns | 150 (project) | extracted |
 | Rising-edge delay of the output stage | 159.9 | 173.2 | 194.0 | ns | | extracted |
 | Delay after a 900 ns low less that after a 300 ns low | -0.13 | 0.02 | +0.02 | ns | +-5 (project) | extracted |
-| Latency, sent transition to data | 378 | 411 | 445 | ns | | extracted |
+| Latency, sent transition to data | 375 | 413 | 447 | ns | | extracted |
 | Bit errors at 2 Mb/s, tt | | 13 | | bits | 0 (stretch, missed) | extracted |
 | Hysteresis of the slicer alone at code 16 | 34.6 | | 40.1 | mV | 25 to 55 | extracted |
-| Model chip-width gap to the transistors | 1.1 | 1.1 | 22.5 | ns | 40 | model |
-| Model pulse difference to the transistors | 34.6 | 37.1 | 50.6 | ns | 40 (project, missed at slow_cold) | model |
-| Bit errors at 15% depth | 0 | 0 | 3 | bits | 0 (stretch, missed at slow_cold) | model |
-| Bit errors at 15% depth, tt | | 2 | | bits | model's count (project, missed) | extracted |
-| Model droop over two carrier periods | 3.25 | 3.51 | 3.70 | mV/ns | 3 (project) | model |
+| Model chip-width gap to the transistors | 1.3 | 1.3 | 8.4 | ns | 40 | model |
+| Model pulse difference to the transistors | 7.9 | 7.9 | 10.2 | ns | 40 (project) | model |
+| Bit errors at 15% depth | 0 | 2 | 4 | bits | 0 (stretch, missed at tt and slow_cold) | model |
+| Bit errors at 15% depth, tt | | 2 | | bits | model's count (project) | extracted |
+| Model droop over two carrier periods | 3.25 | 3.51 | 3.68 | mV/ns | 3 (project) | model |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
 | Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
 
@@ -127,10 +127,10 @@ The figures below are from the same run, at tt unless given as a range over the 
 
 | Quantity | Value |
 |---|---|
-| Chip width error, 500 ns low and high chips (tt) | -37.3 ns, +36.0 ns |
-| Chip width error, 1000 ns low and high chips (tt) | +12.4 ns, +14.9 ns |
-| Chip width error, first eight payload bits | +41.4, +47.1 and +42.1 ns at tt, slow_cold and fast_hot |
-| Latency from a sent transition to data | 342 ns (319 to 378 ns over the corners) |
+| Chip width error, 500 ns low and high chips (tt) | -39.2 ns, -36.8 ns |
+| Chip width error, 1000 ns low and high chips (tt) | +23.1 ns, -19.8 ns |
+| Chip width error, first eight payload bits | -29.1, +34.7 and +27.1 ns at tt, slow_cold and fast_hot |
+| Latency from a sent transition to data | 413 ns (375 to 447 ns over the corners) |
 | Preamble | 8 bits, 1010 1010, at least 25 us after en |
 
 The waveforms below are a stretch of the payload at tt, from the transistor run of the model bench in `make model-runs` (extracted slicer, commit 92179a6). inp is shown against V_m with the falling threshold and the release of the calibrated code.
@@ -177,44 +177,47 @@ The table below lists the parameters that the model bench measured at each corne
 |---|---|---|---|---|
 | divider_ratio |  | 0.7996 | 0.7995 | 0.7997 |
 | follower_gain | mA/V^2 | 1.057 | 1.180 | 0.829 |
-| follower_offset | V | 0.110 | 0.168 | 0.017 |
-| follower_body |  | 0.165 | 0.163 | 0.167 |
+| follower_offset | V | 0.076 | 0.137 | -0.022 |
+| follower_body |  | 0.234 | 0.226 | 0.243 |
 | sink_current | uA | 6.05 | 5.91 | 6.13 |
 | env_capacitance | pF | 0.964 | 1.060 | 0.874 |
 | ladder_resistance | kOhm | 57.8 | 62.2 | 53.2 |
-| ladder_tau | ns | 70.2 | 81.1 | 63.9 |
+| ladder_tau | ns | 70.6 | 81.2 | 64.8 |
 | lowpass_slow_tau | ns | 114.0 | 136.4 | 93.4 |
 | lowpass_fast_tau | ns | 5.4 | 7.5 | 3.8 |
 | highpass_gain |  | 0.842 | 0.838 | 0.845 |
 | highpass_tau | us | 6.42 | 7.91 | 5.16 |
-| floor_ratio |  | 0.75 | 0.75 | 0.75 |
+| floor_ratio |  | 0.77 | 0.77 | 0.77 |
 | floor_slew | mV/us | 207 | 101 | 367 |
+| floor_integral | mV us | 2.27 | 3.60 | 1.09 |
 | vm_nominal | V | 0.898 | 0.844 | 0.947 |
 | vm_supply | V/V | 0.412 | 0.406 | 0.411 |
 | vm_tau | ns | 612 | 731 | 496 |
 | reference_tau | us | 5.34 | 6.46 | 4.36 |
 | inject_step | mV | 99.0 | 99.8 | 98.1 |
 | pole_tau | ns | 35.3 | 42.3 | 29.2 |
-| fall_integral | mV ns | 228 | 210 | 241 |
-| rise_integral | mV ns | 362 | 269 | 506 |
+| fall_integral | mV ns | 80 | 65 | 109 |
+| rise_integral | mV ns | 54 | 41 | 54 |
+| fall_turn_delay | ns | 11.6 | 14.1 | 8.3 |
+| rise_turn_delay | ns | 24.1 | 22.9 | 28.7 |
 | threshold_supply | mV/V | -2.0 | -3.3 | -2.0 |
 | fall_delay | ns | 0.62 | 0.86 | 0.54 |
 | ramp_slope | V/us | 6.31 | 5.41 | 7.26 |
 | ramp_trip | V | 0.697 | 0.538 | 0.821 |
-| threshold_falling_0 | mV | -144.6 | -137.2 | -162.7 |
-| hysteresis_0 | mV | 30.0 | 29.3 | 33.6 |
-| threshold_falling_16 | mV | -107.1 | -101.8 | -120.0 |
-| hysteresis_16 | mV | 32.1 | 31.8 | 35.1 |
-| threshold_falling_31 | mV | -77.6 | -74.0 | -86.3 |
-| hysteresis_31 | mV | 33.9 | 34.2 | 36.1 |
+| threshold_falling_0 | mV | -145.9 | -138.2 | -164.2 |
+| hysteresis_0 | mV | 33.1 | 31.4 | 37.5 |
+| threshold_falling_16 | mV | -108.4 | -102.8 | -121.5 |
+| hysteresis_16 | mV | 35.1 | 33.9 | 39.0 |
+| threshold_falling_31 | mV | -78.9 | -75.0 | -87.8 |
+| hysteresis_31 | mV | 36.9 | 36.3 | 40.1 |
 
 The model bench runs the model on the prbs frame and on the same frame at 15% depth, and the transistors (every cell extracted) on the prbs frame at the corner it runs at, and on the 15% frame at tt. The table below gives its figures from the same CI run. The gap is the larger of the differences between the least and between the greatest chip-width errors of the model and the transistors, and the pulse difference is the largest difference of one payload pulse against the same pulse.
 
 | Corner | Gap | Pulse difference | Bit errors at 15% depth, model | Bit errors at 15% depth, transistors |
 |---|---|---|---|---|
-| tt | 1.1 ns | 37.1 ns | 0 | 2 |
-| slow_cold | 22.5 ns | 50.6 ns | 3 | not run |
-| fast_hot | 1.5 ns | 34.6 ns | 0 | not run |
+| tt | 1.3 ns | 7.9 ns | 2 | 2 |
+| slow_cold | 2.0 ns | 10.2 ns | 4 | not run |
+| fast_hot | 8.4 ns | 9.0 ns | 0 | not run |
 
 The 4,096-bit runs below were made with the model as it stood before the input pole (commit 92179a6) and have not been rerun with the current model. The model ran 4,096-bit PRBS15 payloads in about 4.5 minutes each. At every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without, no bit was in error, and the chip-width errors stayed within -85.5 to +67.5 ns at 25% depth and -162 to +174.5 ns at 15% depth (doc/model_runs.md). The histogram below shows the runs without ripple.
 
@@ -232,7 +235,7 @@ Every leaf cell is drawn by its own Magic script with the kit's device generator
 |---|---|---|
 | divider | 346 | 50 equal units in one row, a dummy at each end |
 | peak_detector | 971 | six sink units and their diode in one row, diode in the middle, dummies at the ends |
-| bandpass | 6,299 | C_HP as a 2 x 2 array, the floor divider's thirteen units in one row with dummies |
+| bandpass | 5,967 | C_HP as a 2 x 2 array, the floor divider's twelve units in one row with dummies |
 | vm_buffer | 4,654 | RT and RB interleaved unit by unit, the six FVF devices in one row |
 | bias | 455 | output and master units in one common-centroid row about the reference diode |
 | comparator | 9,321 | unequal input pair in common centroid with dummies, 1:4 mirror about its diode |

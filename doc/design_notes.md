@@ -224,9 +224,11 @@ At 15% depth the steady 1000 ns dips reach -136 mV, and a 500 ns dip after a 500
 | floor 0.77 V_m (13 units tapped at 3), R_f 120 kOhm | -40.9 to +37.3, -43.0 to +42.0, not run, -42.4 to +42.9, -40.2 to +32.6 | not run | not run |
 | floor 0.77 V_m, every cell drawn | -39.2 to +29.5, -38.0 to +38.2, -42.5 to +46.1, -47.4 to +46.5, -37.4 to +32.9 | 2 bit errors | 12.3 mV |
 
-The first three attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. The floor at 0.75 V_m and R_f at 120 kOhm are built. With every cell drawn the 15% frame at tt then lost two 500 ns low chips (2 bit errors, `signoff sim` of the same frame on the drawn cells), where the schematic band-pass had lost none, because the drawn band-pass's wiring slows inp slightly. The fourth attempt scaled R_f to 100 kOhm in the drawn comparator's extraction and still lost one chip, so the 15% target stays pending with 1 bit error as its best figure, and R_f stays at 120 kOhm, which keeps 3 mV more ripple margin at fast_hot. Every row ran again on the drawn cells in CI. There the chip width is -39.9 to +30.7, -35.0 to +35.1 and -44.5 to +47.7 ns at tt, slow_cold and fast_hot, -48.1 to +38.6 ns at ss/rc low, and -80.4 to +87.4 ns at ff/1.98 V/rc high, where the drawn band-pass's wiring costs 15 ns against the schematic run. That crossing missed the +-75 ns target.
+The first three attempts ran as `signoff sim` of prbs, one run each, with the band-pass from its schematic and, in the third, R_f scaled in the comparator's extracted netlist. The floor at 0.75 V_m and R_f at 120 kOhm are built. With every cell drawn the 15% frame at tt then lost two 500 ns low chips (2 bit errors, `signoff sim` of the same frame on the drawn cells), where the schematic band-pass had lost none, because the drawn band-pass's wiring slows inp slightly. The fourth attempt scaled R_f to 100 kOhm in the drawn comparator's extraction and still lost one chip, so the 15% target stays pending with 1 bit error as its best figure, and R_f stays at 120 kOhm, which keeps 3 mV more ripple margin at fast_hot. In the clean-clone CI run of that design (commit 520e98e) the chip width was -39.9 to +30.7, -35.0 to +35.1 and -44.5 to +47.7 ns at tt, slow_cold and fast_hot, -48.1 to +38.6 ns at ss/rc low, and -80.4 to +87.4 ns at ff/1.98 V/rc high, where the drawn band-pass's wiring costs 15 ns against the schematic run. That crossing missed the +-75 ns target.
 
-A floor referred to V_m by a fixed offset would sit equally near the trough at every V_m. Drawn as the bias current through a res_high_po unit, that offset grows with the resistor's corner, most at the rc-high crossing where it is needed least, and a divider from vdd would have to match the buffer's own supply gain. The ratio was raised instead, the smaller change to the drawn cell. At 0.75 V_m the floor lay 39 mV below the steady trough at 1.98 V, where the rc-high high-pass then needs the longest to lift the baseline. A 13th unit below the tap puts the floor at 0.77 V_m (-198, -209 and -225 mV at slow_cold, tt and fast_hot), and a run at 0.786 V_m (14 units, schematic band-pass) gave -70.5 to +64.1 ns at slow_cold, where the clamp then cuts into the 1000 ns dips. With 0.77 V_m every cell drawn (the fifth row, `signoff sim` of prbs at each corner and crossing) the chip width is within +-48 ns everywhere, so the target is met. At 1.62 V the floor now lies about 7 mV above the steady trough of a 1000 ns dip at 25% depth, so the clamp lifts those dips slightly, which shortens the first low chips by a few ns and costs no bit. The 15% frame never reaches the floor and still loses the same two chips at tt. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
+A floor referred to V_m by a fixed offset would sit equally near the trough at every V_m. Drawn as the bias current through a res_high_po unit, that offset grows with the resistor's corner, most at the rc-high crossing where it is needed least, and a divider from vdd would have to match the buffer's own supply gain. The ratio was raised instead, the smaller change to the drawn cell, as the third attempt. At 0.75 V_m the floor lay 39 mV below the steady trough at 1.98 V, where the rc-high high-pass then needs the longest to lift the baseline. A 13th unit below the tap put the floor at 0.77 V_m (-198, -209 and -225 mV at slow_cold, tt and fast_hot), and a run at 0.786 V_m (14 units, schematic band-pass) gave -70.5 to +64.1 ns at slow_cold, where the clamp then cuts into the 1000 ns dips. With 0.77 V_m and every cell drawn (the fifth row, `signoff sim` of prbs at each corner and crossing) the chip width was within +-48 ns at the three corners and both target crossings, and a clean-clone CI run of that design (commit 3c5f909) gave the same figures.
+
+The same floor failed at the crossing that the table leaves out. At ff, 1.62 V, 85 C (`signoff sim benches/crossings.toml prbs`) the chip width went from -69.5 to +65.3 ns at 0.75 V_m to -96.2 to +92.9 ns at 0.77 V_m, in every 500 ns chip and not only the first bits. There V_m is lowest, the floor lies above the steady trough, and the clamp lifts the baseline in normal data, which shortens every low chip. A floor comparator four times slower (a MOS capacitor on its first-stage output, schematic band-pass) moved that figure by only 2 ns, because the clamp lifts the baseline whenever the floor lies above the trough, however late it turns on. A ratio of V_m cannot sit near the trough at both 1.62 and 1.98 V, so the worst case over every crossing was 87.4 ns at 0.75 V_m and 96.2 ns at 0.77 V_m. The floor stays at 0.75 V_m, the +-75 ns target stays pending at ff/1.98 V/rc high after three attempts, and the next candidate is a floor at a fixed offset below V_m by an active level shift from the bench reference. The +-125 ns rows hold everywhere with either floor. The row chip_width_margin holds +-75 ns at the three corners in CI, and crossing_chip_width_margin holds it at the two crossings, where it is pending. At the ss/rc-low crossing the shorter pole leaves 16.6 mV of ripple at the decision against a hysteresis of about 36 mV there, which the ripple row does not cover (its corners are the specification's three).
 
 ## 34. Trim bench time and a start-up leftover
 
@@ -242,9 +244,9 @@ One hazard of the disturbance benches was found while timing them and is not men
 
 With the pole in the circuit and none in the model, the same payload pulse differed by up to 69, 68 and 86 ns between model and transistors. The model first gained the input pole (its time constant from inpf over inp in the band-pass AC deck with the comparator on inp), a first stage that integrates the overdrive past its static threshold and is clamped on both sides (the itrim clamp), the output ramp that restarts after every low, and a ladder node behind env's first resistor. The pulse difference then came to 37.1, 50.6 and 34.6 ns at tt, slow_cold and fast_hot, with the model's low chips about 20 ns short at slow_cold.
 
-The cause was found by running the model's equations on waveforms saved from a transistor run (prbs at slow_cold with inp, inpf, inm, env and the decision node written out). Fed with the transistors' own inp, the comparator equations turned the decision up 12 ns early at every corner and down 1 to 4 ns early. The rates deck ramped inp only 50 mV past each threshold, so at 1.5 mV/ns inpf was already slowing down behind the pole when the decision turned, and the deck read the decision as too fast. The ramps now run from 250 mV above the release to 150 mV below the falling threshold. The trips then follow an integrator with a fixed turn delay (0.1 mV rms at slow_cold), so the decision turns that delay after its integral changes sign (fall_turn_delay and rise_turn_delay, about 10 and 22 ns at tt). The static thresholds are the 5 mV/us readings less the pole's lag, because an integrator fitted through that reading put the static threshold about 1 mV high, which moved the model's calibration at slow_cold to code 17 against the transistors' 18. The comparator equations on the transistors' inp then follow the transistor decision within 5 ns.
+The cause was found by running the model's equations on waveforms saved from a transistor run (prbs at slow_cold with inp, inpf, inm, env and the decision node written out). Fed with the transistors' own inp, the comparator equations turned the decision up 12 ns early at every corner and down 1 to 4 ns early. The rates deck ramped inp only 50 mV past each threshold, so at 1.5 mV/ns inpf was already slowing down behind the pole when the decision turned, and the deck read the decision as too fast. The ramps now run from 250 mV above the release to 150 mV below the falling threshold. The trips then follow an integrator with a fixed turn delay (0.1 mV rms at slow_cold), so the decision turns that delay after its integral changes sign (fall_turn_delay and rise_turn_delay, about 12 and 24 ns at tt). The static thresholds are the 5 mV/us readings less the pole's lag, because an integrator fitted through that reading put the static threshold about 1 mV high, which moved the model's calibration at slow_cold to code 17 against the transistors' 18. The comparator equations on the transistors' inp then follow the transistor decision within 5 ns.
 
-Two front-end terms came out of the same waveforms. With the floor at 0.77 V_m (design note 33) the floor comparator meets some data dips at slow_cold, and the model's floor, which injected as soon as inp fell under it, lifted the baseline about 10 mV more than the transistors (chip-width gap 61 ns at slow_cold against the 40 ns row). The floor comparator turns on about 350, 250 and 120 ns after inp steps 10, 20 and 40 mV under the floor (slow_cold), close to an integrator of 4 mV us, and the model now carries that integral (floor_integral, from the floor deck). The model's env also sat 20 mV high at the 2 V carrier and 7 mV low at 1.2 V, so its swing was 5% wide. The follower's threshold and body factor came from DC sweeps, but at the carrier it conducts only near the peaks. A carrier deck drives divider, detector and band-pass at 2 V and then 1.2 V peak and averages env over whole carrier periods, and the threshold and body factor are refitted so that the model's detector gives the same two levels.
+Two front-end terms came out of the same waveforms. With the floor at 0.77 V_m (design note 33) the floor comparator meets some data dips at slow_cold, and the model's floor, which injected as soon as inp fell under it, lifted the baseline about 10 mV more than the transistors (chip-width gap 61 ns at slow_cold against the 40 ns row). The floor comparator turns on about 330, 210 and 130 ns after inp steps 10, 20 and 40 mV under the floor (slow_cold, floor deck), close to an integrator of 3.6 mV us, and the model now carries that integral (floor_integral). The model's env also sat 20 mV high at the 2 V carrier and 7 mV low at 1.2 V, so its swing was 5% wide. The follower's threshold and body factor came from DC sweeps, but at the carrier it conducts only near the peaks. A carrier deck drives divider, detector and band-pass at 2 V and then 1.2 V peak and averages env over whole carrier periods, and the threshold and body factor are refitted so that the model's detector gives the same two levels.
 
 The table below gives each attempt, with the model bench (`signoff sim signoff/ravask.toml model`, one run per corner) on every cell drawn.
 
@@ -255,5 +257,6 @@ The table below gives each attempt, with the model bench (`signoff sim signoff/r
 | and the floor comparator's integral | 15.7, 29.6, 12.4 | 9.0, 22.0, 11.4 | 0 against 2 |
 | and the detector refitted at the carrier | 7.9, 15.0, 19.0 | 1.3, 7.3, 3.4 | 1 against 2 |
 | and static thresholds from the slow readings | 7.9, 10.2, 9.0 | 1.3, 2.0, 8.4 | 2 against 2 |
+| the same model, floor back at 0.75 V_m (built) | 13.7, 7.9, 8.9 | 0.85, 0.59, 8.3 | 1 against 2 |
 
-Both model rows are met with the last. The calibrated code agrees at tt and slow_cold and is one higher in the model at fast_hot (27 against 26), where code 26's static threshold lies only 0.8 mV beyond the injected step (-98.9 against -98.1 mV), closer than the model resolves the held decision.
+The floor went back to 0.75 V_m (design note 33), and the last row is the design as built. The pulse-difference row is met at every corner. At 15% depth the model keeps one of the two chips that the transistors lose at tt, so model_depth15_agreement stays pending after four attempts. The 15% dips reach within a few mV of the threshold, so whether a chip is lost turns on fractions of a mV in either view. The calibrated code agrees at tt and slow_cold and is one higher in the model at fast_hot (27 against 26), where code 26's static threshold lies only 0.8 mV beyond the injected step (-98.9 against -98.1 mV), closer than the model resolves the held decision.
