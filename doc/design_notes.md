@@ -129,7 +129,7 @@ The table was run again with every cell drawn and extracted, the kit inverters f
 | same, chip-width error | -35.0 to +35.1 ns | -69.5 to +65.3 ns | -48.1 to +38.6 ns | -80.4 to +87.4 ns |
 | same, ripple at the decision | 4.2 mV | 6.1 mV | 14.4 mV | 3.4 mV |
 
-No block stopped working, and every row of the specification holds at the four crossings. The chip width keeps the +-75 ns target at three of them and misses it at ff/1.98 V/85 C/rc high (+87.4 ns in the first eight payload bits), where V_m is highest and the floor at 0.75 V_m lies farthest below the steady trough (-244 mV). The rate margin misses as it does at the three corners (design note 30). At ss/rc low the ripple at the decision is the largest of all runs, and the nominal code reaches 26 of 31 at both ff crossings, which the trim range's re-centring with the hard block must cover.
+No block stopped working, and every row of the specification holds at the four crossings. The chip width keeps the +-75 ns target at three of them and misses it at ff/1.98 V/85 C/rc high (+87.4 ns in the first eight payload bits), where V_m is highest and the floor at 0.75 V_m lies farthest below the steady trough (-244 mV). The rate margin misses as it does at the three corners (design note 30). At ss/rc low the ripple at the decision is the largest of all runs, and the nominal code reaches 26 of 31 at both ff crossings, which the trim range's re-centring with the hard block must cover. A floor at 0.77 V_m was run at the four crossings as well (design note 33). It gave -38.0 to +38.2, -96.2 to +92.9, -37.4 to +32.9 and -47.4 to +46.5 ns in the column order above, 0 bit errors everywhere, and was not kept because of the second column.
 
 ## 21. Hysteresis at the ends of the trim range
 
