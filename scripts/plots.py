@@ -122,10 +122,10 @@ def histogram_plot(path, output):
             axis.bar([edge + 2.5 + offset * 2.5 for edge in bins], list(bins.values()), width=2.5, label=corner)
         axis.set_title(f"{depth}% depth", fontsize=9)
         axis.set_xlim(-300, 300)
-        axis.set_xlabel("chip-width error (ns), 10 ns bins, +-300 ns shown")
+        axis.set_xlabel("chip-width error (ns)")
     axes[0].set_ylabel("pulses")
     axes[0].legend(fontsize=6)
-    figure.suptitle("Model, 4,096-bit PRBS15 payloads, no supply ripple", fontsize=9)
+    figure.suptitle("Model, 4,096-bit PRBS15 payloads, no supply ripple, 10 ns bins, +-300 ns shown", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -86,8 +86,8 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
 | Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted |
-| Chip-width error at 1 Mb/s | -42.5 | -39.2 to +29.5 | +46.1 | ns | +-125, and +-75 (project) | extracted |
-| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -47.4 | | +46.5 | ns | +-125 and +-75 (project) | extracted |
+| Chip-width error at 1 Mb/s | -44.5 | -39.9 to +30.7 | +47.7 | ns | +-125, and +-75 (project) | extracted |
+| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -80.4 | | +87.4 | ns | +-125, and +-75 (project, missed at ff/1.98 V/rc high) | extracted |
 | Falling threshold after trim, relative to V_m, with mismatch | -100.90 | -100.07 to -98.44 | -97.03 | mV | -112 to -88 | extracted |
 | Falling threshold before trim (code 16), with mismatch | -129.68 | -116.62 to -99.29 | -93.64 | mV | printed | extracted |
 | Hysteresis after calibration | 35.25 | 38.00 | 43.02 | mV | 25 to 55 | extracted |
@@ -106,14 +106,14 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Decision time at 5 mV overdrive, pole shorted | 52.4 | 53.5 | 55.9 | ns | 150 (project) | extracted |
 | Rising-edge delay of the output stage | 159.9 | 173.2 | 194.0 | ns | | extracted |
 | Delay after a 900 ns low less that after a 300 ns low | -0.13 | 0.02 | +0.02 | ns | +-5 (project) | extracted |
-| Latency, sent transition to data | 375 | 413 | 447 | ns | | extracted |
+| Latency, sent transition to data | 378 | 411 | 445 | ns | | extracted |
 | Bit errors at 2 Mb/s, tt | | 13 | | bits | 0 (stretch, missed) | extracted |
 | Hysteresis of the slicer alone at code 16 | 34.6 | | 40.1 | mV | 25 to 55 | extracted |
-| Model chip-width gap to the transistors | 1.3 | 1.3 | 8.4 | ns | 40 | model |
-| Model pulse difference to the transistors | 7.9 | 7.9 | 10.2 | ns | 40 (project) | model |
-| Bit errors at 15% depth | 0 | 2 | 4 | bits | 0 (stretch, missed at tt and slow_cold) | model |
-| Bit errors at 15% depth, tt | | 2 | | bits | model's count (project) | extracted |
-| Model droop over two carrier periods | 3.25 | 3.51 | 3.68 | mV/ns | 3 (project) | model |
+| Model chip-width gap to the transistors | 0.6 | 0.9 | 8.3 | ns | 40 | model |
+| Model pulse difference to the transistors | 7.9 | 13.7 | 13.7 | ns | 40 (project) | model |
+| Bit errors at 15% depth | 0 | 1 | 4 | bits | 0 (stretch, missed at tt and slow_cold) | model |
+| Bit errors at 15% depth, tt | | 2 | | bits | model's count (project, missed, model 1) | extracted |
+| Model droop over two carrier periods | 3.25 | 3.51 | 3.70 | mV/ns | 3 (project) | model |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
 | Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
 
@@ -127,10 +127,10 @@ The figures below are from the same run, at tt unless given as a range over the 
 
 | Quantity | Value |
 |---|---|
-| Chip width error, 500 ns low and high chips (tt) | -39.2 ns, -36.8 ns |
-| Chip width error, 1000 ns low and high chips (tt) | +23.1 ns, -19.8 ns |
-| Chip width error, first eight payload bits | -29.1, +34.7 and +27.1 ns at tt, slow_cold and fast_hot |
-| Latency from a sent transition to data | 413 ns (375 to 447 ns over the corners) |
+| Chip width error, 500 ns low and high chips (tt) | -38.5 ns, -39.9 ns |
+| Chip width error, 1000 ns low and high chips (tt) | +25.8 ns, -21.0 ns |
+| Chip width error, first eight payload bits | +30.7, +26.7 and +35.1 ns at tt, slow_cold and fast_hot |
+| Latency from a sent transition to data | 411 ns (378 to 445 ns over the corners) |
 | Preamble | 8 bits, 1010 1010, at least 25 us after en |
 
 The waveforms below are a stretch of the payload at tt, from the transistor run of the model bench in `make model-runs` (extracted slicer, commit 92179a6). inp is shown against V_m with the falling threshold and the release of the calibrated code.
@@ -182,14 +182,14 @@ The table below lists the parameters that the model bench measured at each corne
 | sink_current | uA | 6.05 | 5.91 | 6.13 |
 | env_capacitance | pF | 0.964 | 1.060 | 0.874 |
 | ladder_resistance | kOhm | 57.8 | 62.2 | 53.2 |
-| ladder_tau | ns | 70.6 | 81.2 | 64.8 |
+| ladder_tau | ns | 70.2 | 81.1 | 63.9 |
 | lowpass_slow_tau | ns | 114.0 | 136.4 | 93.4 |
 | lowpass_fast_tau | ns | 5.4 | 7.5 | 3.8 |
 | highpass_gain |  | 0.842 | 0.838 | 0.845 |
 | highpass_tau | us | 6.42 | 7.91 | 5.16 |
-| floor_ratio |  | 0.77 | 0.77 | 0.77 |
+| floor_ratio |  | 0.75 | 0.75 | 0.75 |
 | floor_slew | mV/us | 207 | 101 | 367 |
-| floor_integral | mV us | 2.27 | 3.60 | 1.09 |
+| floor_integral | mV us | 2.21 | 3.53 | 1.01 |
 | vm_nominal | V | 0.898 | 0.844 | 0.947 |
 | vm_supply | V/V | 0.412 | 0.406 | 0.411 |
 | vm_tau | ns | 612 | 731 | 496 |
@@ -215,11 +215,11 @@ The model bench runs the model on the prbs frame and on the same frame at 15% de
 
 | Corner | Gap | Pulse difference | Bit errors at 15% depth, model | Bit errors at 15% depth, transistors |
 |---|---|---|---|---|
-| tt | 1.3 ns | 7.9 ns | 2 | 2 |
-| slow_cold | 2.0 ns | 10.2 ns | 4 | not run |
-| fast_hot | 8.4 ns | 9.0 ns | 0 | not run |
+| tt | 0.9 ns | 13.7 ns | 1 | 2 |
+| slow_cold | 0.6 ns | 7.9 ns | 4 | not run |
+| fast_hot | 8.3 ns | 8.9 ns | 0 | not run |
 
-The 4,096-bit runs below were made with the model as it stood before the input pole (commit 92179a6) and have not been rerun with the current model. The model ran 4,096-bit PRBS15 payloads in about 4.5 minutes each. At every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without, no bit was in error, and the chip-width errors stayed within -85.5 to +67.5 ns at 25% depth and -162 to +174.5 ns at 15% depth (doc/model_runs.md). The histogram below shows the runs without ripple.
+The 4,096-bit runs below were made with the current model (`make model-runs` on commit 8c27893, whose model and circuit are those of the CI run). The model ran 4,096-bit PRBS15 payloads at every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without (doc/model_runs.md). At 25% depth no bit was in error and the chip-width errors stayed within -53 to +62 ns. At 15% depth no bit was in error at fast_hot, while the model lost 211 to 219 bits at tt and 1,400 to 1,404 bits at slow_cold, with two missing edges for each bit in error, as when a dip does not reach the threshold. This agrees with the transistors, which lose two chips of the 32-bit frame at tt, and the 15% stretch row is missed. The histogram below shows the runs without ripple, within +-300 ns.
 
 ![Chip-width error histograms of the 4,096-bit model runs](chip_histogram.png)
 

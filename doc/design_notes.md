@@ -246,7 +246,7 @@ With the pole in the circuit and none in the model, the same payload pulse diffe
 
 The cause was found by running the model's equations on waveforms saved from a transistor run (prbs at slow_cold with inp, inpf, inm, env and the decision node written out). Fed with the transistors' own inp, the comparator equations turned the decision up 12 ns early at every corner and down 1 to 4 ns early. The rates deck ramped inp only 50 mV past each threshold, so at 1.5 mV/ns inpf was already slowing down behind the pole when the decision turned, and the deck read the decision as too fast. The ramps now run from 250 mV above the release to 150 mV below the falling threshold. The trips then follow an integrator with a fixed turn delay (0.1 mV rms at slow_cold), so the decision turns that delay after its integral changes sign (fall_turn_delay and rise_turn_delay, about 12 and 24 ns at tt). The static thresholds are the 5 mV/us readings less the pole's lag, because an integrator fitted through that reading put the static threshold about 1 mV high, which moved the model's calibration at slow_cold to code 17 against the transistors' 18. The comparator equations on the transistors' inp then follow the transistor decision within 5 ns.
 
-Two front-end terms came out of the same waveforms. With the floor at 0.77 V_m (design note 33) the floor comparator meets some data dips at slow_cold, and the model's floor, which injected as soon as inp fell under it, lifted the baseline about 10 mV more than the transistors (chip-width gap 61 ns at slow_cold against the 40 ns row). The floor comparator turns on about 330, 210 and 130 ns after inp steps 10, 20 and 40 mV under the floor (slow_cold, floor deck), close to an integrator of 3.6 mV us, and the model now carries that integral (floor_integral). The model's env also sat 20 mV high at the 2 V carrier and 7 mV low at 1.2 V, so its swing was 5% wide. The follower's threshold and body factor came from DC sweeps, but at the carrier it conducts only near the peaks. A carrier deck drives divider, detector and band-pass at 2 V and then 1.2 V peak and averages env over whole carrier periods, and the threshold and body factor are refitted so that the model's detector gives the same two levels.
+Two front-end terms came out of the same waveforms. With the floor at 0.77 V_m (design note 33) the floor comparator meets some data dips at slow_cold, and the model's floor, which injected as soon as inp fell under it, lifted the baseline about 10 mV more than the transistors (chip-width gap 61 ns at slow_cold against the 40 ns row). The floor comparator turns on about 330, 210 and 130 ns after inp steps 10, 20 and 40 mV under the floor (slow_cold, floor deck), close to an integrator of 3.5 mV us, and the model now carries that integral (floor_integral). The model's env also sat 20 mV high at the 2 V carrier and 7 mV low at 1.2 V, so its swing was 5% wide. The follower's threshold and body factor came from DC sweeps, but at the carrier it conducts only near the peaks. A carrier deck drives divider, detector and band-pass at 2 V and then 1.2 V peak and averages env over whole carrier periods, and the threshold and body factor are refitted so that the model's detector gives the same two levels.
 
 The table below gives each attempt, with the model bench (`signoff sim signoff/ravask.toml model`, one run per corner) on every cell drawn.
 
