@@ -9,9 +9,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN    := $(CELLS)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl model layout frames test demo signoff clean flow model-runs plots
+.PHONY: all netlists rtl model layout frames test demo signoff clean flow model-runs plots wiring mismatch-runs
 
-all: netlists rtl model layout
+all: netlists rtl model layout build/netlist/ravask_wired.spice build/wiring/wiring.inc
 
 # ----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -30,13 +30,47 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # Layouts of the drawn cells, by their Magic scripts
 # ----------------------------------------------------------------------------
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/ravask.gds build/netlist/ravask.spice
 
 # one folder a cell, so runs side by side never share generated subcells
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	mv build/layout/$*/$*.gds $@
+
+# Top cell from the leaves' GDS, with its LEF beside it. It has a rule of
+# its own because the pattern above would move only the GDS.
+build/layout/ravask.gds: layout/ravask.tcl layout/draw.tcl $(DRAWN:%=build/layout/%.gds)
+	@rm -rf build/layout/ravask && mkdir -p build/layout/ravask
+	cd build/layout/ravask && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > ravask.log 2>&1
+	mv build/layout/ravask/ravask.lef build/layout/ravask.lef
+	mv build/layout/ravask/ravask.gds $@
+
+# The block's LVS reference: the leaves and the upper level, no wiring
+build/netlist/ravask.spice: spice/ravask.spice $(NETLISTS)
+	cat $(NETLISTS) $< > $@
+
+# ----------------------------------------------------------------------------
+# Inter-cell wiring for the chain benches
+# ----------------------------------------------------------------------------
+
+# The upper level with the wiring that the top cell's extraction adds to
+# its leaves' own, for every chain bench that simulates the leaves apart.
+build/netlist/ravask_wired.spice: spice/ravask.spice spice/wiring.inc
+	@mkdir -p $(@D)
+	awk '/^\.ends ravask/ { while ((getline line < "spice/wiring.inc") > 0) print line } { print }' $< > $@
+
+# spice/wiring.inc is committed; this remakes it from the layouts, and
+# signoff/block.toml compares the two
+build/wiring/wiring.inc: layout scripts/wiring.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/block.toml ravask --to build/wiring
+	signoff extract signoff/ravask.toml $(CELLS) --to build/wiring
+	tclsh scripts/wiring.tcl -top build/wiring/ravask.spice -upper spice/ravask.spice \
+	    -leaves build/wiring -out $@
+
+wiring: build/wiring/wiring.inc
+	cp $< spice/wiring.inc
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -70,6 +104,19 @@ model-runs: all
 	    tt        1.8  $(MODEL_RUNS)/bench_tt/spec/model/tt/parameters.txt \
 	    slow_cold 1.62 $(MODEL_RUNS)/bench_slow_cold/spec/model/slow_cold/parameters.txt \
 	    fast_hot  1.98 $(MODEL_RUNS)/bench_fast_hot/spec/model/fast_hot/parameters.txt
+
+# The trim bench with 300 mismatch samples at each corner, recorded with
+# every miss; a failing sample is written down, not stopped on.
+MISMATCH_RUNS := build/mismatch_runs
+MISMATCH_SIM  := signoff sim signoff/ravask.toml trim --corner tt,slow_cold,fast_hot --samples 300
+
+mismatch-runs: all
+	@git diff --quiet HEAD -- cells layout spice benches scripts rtl || \
+	    { echo "mismatch-runs: commit the design first, the report names the commit"; exit 1; }
+	$(MISMATCH_SIM) --out $(MISMATCH_RUNS) > build/mismatch_runs.log 2>&1 || \
+	    echo "mismatch-runs: signoff sim reported failures, recorded in the report"
+	tclsh scripts/mismatch_runs.tcl -work $(MISMATCH_RUNS) -command "$(MISMATCH_SIM)" \
+	    -commit $$(git rev-parse --short HEAD) -report doc/mismatch_runs.md
 
 # datasheet plots from the folders that model-runs filled
 plots:

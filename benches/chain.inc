@@ -2,8 +2,7 @@
 * chain.inc    whole-receiver fixture shared by the chain benches
 * ----------------------------------------------------------------------------
 
-.include $ROOT/spice/ravask.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/netlist/ravask_wired.spice
 
 * ----------------------------------------------------------------------------
 * Supply, reference and bias
@@ -50,6 +49,21 @@ renable   enable_source en 1k
 * Calibration logic in Icarus, outputs through the kit's inverters
 * ----------------------------------------------------------------------------
 
+* The logic's outputs reach the block through inverters of kit devices,
+* two fingers and one as the standard cells inv_2 and inv_1, so that its
+* pins see real edges and data a real load.
+.subckt fixture_driver in out vdd vss
+xn1 out in vss vss sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+xn2 out in vss vss sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+xp1 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+xp2 out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+.ends fixture_driver
+
+.subckt fixture_load in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+.ends fixture_load
+
 * One threshold: a level between in_low and in_high reads as unknown, and
 * Icarus takes 0 to X and X to 1 as two rising clock edges.
 .model bridge_in  adc_bridge in_low=0.9 in_high=0.9
@@ -62,15 +76,15 @@ acal        [clock_d en_d data_d]
 abridge_out [settle_d clamp_d hold_d inject_d valid_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 +           [settle_b clamp_b hold_b inject_b valid trim4_b trim3_b trim2_b trim1_b trim0_b] bridge_out
 
-xsettle   settle_b vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
-xclamp    clamp_b  vss vss vdd vdd clamp  sky130_fd_sc_hd__inv_2
-xhold     hold_b   vss vss vdd vdd hold   sky130_fd_sc_hd__inv_2
-xinject   inject_b vss vss vdd vdd inject sky130_fd_sc_hd__inv_2
-xtrim4    trim4_b  vss vss vdd vdd trim4  sky130_fd_sc_hd__inv_2
-xtrim3    trim3_b  vss vss vdd vdd trim3  sky130_fd_sc_hd__inv_2
-xtrim2    trim2_b  vss vss vdd vdd trim2  sky130_fd_sc_hd__inv_2
-xtrim1    trim1_b  vss vss vdd vdd trim1  sky130_fd_sc_hd__inv_2
-xtrim0    trim0_b  vss vss vdd vdd trim0  sky130_fd_sc_hd__inv_2
+xsettle   settle_b settle vdd vss fixture_driver
+xclamp    clamp_b  clamp  vdd vss fixture_driver
+xhold     hold_b   hold   vdd vss fixture_driver
+xinject   inject_b inject vdd vss fixture_driver
+xtrim4    trim4_b  trim4  vdd vss fixture_driver
+xtrim3    trim3_b  trim3  vdd vss fixture_driver
+xtrim2    trim2_b  trim2  vdd vss fixture_driver
+xtrim1    trim1_b  trim1  vdd vss fixture_driver
+xtrim0    trim0_b  trim0  vdd vss fixture_driver
 
 * ----------------------------------------------------------------------------
 * Receiver and its load
@@ -78,4 +92,4 @@ xtrim0    trim0_b  vss vss vdd vdd trim0  sky130_fd_sc_hd__inv_2
 
 xdut      coil vdd_block vss vref ibias en settle clamp hold inject
 +         trim0 trim1 trim2 trim3 trim4 data ravask
-xload     data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
+xload     data data_load vdd vss fixture_load

@@ -178,6 +178,12 @@ close $deck
 
 set columns {v(data) v(inp) v(vm) v(xslicer.held) v(inject) v(valid) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xslicer.decision) v(xslicer.inm)}
 
+# A mismatch sample is judged on its thresholds alone, so its calibrated
+# run stops after the falling window and reads no release.
+if {!$nominal} {
+    set trimmed_legs [lrange $trimmed_legs 0 1]
+}
+
 # name, code (-1 calibrates), ramp start, legs, vref scale, ripple and stop
 # time, a run that ends before the ramp reading only its code
 set runs [list \
@@ -226,8 +232,12 @@ if {[catch {
     set trial_list [trim::trials $calibrated $vdd]
     # Trip points are read at the undelayed decision, because feedback
     # switching can kick inp through the hold switch before data rises.
-    lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 12 {threshold release}] falling rising
-    lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 1 {data_threshold data_release}] data_falling data_rising
+    if {$nominal} {
+        lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 12 {threshold release}] falling rising
+        lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 1 {data_threshold data_release}] data_falling data_rising
+    } else {
+        lassign [trips $calibrated $ramp_start $trimmed_legs $ramp_slow 12 threshold] falling
+    }
     lassign [trips $forced $forced_start $pretrim_legs $ramp_slow 12 pretrim] pretrim
     if {[trim::code $forced $vdd $forced_start] != 16} { error "the forced run did not hold code 16" }
 
@@ -260,9 +270,6 @@ if {[catch {
 
 puts [format "pretrim_mv = %.2f" [expr {$pretrim * 1e3}]]
 puts [format "threshold_mv = %.2f" [expr {$falling * 1e3}]]
-puts [format "release_mv = %.2f" [expr {$rising * 1e3}]]
-puts [format "hysteresis_mv = %.2f" [expr {($rising - $falling) * 1e3}]]
-puts [format "hysteresis_data_mv = %.2f" [expr {($data_rising - $data_falling) * 1e3}]]
 puts "trim_code = $code"
 foreach trial $trial_list {
     lassign $trial residue settled peak
@@ -271,6 +278,9 @@ foreach trial $trial_list {
     puts [format "step_peak_mv = %.2f" [expr {$peak * 1e3}]]
 }
 if {$nominal} {
+    puts [format "release_mv = %.2f" [expr {$rising * 1e3}]]
+    puts [format "hysteresis_mv = %.2f" [expr {($rising - $falling) * 1e3}]]
+    puts [format "hysteresis_data_mv = %.2f" [expr {($data_rising - $data_falling) * 1e3}]]
     puts [format "hysteresis_fast_mv = %.2f" [expr {($fast_rising - $fast_falling) * 1e3}]]
     puts [format "pole_delay_ns = %.2f" $pole_delay]
     puts [format "rate_margin_mv = %.2f" $rate_margin]

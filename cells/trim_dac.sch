@@ -381,3 +381,68 @@ C {devices/lab_pin.sym} 1840 970 0 0 {name=l158 lab=ib_dac}
 C {devices/lab_pin.sym} 1880 1000 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1880 970 0 1 {name=l160 lab=vss}
 T {unit, 0.25 uA, L=4 for matching} 1800 1010 0 0 0.2 0.2 {}
+T {---- offset ----} 100 1110 0 0 0.3 0.3 {}
+T {Six offset units sink 1.5 uA from itrim at every code.} 400 1110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1170 0 0 {name=MSO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1140 0 1 {name=l161 lab=itrim}
+C {devices/lab_pin.sym} 80 1170 0 0 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l163 lab=offset}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l164 lab=vss}
+T {gate on vdd, W=1 like bits 0 to 3} 40 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1170 0 0 {name=MO1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 340 1140 0 1 {name=l165 lab=offset}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l166 lab=ib_dac}
+C {devices/lab_pin.sym} 340 1200 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 340 1170 0 1 {name=l168 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 260 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 1170 0 0 {name=MO2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 560 1140 0 1 {name=l169 lab=offset}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l170 lab=ib_dac}
+C {devices/lab_pin.sym} 560 1200 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 560 1170 0 1 {name=l172 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 480 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1170 0 0 {name=MO3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 1140 0 1 {name=l173 lab=offset}
+C {devices/lab_pin.sym} 740 1170 0 0 {name=l174 lab=ib_dac}
+C {devices/lab_pin.sym} 780 1200 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 780 1170 0 1 {name=l176 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 700 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1170 0 0 {name=MO4 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1000 1140 0 1 {name=l177 lab=offset}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l178 lab=ib_dac}
+C {devices/lab_pin.sym} 1000 1200 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 1000 1170 0 1 {name=l180 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 920 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1170 0 0 {name=MO5 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1140 0 1 {name=l181 lab=offset}
+C {devices/lab_pin.sym} 1180 1170 0 0 {name=l182 lab=ib_dac}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l184 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 1140 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 1170 0 0 {name=MO6 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1440 1140 0 1 {name=l185 lab=offset}
+C {devices/lab_pin.sym} 1400 1170 0 0 {name=l186 lab=ib_dac}
+C {devices/lab_pin.sym} 1440 1200 0 1 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 1440 1170 0 1 {name=l188 lab=vss}
+T {offset unit, 0.25 uA, L=4 for matching} 1360 1210 0 0 0.2 0.2 {}
