@@ -109,11 +109,12 @@ model-runs: all
 # every miss; a failing sample is written down, not stopped on.
 MISMATCH_RUNS := build/mismatch_runs
 MISMATCH_SIM  := signoff sim signoff/ravask.toml trim --corner tt,slow_cold,fast_hot --samples 300
+MISMATCH_JOBS ?= $(shell nproc)
 
 mismatch-runs: all
 	@git diff --quiet HEAD -- cells layout spice benches scripts rtl || \
 	    { echo "mismatch-runs: commit the design first, the report names the commit"; exit 1; }
-	$(MISMATCH_SIM) --out $(MISMATCH_RUNS) > build/mismatch_runs.log 2>&1 || \
+	$(MISMATCH_SIM) -j $(MISMATCH_JOBS) --out $(MISMATCH_RUNS) > build/mismatch_runs.log 2>&1 || \
 	    echo "mismatch-runs: signoff sim reported failures, recorded in the report"
 	tclsh scripts/mismatch_runs.tcl -work $(MISMATCH_RUNS) -command "$(MISMATCH_SIM)" \
 	    -commit $$(git rev-parse --short HEAD) -report doc/mismatch_runs.md

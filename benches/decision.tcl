@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts netlist_words.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -20,15 +21,6 @@ cd $env(SIGNOFF_DIR)
 # The pole's resistor runs from inp to inpf, maybe in several bars. Every
 # resistor on the resistor-only path between the two nets becomes 1 Ohm, so
 # the step reaches the input gate through the bench's own source alone.
-proc device_terminals {words} {
-    set terminals {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} break
-        lappend terminals $word
-    }
-    return [list [lrange $terminals 0 end-1] [lindex $terminals end]]
-}
-
 proc short_pole {text} {
     set lines [split [string map {"\n+" " "} $text] \n]
     set inside 0

@@ -39,8 +39,10 @@ set forced_settle_end 8e-6
 # so a release of any height above the threshold is read at 5 mV/us.
 set trimmed_legs [list [list -0.080 $ramp_fast] [list -0.120 $ramp_slow] [list -0.035 $ramp_slow]]
 
-# code 16, falling edge only
-set pretrim_legs [list [list -0.075 $ramp_fast] [list -0.145 $ramp_slow]]
+# Code 16, falling edge only. With the DAC's fixed offset code 16 lies
+# about 14 mV higher than the centre of the range did, so the window
+# reaches up to -60 mV.
+set pretrim_legs [list [list -0.060 $ramp_fast] [list -0.140 $ramp_slow]]
 
 # 50 mV/us run, 0 to -40 mV in 2 us first
 set fast_legs [list [list -0.040 20e3] [list -0.160 $ramp_fast] [list -0.030 $ramp_fast]]

@@ -383,8 +383,12 @@ hand, with behavioural models and with small ngspice decks of their own.
    * - 36
      - itrim and the other inter-cell nets carry no wiring.
      - serious
-     - Belongs to the drawn top cell.
-     - Not built yet; block_chip_width is listed in ``signoff/pending``.
+     - Drawn top cell; the chain benches of ``signoff/ravask.toml`` carry
+       the wiring that its extraction adds to the leaves' own (design
+       note 36).
+     - ``prbs`` on the whole extracted block in ``signoff/block.toml``
+       (row block_chip_width) and every chain bench with
+       ``spice/wiring.inc``, at every corner.
    * - 37
      - 2.07 to 2.52 uA flowed while en was low.
      - serious
@@ -405,7 +409,7 @@ hand, with behavioural models and with small ngspice decks of their own.
        log.
      - CI wall time of the clean-clone run in the README.
 
-2. Review of the changed plan (power-down, input pole, product cells)
+5. Review of the changed plan (power-down, input pole, product cells)
 =====================================================================
 
 One fresh reader, given the specification, the plan and the changed plan
@@ -452,7 +456,7 @@ alone, worked cases through the change before it was built.
      - ``prbs`` prints the bias pin level.
      - ``prbs`` prints ibias_pin_v (0.748 V at tt, ``signoff sim``, one run).
 
-3. Review of the built design (decision repair and drawn front end)
+6. Review of the built design (decision repair and drawn front end)
 ===================================================================
 
 One reader reviewed the built receiver with every cell extracted and ran
@@ -510,8 +514,9 @@ finding with the change made and the run that covers it.
      - Whole-chain rows read "on the schematic" because the fixture's kit
        inverters were simulated from their SPICE.
      - minor
-     - Each kit inverter is a ``[[cell]]`` with the kit's layout,
-       extracted.
+     - Each kit inverter was a ``[[cell]]`` with the kit's layout. With the
+       block configuration the fixture drives the pins through inverters of
+       kit devices instead (design note 36).
      - signoff's status column of the whole-chain rows.
    * - 55
      - bandpass MFS was a pfet_01v8 of L 0.15, off while en is low, and
@@ -537,3 +542,101 @@ finding with the change made and the run that covers it.
      - None here; the range is re-centred with the drop-in block.
      - ``trim`` at the crossings (design note 20); trim_range_flag stays in
        ``signoff/pending``.
+
+7. Review of the changed plan (hard block)
+==========================================
+
+One fresh reader, given the specification and the changed plan of the hard
+block alone (top cell, block configuration, wiring in the chain benches, trim
+offset, noise estimate), worked cases by hand before it was built. Rows 36 and
+45 come from the review of the third landing. The runs named are those of the
+clean-clone CI run in the README unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - Noise integrated over the wrong band; 7 sigma must meet the margin.
+     - minor
+     - ``noise`` bench: .noise at the comparator's first-stage node with the
+       feedback steering held at its state on the falling threshold, the
+       trip found by bisection, referred to the input by the gain at
+       100 Hz and integrated from 100 Hz to 1 GHz; device shares printed,
+       the poly resistors' share checked non-zero.
+     - Row noise_decision (0.28 mV rms at most, 7 sigma 1.95 mV) at every
+       corner; datasheet section 4 compares 7 sigma with the disturbance
+       margin.
+   * - 59
+     - The data or coil strap running near inp kicks it at every decision
+       (about 30 mV for 5 fF against 300 fF), and coil ripple cuts the
+       hysteresis.
+     - serious
+     - data leaves the comparator west to the edge, coil leaves the divider
+       north to the edge, and inp runs alone with vm on the next track. The
+       annotation covers every upper-level net, pins included.
+     - ``spice/wiring.inc``: no capacitor of 0.05 fF or more between inp
+       and data, coil or a logic line; inp to ib_bp 0.06 fF. Hysteresis and disturbance rows on
+       the whole extracted block were not added, because of CI's CPU budget.
+   * - 60
+     - A vss strap that stops short still passes LVS through the substrate,
+       so a planted slip on vss would be missed.
+     - serious
+     - Both planted assembly faults are signal straps (settle and hold
+       exchanged, itrim stopped 1 um short of its pin).
+     - ``signoff/block.toml`` faults assembly_settle_hold and
+       assembly_itrim_short, both caught by lvs. No metal-only check of
+       the supply straps was written.
+   * - 61
+     - Labels that are not ports give the LEF no pins, and metal 4 and 5
+       left open over inp let an SoC net couple to it.
+     - serious
+     - Every pin is a port with class and use; the LEF is written with
+       ``lef write -hide``, which obstructs the block on every layer.
+     - lef check of ``signoff/block.toml`` (16 pins).
+   * - 62
+     - Hand-typed wiring goes stale when a leaf changes, capacitors in the
+       upper level break the block's LVS, and a difference can come out
+       negative.
+     - minor
+     - ``make wiring`` writes ``spice/wiring.inc`` from the extractions; the
+       chain benches read ``build/netlist/ravask_wired.spice`` and LVS reads
+       the plain upper level; negative differences are reported and left
+       out.
+     - rebuilt check of ``signoff/block.toml``; tests of
+       ``scripts/wiring.tcl`` (known answer, both orders, shielded leaf,
+       garbled and missing input).
+   * - 63
+     - A block bench that ties a fixed code would hide a calibration
+       failure.
+     - minor
+     - The block's prbs bench runs ravask_cal in Icarus and prints
+       trim_code and bit_errors beside the chip width.
+     - ``prbs`` in ``signoff/block.toml`` at every corner.
+   * - 64
+     - A model that left the offset out would read codes six high.
+     - minor
+     - The model takes its thresholds at every code from the extracted
+       comparator and DAC at each corner, so the offset is in them.
+     - ``model`` at every corner prints the model's and the transistors'
+       codes.
+   * - 65
+     - Codes 10 to 22 are shown at three corners only; the crossings and
+       3 sigma of mismatch can reach the ends.
+     - minor
+     - ``make mismatch-runs`` records every code at 0 or 31 in 300 samples
+       a corner; the crossings print their codes.
+     - ``doc/mismatch_runs.md``; ``prbs`` in ``signoff/crossing.toml``.
+   * - 66
+     - The noise estimate leaves out the DAC, and the margin compared should
+       be the hysteresis floor or the trim step.
+     - minor
+     - The DAC and the bias cell are in the noise deck with their own
+       shares; 7 sigma is also set against the trim step.
+     - ``noise`` at every corner (noise_trim_uv, noise_bias_uv).
+

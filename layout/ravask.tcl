@@ -159,6 +159,17 @@ proc m2h {y x0 x1} { hwire m2 [expr {min($x0, $x1) - 0.13}] [expr {max($x0, $x1)
 proc m3v {x y0 y1} { vwire m3 $x [expr {min($y0, $y1) - 0.2}] [expr {max($y0, $y1) + 0.2}] 0.4 }
 proc m2v {x y0 y1} { vwire m2 $x [expr {min($y0, $y1) - 0.13}] [expr {max($y0, $y1) + 0.13}] }
 
+# Strap through corners {x y ...}: a run along x is second metal, one along
+# y third metal, with a via at every inner corner.
+proc strap {corners} {
+    set count [expr {[llength $corners] / 2}]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        lassign [lrange $corners [expr {2 * $index}] [expr {2 * $index + 3}]] x0 y0 x1 y1
+        if {$y0 == $y1} { m2h $y0 $x0 $x1 } else { m3v $x0 $y0 $y1 }
+        if {$index > 0} { via2 $x0 $y0 }
+    }
+}
+
 # second metal down to a ring
 proc to_ring {x y} {
     via2 $x $y
@@ -282,42 +293,21 @@ down_to xfilter ib_bp $track_ib_bp
 
 # ib_pd round the band-pass's east side
 bias_out ib_pd $track_ib_pd m2
-m2h $track_ib_pd [px xbias ib_pd] $corridor_pd
-via2 $corridor_pd $track_ib_pd
-m3v $corridor_pd $track_ib_pd $over_pd
-via2 $corridor_pd $over_pd
-m2h $over_pd $corridor_pd [px xdetector ib_pd]
+strap [list [px xbias ib_pd] $track_ib_pd $corridor_pd $track_ib_pd $corridor_pd $over_pd \
+    [px xdetector ib_pd] $over_pd]
 down_to xdetector ib_pd $over_pd
 
 # ib_dac and ib_cmp round the band-pass, back over it and down the gap
 # between comparator and band-pass, then over the comparator
 bias_out ib_dac $track_ib_dac m2
-m2h $track_ib_dac [px xbias ib_dac] $corridor_dac
-via2 $corridor_dac $track_ib_dac
-m3v $corridor_dac $track_ib_dac $over_dac
-via2 $corridor_dac $over_dac
-m2h $over_dac $corridor_dac $gap_dac
-via2 $gap_dac $over_dac
-m3v $gap_dac $over_dac $under_dac
-via2 $gap_dac $under_dac
-m2h $under_dac $gap_dac [px xtrim ib_dac]
-via2 [px xtrim ib_dac] $under_dac
-m3v [px xtrim ib_dac] $under_dac [expr {[py xtrim ib_dac] + 0.3}]
+strap [list [px xbias ib_dac] $track_ib_dac $corridor_dac $track_ib_dac $corridor_dac $over_dac \
+    $gap_dac $over_dac $gap_dac $under_dac [px xtrim ib_dac] $under_dac \
+    [px xtrim ib_dac] [expr {[py xtrim ib_dac] + 0.3}]]
 
 bias_out ib_cmp $track_ib_cmp m2
-m2h $track_ib_cmp [px xbias ib_cmp] $corridor_cmp
-via2 $corridor_cmp $track_ib_cmp
-m3v $corridor_cmp $track_ib_cmp $over_cmp
-via2 $corridor_cmp $over_cmp
-m2h $over_cmp $corridor_cmp $gap_cmp
-via2 $gap_cmp $over_cmp
-m3v $gap_cmp $over_cmp $under_cmp
-via2 $gap_cmp $under_cmp
-m2h $under_cmp $gap_cmp $cmp_drop
-via2 $cmp_drop $under_cmp
-m3v $cmp_drop $under_cmp [py xslicer ib_cmp]
-via2 $cmp_drop [py xslicer ib_cmp]
-m2h [py xslicer ib_cmp] $cmp_drop [expr {[px xslicer ib_cmp] + 0.3}]
+strap [list [px xbias ib_cmp] $track_ib_cmp $corridor_cmp $track_ib_cmp $corridor_cmp $over_cmp \
+    $gap_cmp $over_cmp $gap_cmp $under_cmp $cmp_drop $under_cmp \
+    $cmp_drop [py xslicer ib_cmp] [expr {[px xslicer ib_cmp] + 0.3}] [py xslicer ib_cmp]]
 
 # ib_vm west to the buffer
 bias_out ib_vm $track_ib_vm m2

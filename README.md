@@ -1,6 +1,25 @@
 # ravask
 
-ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130. It takes the 13.56 MHz coil voltage and delivers the 1 Mb/s Manchester downlink as a 1.8 V logic signal. A res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and every transistor bench simulates all seven from their extracted layouts. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
+ravask is the downlink ASK demodulator of an inductively powered implant SoC on SKY130, delivered as one drawn hard block of 215.99 by 210.02 um (45,362 um2) on a 1.62 V to 1.98 V supply. It takes the 13.56 MHz coil voltage and gives the 1 Mb/s Manchester downlink as a logic signal, and it trims its own comparator at power-up under the calibration logic ravask_cal, which the SoC places beside it. `make` writes the block's GDS and LEF abstract to build/layout/ravask.gds and build/layout/ravask.lef (class BLOCK, every pin on metal at the edge, the rest obstructed on every layer). Its extracted netlist comes from `signoff extract signoff/block.toml ravask`.
+
+The pins are listed below with their places on the block's edge, in um from its lower left corner. Logic levels are 0 and vdd.
+
+| Pin | Direction | Edge and metal | Place | Description |
+|---|---|---|---|---|
+| coil | analog in | north, metal 2 | x = 164.12 | coil node, 13.56 MHz, 2 V peak about vss |
+| vdd | supply | south, metal 5 | x = 109.2 to 110.8 | 1.62 V to 1.98 V, to the inner metal-4 ring |
+| vss | supply | every edge, metal 4 | outer ring | ground |
+| vref | analog in | west, metal 2 | y = 146.70 | 1.2 V reference, loaded only by the injection driver |
+| ibias | current in | south, metal 3 | x = 181.94 | 2 uA bias current, sourced into the pin from vdd |
+| en | in | west, metal 2 | y = 150.06 | enable; all currents are off while low |
+| clamp | in | west, metal 2 | y = 78.60 | from ravask_cal; clamps inp to V_m in the first settle step |
+| hold | in | west, metal 2 | y = 138.60 | from ravask_cal; holds the comparator's input gate apart from inp |
+| settle | in | west, metal 2 | y = 138.10 | from ravask_cal; ties inm and the held node to V_m |
+| inject | in | west, metal 2 | y = 149.56 | from ravask_cal; steps the held node down by 100 mV |
+| trim0 to trim4 | in | west, metal 2 | y = 202.25, 197.85, 193.45, 189.05, 184.65 | from ravask_cal; comparator trim code |
+| data | out | west, metal 2 | y = 131.51 | recovered chips, 1 for full carrier |
+
+Inside the block, a res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and the top cell by `layout/ravask.tcl`, which places the seven and joins them with explicit straps inside a vss and a vdd ring. The whole-chain benches simulate the leaves from their extracted layouts with the wiring that the top cell's extraction adds between them, and one configuration runs the chain on the whole extracted block. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data
@@ -93,31 +112,13 @@ bash .ci/run
 
 `make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 24 min 51 s of wall time and 142 min (8,507 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the four configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 71 minutes of wall time, inside the 120-minute limit of a CI run.
 
-Three more targets make what CI does not. `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
+Five more targets make what CI does not. `make wiring` remakes `spice/wiring.inc` from the top cell's and the leaves' extractions (seconds; CI checks that the committed file equals the rebuilt one). `make mismatch-runs` runs the trim bench with 300 mismatch samples at each corner and writes `doc/mismatch_runs.md` with every miss (about an hour on 8 cores). `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 
-## 3. Pins
-
-The block's pins are listed below. Logic levels are 0 and vdd.
-
-| Pin | Direction | Description |
-|---|---|---|
-| coil | analog in | coil node, 13.56 MHz, 2 V peak about vss |
-| vdd, vss | supply | 1.62 V to 1.98 V, ground |
-| vref | analog in | 1.2 V bench reference, loaded only by the injection driver |
-| ibias | current in | 2 uA bench bias current, sourced into the pin from vdd |
-| en | in | enable; all currents are off while low |
-| clamp | in | from ravask_cal; clamps inp to V_m in the first settle step, and keeps the floor clamp off |
-| hold | in | from ravask_cal; connects the comparator's input gate to the held node instead of inp until calibration is done |
-| settle | in | from ravask_cal; ties inm and the held node to V_m |
-| inject | in | from ravask_cal; steps the held node down by 100 mV |
-| trim0 to trim4 | in | from ravask_cal; comparator trim code |
-| data | out | recovered chips, 1 for full carrier |
-
-## 4. Frame format
+## 3. Frame format
 
 A bit of 1 is sent as a full-carrier chip followed by a dip chip, and a 0 as the reverse. A frame starts with the 8-bit alternating preamble 1010 1010, sent no earlier than 25 us after en rises, so that the 5 us high-pass settles from the idle level to the mean of the data. Bit errors and chip widths are judged on the payload that follows. Chip widths are measured edge by edge against the sent pattern, and a missing or extra edge gives a width error of hundreds of ns.
 
-## 5. Views
+## 4. Views
 
 The receiver ships in the views below. The datasheet (`doc/datasheet.md`) describes each of them.
 
@@ -126,24 +127,26 @@ The receiver ships in the views below. The datasheet (`doc/datasheet.md`) descri
 | Schematic and symbol of each leaf cell | `cells/*.sch`, `cells/*.sym` | xschem; netlists in build/netlist by `make netlists` |
 | Upper level | `spice/ravask.spice` | hand-written SPICE |
 | Layout of each leaf cell | `layout/*.tcl`, pictures in `doc/layout_*.png` | Magic scripts; GDS in build/layout by `make layout` |
-| Extracted netlists of the leaf cells | build/extracted | signoff, from the layouts (capacitance only) |
+| Layout and LEF of the block | `layout/ravask.tcl`, picture in `doc/layout_ravask.png` | Magic script; build/layout/ravask.gds and ravask.lef by `make layout` |
+| Inter-cell wiring of the upper level | `spice/wiring.inc` | `make wiring`, from the top cell's extraction less its leaves' own |
+| Extracted netlists | build/extracted | signoff, from the layouts (capacitance only) |
 | Calibration logic | `rtl/ravask_cal.sv` | SystemVerilog |
 | Synthesised and routed logic | `flow/`, picture in `doc/logic_layout.png` | `make flow` (Yosys and OpenROAD-flow-scripts, sky130hd); outputs in build/flow |
 | Real-number model | `model/ravask_model.sv` | SystemVerilog with `rtl/ravask_cal.sv` inside; parameters from the model bench at each corner |
 | Datasheet | `doc/datasheet.md`, plots made by `make plots` | |
 
-## 6. Sources
+## 5. Sources
 
 | Folder | Contents |
 |---|---|
 | cells | xschem schematics and symbols of the seven leaf cells |
-| layout | Magic scripts that draw the seven leaf cells, with shared helpers in `draw.tcl` |
-| spice | upper level `ravask.spice` |
+| layout | Magic scripts that draw the seven leaf cells and the top cell, with shared helpers in `draw.tcl` |
+| spice | upper level `ravask.spice` and its inter-cell wiring `wiring.inc` (generated) |
 | rtl | `ravask_cal.sv`, the calibration logic |
 | model | `ravask_model.sv`, the real-number model |
 | flow | configuration, constraints and run script of the OpenROAD flow of ravask_cal |
 | benches | ngspice decks, the shared whole-chain fixture, the trim search, the model bench (`model.tcl` with `model_tb.sv`), the logic bench (`logic.sh` with `logic_tb.sv`) and the configuration of the corner crossings that are run by hand |
 | scripts | frame generator, measurement scripts (Tcl), model parameter fits, the 4,096-bit model runs and the plot generator |
 | tests | measurement tests, stimuli and parameter files the project writes in `cases` (the `flow_*` files come from a flow run of ravask_cal, the route metrics edited to hold 3 DRC and 2 antenna violations), planted faults in `faults` |
-| signoff | sign-off configurations (`ravask.toml` for the whole receiver, `slicer.toml` for the drawn comparator and trim DAC, `frontend.toml` for the five drawn front-end cells, `crossing.toml` for the whole chain at two crossings of the specification's ranges), the locked limits and the pending list |
+| signoff | sign-off configurations (`ravask.toml` for the whole receiver, `block.toml` for the drawn hard block, `slicer.toml` for the drawn comparator and trim DAC, `frontend.toml` for the five drawn front-end cells, `crossing.toml` for the whole chain at two crossings of the specification's ranges), the locked limits and the pending list |
 | doc | datasheet, 4,096-bit model runs, design review table, design notes and plots (`scripts/layout_png.py`, `scripts/plots.py`) |

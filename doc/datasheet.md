@@ -24,28 +24,31 @@ The receiver ships in the views listed below.
 | Schematic and symbol of each leaf cell | cells/*.sch, cells/*.sym |
 | Upper level | spice/ravask.spice |
 | Layout of every leaf cell | layout/*.tcl (Magic scripts) |
-| Extracted leaf cells | made by signoff from the layouts (capacitance only) |
+| Layout of the block and its LEF | layout/ravask.tcl; build/layout/ravask.gds and ravask.lef by make |
+| Inter-cell wiring for the chain benches | spice/wiring.inc, by make wiring from the top cell's extraction |
+| Extracted cells and block | made by signoff from the layouts (capacitance only) |
 | Calibration logic | rtl/ravask_cal.sv |
 | Synthesised and routed logic | flow/run.sh with flow/config.mk and flow/ravask_cal.sdc |
 | Real-number model | model/ravask_model.sv, with rtl/ravask_cal.sv inside |
 
 ## 2. Pins
 
-The hard block's pins are listed below. Logic levels are 0 and vdd.
+The hard block's pins are listed below, with their places on the block's edge in um from its lower left corner. Logic levels are 0 and vdd.
 
-| Pin | Direction | Description |
-|---|---|---|
-| coil | analog in | coil node, 13.56 MHz, 2 V peak about vss |
-| vdd, vss | supply | 1.62 V to 1.98 V, ground |
-| vref | analog in | 1.2 V bench reference, loaded only by the injection driver |
-| ibias | current in | 2 uA bias current, sourced into the pin from vdd |
-| en | in | enable; every current is off while en is low |
-| clamp | in | from ravask_cal; clamps inp to V_m in the first settle step and keeps the floor clamp off |
-| hold | in | from ravask_cal; connects the comparator's input gate to the held node instead of inp |
-| settle | in | from ravask_cal; ties inm and the held node to V_m |
-| inject | in | from ravask_cal; steps the held node down by 100 mV |
-| trim0 to trim4 | in | from ravask_cal; comparator trim code |
-| data | out | recovered chips, 1 for full carrier |
+| Pin | Direction | Edge and metal | Place | Description |
+|---|---|---|---|---|
+| coil | analog in | north, metal 2 | x = 164.12 | coil node, 13.56 MHz, 2 V peak about vss |
+| vdd | supply | south, metal 5 | x = 109.2 to 110.8 | 1.62 V to 1.98 V, to the inner metal-4 ring |
+| vss | supply | every edge, metal 4 | outer ring | ground |
+| vref | analog in | west, metal 2 | y = 146.70 | 1.2 V bench reference, loaded only by the injection driver |
+| ibias | current in | south, metal 3 | x = 181.94 | 2 uA bias current, sourced into the pin from vdd |
+| en | in | west, metal 2 | y = 150.06 | enable; every current is off while en is low |
+| clamp | in | west, metal 2 | y = 78.60 | from ravask_cal; clamps inp to V_m in the first settle step and keeps the floor clamp off |
+| hold | in | west, metal 2 | y = 138.60 | from ravask_cal; connects the comparator's input gate to the held node instead of inp |
+| settle | in | west, metal 2 | y = 138.10 | from ravask_cal; ties inm and the held node to V_m |
+| inject | in | west, metal 2 | y = 149.56 | from ravask_cal; steps the held node down by 100 mV |
+| trim0 to trim4 | in | west, metal 2 | y = 202.25, 197.85, 193.45, 189.05, 184.65 | from ravask_cal; comparator trim code |
+| data | out | west, metal 2 | y = 131.51 | recovered chips, 1 for full carrier |
 
 ravask_cal's pins are listed below.
 
@@ -81,7 +84,7 @@ The corners that every row is held at are listed below.
 
 ## 4. Electrical characteristics
 
-The table below holds the figures of the clean-clone CI run named in the README, in which every configuration ended SIGNOFF PASS or OPEN with each failing item on the pending list. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted" means that all seven leaf cells and the kit inverters of the bench fixture are simulated from their extracted layouts (capacitance only), with ravask_cal in Icarus through d_cosim where the logic acts. Limits are the specification's, except the rows marked project, which the design adds.
+The table below holds the figures of the clean-clone CI run named in the README, in which every configuration ended SIGNOFF PASS or OPEN with each failing item on the pending list. Minimum and maximum are taken over the three corners (and the 30 mismatch samples of each corner where the threshold is concerned), and typical is tt at nominal mismatch. The View column says what was simulated. "Extracted" means that all seven leaf cells are simulated from their extracted layouts (capacitance only), joined by an upper level that carries the inter-cell wiring measured on the top cell's extraction, with ravask_cal in Icarus through d_cosim where the logic acts. "Block" means the whole block extracted from its top cell. Limits are the specification's, except the rows marked project, which the design adds.
 
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
@@ -229,6 +232,10 @@ The trimmed thresholds against code that the model uses are shown below, with th
 
 ## 8. Layout
 
+The block is 215.99 by 210.02 um (45,362 um2). Its top cell places the seven leaf cells and joins them with explicit straps, second metal along x and third metal along y in channels between the cells, inside a vss ring on the block's edge and a vdd ring within it, both fourth metal. The trim DAC is turned by 180 degrees above the comparator, so itrim, the comparator's high-impedance first-stage node, is a strap of about 15 um. inp runs alone in the channel under the comparator and the band-pass with vm on the next track, every bias and logic track lies beyond vm, and the bias lines to the comparator and the DAC go round the band-pass instead of crossing inp. The block passes both DRC decks with zero errors, matches its upper level with the leaf schematics in LVS, and passes signoff's LEF check (`signoff run signoff/block.toml`, clean-clone CI run named in the README).
+
+![Block layout](layout_ravask.png)
+
 Every leaf cell is drawn by its own Magic script with the kit's device generators and explicit metal. The matching that each cell needs is drawn and nothing more, as the table below lists. Every cell passes the kit's KLayout DRC deck and Magic's full rules with zero errors and matches its schematic in LVS (`signoff run signoff/slicer.toml` and `signoff run signoff/frontend.toml`, clean-clone CI run named in the README).
 
 | Cell | Area (um2) | Matching |
@@ -239,7 +246,7 @@ Every leaf cell is drawn by its own Magic script with the kit's device generator
 | vm_buffer | 4,654 | RT and RB interleaved unit by unit, the six FVF devices in one row |
 | bias | 455 | output and master units in one common-centroid row about the reference diode |
 | comparator | 9,321 | unequal input pair in common centroid with dummies, 1:4 mirror about its diode |
-| trim_dac | 1,286 | binary units point-symmetric about the centre |
+| trim_dac | 1,541 | binary units and the fixed offset point-symmetric about the centre, dummies round the array |
 
 ![Divider layout](layout_divider.png)
 

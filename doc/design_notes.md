@@ -260,3 +260,32 @@ The table below gives each attempt, with the model bench (`signoff sim signoff/r
 | the same model, floor back at 0.75 V_m (built) | 13.7, 7.9, 8.9 | 0.85, 0.59, 8.3 | 1 against 2 |
 
 The floor went back to 0.75 V_m (design note 33), and the last row is the design as built. The pulse-difference row is met at every corner. At 15% depth the model keeps one of the two chips that the transistors lose at tt, so model_depth15_agreement stays pending after four attempts. The 15% dips reach within a few mV of the threshold, so whether a chip is lost turns on fractions of a mV in either view. The calibrated code agrees at tt and slow_cold and is one higher in the model at fast_hot (27 against 26), where code 26's static threshold lies only 0.8 mV beyond the injected step (-98.9 against -98.1 mV), closer than the model resolves the held decision.
+
+## 36. Top cell
+
+The seven leaf cells are placed unturned except the trim DAC, which is turned by 180 degrees above the comparator so that itrim drops about 15 um from the DAC's pin to the comparator's. Every strap runs on second metal along x and third metal along y in channels between cells, so two nets never share a track, and the supply rings are fourth metal (vss outside, on the block's edge, vdd inside). inp runs alone in the channel under the comparator and the band-pass, with vm on the next track, and every bias and logic track lies below vm. The bias lines to the comparator and the DAC go round the band-pass's east side and over its top instead of crossing inp, because the itrim strap closes the way along the comparator's west edge.
+
+Four slips were found while drawing it:
+
+- The vdd pin's fifth-metal bridge had no via, and LVS found 79 nets against 78. Magic draws via4 with its fourth-metal enclosure (1.18 um square), and a 0.8 um square painted nothing.
+- The divider's tap strap rose 0.4 um from the detector's MIM plate (capm.11, 1.34 um, and capm.2b). The strap now turns 1.4 um above the detector.
+- Listed in signoff/block.toml, the fixture's kit inverters failed Magic's latch-up rules (LU.2, LU.3), because the standard cells are tapless. Left out, they are simulated from their SPICE and an analog configuration judges the row as not drawn. The chain fixture now drives the logic pins through inverters of kit devices sized as inv_2 and inv_1, which belong to the fixture and to no configuration.
+- The pin straps ran 0.13 um past the ring, so the LEF was 216.12 by 210.35 um. They now end on the block's edge, and the block is 215.99 by 210.02 um (45,362 um2).
+
+The leaves' own extractions stay in signoff/ravask.toml, and the upper level of its chain benches carries the wiring that the top's extraction adds to them (spice/wiring.inc, made by `make wiring`, 90 capacitors of at least 0.05 fF). inp gains 2.31 fF to ground and 2.82 fF to vm, itrim 1.51 fF and 0.12 fF to ib_cmp, and env 0.32 fF with under 1 fF to each bias line that passes the band-pass's top. signoff/block.toml rebuilds the file and fails when it differs from the committed one. The prbs bench at tt gave -39.91 to +30.26 ns with the wiring against -39.9 to +30.7 ns without it (`signoff sim`, one run each), and on the whole extracted block -39.91 to +30.26, -36.65 to +37.04 and -43.36 to +46.83 ns at tt, slow_cold and fast_hot (`signoff sim signoff/block.toml prbs`, before the pin straps were trimmed by 0.13 um).
+
+## 37. Trim range
+
+The nominal code was 21, 18 and 27 at tt, slow_cold and fast_hot, and code 31 reached only -89.3 mV at fast_hot. The DAC now sinks a fixed six units (1.5 uA) through an always-on switch beside its 31 switched units, all from the same four diode units, in a 9 by 5 array with the offset group and four more dummies placed point symmetric about the centre unit. At the nominal code the total trim current is what it was, so the thresholds and the hysteresis stay as they were. The trim bench gave codes 15, 12 and 20, thresholds of -98.58, -99.34 and -99.11 mV, and code 0 and code 31 thresholds of -130.4 and -67.5, -123.7 and -64.2, and -146.6 and -74.7 mV at tt, slow_cold and fast_hot (`signoff sim` on the extracted DAC, one run each). With vref at 1.3 times its value the search ends at codes 1, 0 and 8, and with 0.85 times at 22, 19 and 27, which no row judges.
+
+The first 300-sample record (`make mismatch-runs` on commit 9231dca) gave thresholds after trim of -99.08, -100.22 and -98.19 mV mean with sigma 0.53 to 0.64 mV, none outside -100 +-12 mV, codes 9 to 22, 6 to 19 and 14 to 27, and no code at 0 or 31. Four slow_cold samples of 300 stopped with an error, because the offset had moved code 16 about 14 mV up and their pretrim threshold (-77.6 mV in sample 39) came on the fast part of the ramp, above the slow window that started at -75 mV. The pretrim window now runs from -60 to -140 mV, and the two samples that were rerun read the same pretrim within 0.02 mV.
+
+## 38. CI time with the block
+
+The block's prbs row adds three whole-chain runs on the full extraction, about 7 CPU-min each. Two changes pay for most of it. A trim mismatch sample is judged on its thresholds alone, so its calibrated run now ends after the falling window and reads no release, about a third of its length. The planted fault feedback_always_on is judged on the slicer configuration's hysteresis row, whose bench takes seconds, where the trim bench reran its nominal runs at three corners. Ending the disturbance benches at 62 us instead of 70 us was tried and not kept, because the burst after the idle window carries its own 8-bit preamble and lasts 16 us (7 burst bit errors at tt).
+
+## 39. Noise at the decision
+
+ngspice's devices are silent in transient, so the noise at the decision is an estimate from .noise (bench `noise`). The bench copies the extracted band-pass, V_m buffer, comparator, trim DAC and bias, holds the comparator's feedback steering at the state it has while the falling threshold is crossed, and drives the band-pass from a source behind the detector's output resistance. It repeats the calibration's search by operating points, finds the open-loop trip point by bisection, and takes .noise at itrim from 100 Hz (about one 4,096-bit frame) to 1 GHz, divided by the gain from inp to itrim. The second stage's output is shorted for AC in the copy. Otherwise its gain of 1e3 to 1e4 at the exact trip point turns femtofarads of wiring to inpg and inm into picofarads of Miller capacitance and narrows itrim to a few kHz, which a real crossing slews through. The wider band reads more noise, so the estimate errs high.
+
+The first version found the trip point with DC sweeps of 800 and 500 points and took .noise at 20 points a decade. It ran in 6 s from a shell and in about 6 minutes a corner under signoff, whose ngspice start-up file sets the HSPICE compatibility mode, where each sweep point was slow. Twenty bisections by operating point and 10 points a decade (the total within 0.2% of 20) bring it to a few seconds. The estimate is 0.21, 0.20 and 0.28 mV rms at tt, slow_cold and fast_hot (`signoff sim signoff/ravask.toml noise`, one run a corner). The largest shares are the comparator's own devices other than the pair (0.16 mV at tt, most of it the tail's bias diode, because the 11:2 pair does not reject tail noise), the pair (0.10 mV), the DAC (0.07 mV) and the band-pass resistors (0.06 mV). 7 sigma is at most 1.95 mV, under one trim step (2.0 to 2.3 mV) and far under the disturbance margin.
