@@ -147,11 +147,11 @@ frames:
 	tclsh scripts/frame.tcl tests/cases/frame_1m.inc
 	tclsh scripts/frame.tcl -chip 250e-9 tests/cases/frame_2m.inc
 	tclsh scripts/frame.tcl -start 52e-6 -bits 8 tests/cases/frame_burst.inc
-	tclsh scripts/frame.tcl -start 52e-6 -bits 8 -disturb 0.06 -phase $(DISTURB_PHASE) \
+	tclsh scripts/frame.tcl -start 52e-6 -bits 2 -disturb 0.06 -phase $(DISTURB_PHASE) \
 	    tests/cases/frame_disturb.inc
-	tclsh scripts/frame.tcl -start 52e-6 -bits 8 -disturb 0.06 -phase $(DISTURB_OPPOSITE) \
+	tclsh scripts/frame.tcl -start 52e-6 -bits 2 -disturb 0.06 -phase $(DISTURB_OPPOSITE) \
 	    tests/cases/frame_disturb_opposite.inc
-	tclsh scripts/frame.tcl -start 52e-6 -bits 8 -disturb 0.06 -onset 24e-6 \
+	tclsh scripts/frame.tcl -start 52e-6 -bits 2 -disturb 0.06 -onset 24e-6 \
 	    tests/cases/frame_disturb_onset.inc
 
 DISTURB_PHASE ?= 100

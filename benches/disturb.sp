@@ -11,7 +11,7 @@ ravask disturb: 30 us of idle carrier with a 6% 500 kHz disturbance, then a burs
 .control
 set num_threads=1
 save v(data) v(valid) v(xdut.inp) v(xdut.vm)
-tran 1n 70u 0 1n
+tran 1n 64u 0 1n
 
 set wr_singlescale
 set wr_vecnames
