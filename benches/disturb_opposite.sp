@@ -11,7 +11,10 @@ ravask disturb_opposite: the disturb bench with the disturbance phase turned by 
 .control
 set num_threads=1
 save v(data) v(valid) v(xdut.inp) v(xdut.vm)
-tran 1n 64u 0 1n
+* Edges are counted with tens of mV to spare, so a looser tolerance and a
+* 5 ns step limit serve, at 40% of the run time.
+option reltol=1e-3
+tran 1n 64u 0 5n
 
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,10 @@ ravask off: supply current and data with en dropped after calibration
 .control
 set num_threads=1
 save v(data) v(valid) v(half_supply) i(vblock) i(vsupply)
-tran 1n 75u 0 1n
+* The off current is a 40 us mean and data lies far from any threshold, so
+* a looser tolerance and a 5 ns step limit serve, at 45% of the run time.
+option reltol=1e-3
+tran 1n 75u 0 5n
 
 * calibration ran before en fell
 meas tran valid_at when v(valid)=v(half_supply) rise=1
