@@ -34,21 +34,29 @@ Inside the block, a res_high_po divider scales the coil node, a native 5 V sourc
 
 ## 1. Results
 
-The table below is the specification table of `signoff run signoff/ravask.toml` from the clean-clone run of `bash .ci/run` on commit 324fb5a (2026-12-23, run with an empty HOME and a bare environment), which ended SIGNOFF OPEN with every failing item on the pending list. All seven leaf cells and the fixture's kit inverters are simulated from their extracted layouts (capacitance only) in every bench, with ravask_cal in Icarus through d_cosim. The inter-cell wiring of the future top cell is not in any run yet. signoff writes "met" for the model, the logic and the routed logic rows.
+The tables below come from the clean-clone run of `bash .ci/run` on commit 4cef0db (2026-12-24, run with an empty HOME and a bare environment). Rows of `signoff/block.toml` ran on the whole block extracted from its top cell, inter-cell wiring included. Rows of `signoff/ravask.toml` and `signoff/crossing.toml` ran on the seven leaf cells extracted apart, joined by an upper level that carries the wiring measured on the top cell's extraction (`spice/wiring.inc`), with ravask_cal in Icarus through d_cosim. All extraction is capacitance only. signoff writes "met" for the model, the logic and the routed logic rows.
+
+`signoff run signoff/block.toml` ended SIGNOFF PASS: zero DRC errors in both decks, an LVS match of the block against its upper level and leaf schematics, the LEF check, the committed wiring equal to the one rebuilt, and both planted assembly faults caught by LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output chip-width error at 1 Mb/s, 32-bit Manchester PRBS7, 25% depth, 2 V coil peak, whole block extracted | at least -125, at most 125 | 46.83 | ns | fast_hot | -43.36 | 46.83 | met |
+
+`signoff run signoff/ravask.toml` ended SIGNOFF OPEN with every failing item on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, transistors with the extracted core | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -97.03 | mV | fast_hot sample 27 | -100.9 | -97.03 | met |
-| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -114.81 | mV | tt sample 1 | -129.68 | -93.64 | measured (stretch) |
-| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 35.25 | mV | slow_cold | 35.25 | 43.02 | met |
-| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 47.74 | ns | fast_hot | -44.48 | 47.74 | met |
+| Falling threshold after trim, relative to V_m, with mismatch | at least -112, at most -88 | -97.19 | mV | fast_hot sample 14 | -101.05 | -97.19 | met |
+| Falling threshold before trim, relative to V_m, with mismatch (printed) | no limit | -105.17 | mV | tt sample 1 | -117.74 | -80.85 | measured (stretch) |
+| Hysteresis, untrimmed, measured after calibration | at least 25, at most 55 | 35.26 | mV | slow_cold | 35.26 | 43.03 | met |
+| Output chip-width error at 1 Mb/s, extracted core | at least -125, at most 125 | 46.82 | ns | fast_hot | -43.35 | 46.82 | met |
 | Output transitions in 30 us of unmodulated carrier with a 6% depth disturbance at 500 kHz | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Calibration done and data valid after enable, transistors with the logic | at most 25 | 20.147 | us | tt | 20.147 | 20.147 | met |
-| Supply current, bench bias included | at most 70 | 34.352 | uA | tt | 34.352 | 34.352 | met |
+| Supply current, bench bias included | at most 70 | 34.356 | uA | tt | 34.356 | 34.356 | met |
 | Phase margin of the flipped-voltage-follower loop | at least 45 | 60.2 | deg | fast_hot | 60.2 | 72.954 | met |
-| Model chip-width error against the transistors at the same corner | at most 40 | 8.26 | ns | fast_hot | 0.59 | 8.26 | met |
+| Model chip-width error against the transistors at the same corner | at most 40 | 9.18 | ns | fast_hot | 1.74 | 9.18 | met |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow Liberty corner, 5% derate | at least 0 | 9.532 | ns | tt | 9.532 | 9.532 | met |
@@ -56,22 +64,23 @@ The table below is the specification table of `signoff run signoff/ravask.toml` 
 | Detailed-route and antenna violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Bit errors at 15% depth, from the model | at most 0 | 4 | bits | slow_cold | 0 | 4 | missed (stretch) |
 | Bit errors at 2 Mb/s, typical corner, extracted core | at most 0 | 13 | bits | tt | 13 | 13 | missed (stretch) |
-| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.076553 | uA | fast_hot | 0.059839 | 0.076553 | met |
-| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.4395e-05 | V | fast_hot | 2.1462e-05 | 2.4395e-05 | met |
+| Block supply current, bench bias included, 10 to 50 us after en falls | at most 0.1 | 0.083081 | uA | fast_hot | 0.067157 | 0.083081 | met |
+| Highest data level 10 to 50 us after en falls, carrier and burst running | at most 0.1 | 2.3991e-05 | V | fast_hot | 2.1225e-05 | 2.3991e-05 | met |
 | Output transitions in 30 us of idle carrier, disturbance phase turned by 180 degrees | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Output transitions in 30 us of idle carrier, 6% disturbance switched on after calibration | at most 0 | 0 | edges | tt | 0 | 0 | met |
 | Divider tap over coil at 13.56 MHz | at least 0.784, at most 0.816 | 0.80287 |  | fast_hot | 0.80275 | 0.80287 | met |
 | Steepest fall of env per carrier period after a dip, band-pass attached | at least 3 | 3.3414 | mV/ns | slow_cold | 3.3414 | 3.6773 | met |
-| Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | -0.1318 | ns | slow_cold | -0.1318 | 0.0215 | met |
-| Output chip-width error at 1 Mb/s against the +-75 ns design margin, first payload bits included | at least -75, at most 75 | 47.74 | ns | fast_hot | -44.48 | 47.74 | met |
-| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 17.7 | 12.315 | mV | fast_hot | 4.1809 | 12.315 | met |
-| Comparator decision time at 5 mV overdrive from 20 mV beyond, input pole shorted | at most 150 | 55.9 | ns | fast_hot | 52.4 | 55.9 | met |
-| Margin of the hysteresis read at 50 and 5 mV/us against the input pole's share plus 2 mV | at least 0 | -2.02 | mV | fast_hot | -2.02 | -0.61 | missed |
+| Rising-edge delay after a 900 ns low less that after a 300 ns low | at least -5, at most 5 | 0.0599 | ns | slow_cold | 0.0046 | 0.0599 | met |
+| Output chip-width error at 1 Mb/s against the +-75 ns design margin, first payload bits included | at least -75, at most 75 | 46.82 | ns | fast_hot | -43.35 | 46.82 | met |
+| Carrier ripple at the comparator's input behind its pole, idle carrier after valid, peak to peak | at most 17.7 | 12.204 | mV | fast_hot | 4.152 | 12.204 | met |
+| Comparator decision time at 5 mV overdrive from 20 mV beyond, input pole shorted | at most 150 | 71.5 | ns | fast_hot | 53.4 | 71.5 | met |
+| Noise at the comparator's input, rms, band-pass, V_m buffer, slicer and bias, loop opened at the falling threshold (estimate from .noise) | at most 1.28 | 0.2784 | mV | fast_hot | 0.1975 | 0.2784 | met |
+| Margin of the hysteresis read at 50 and 5 mV/us against the input pole's share plus 2 mV | at least 0 | -2.07 | mV | fast_hot | -2.07 | -0.72 | missed |
 | Detector droop of the model over two carrier periods, band-pass attached | at least 3 | 3.25 | mV/ns | slow_cold | 3.25 | 3.698 | met |
-| Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 13.69 | ns | tt | 7.88 | 13.69 | met |
+| Largest chip-width difference of one payload pulse, model against transistors at the same corner | at most 40 | 11.63 | ns | tt | 8.6 | 11.63 | met |
 | Bit errors at 15% depth, model against transistors on the same frame | at most 0 | 1 | bits | tt | 1 | 1 | missed |
 
-The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS in the same run with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 5,967 um2, vm_buffer 4,654 um2, bias 455 um2).
+The five drawn front-end cells are judged alone by `signoff run signoff/frontend.toml`, which ended SIGNOFF PASS with zero DRC errors, an LVS match and the extracted netlist for each (divider 346 um2, peak_detector 971 um2, bandpass 5,967 um2, vm_buffer 4,654 um2, bias 455 um2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,23 +90,23 @@ The five drawn front-end cells are judged alone by `signoff run signoff/frontend
 | High-pass time constant from env to inp, drawn band-pass with the comparator's input pole | at least 4, at most 8 | 7.7686 | us | slow_cold | 5.2189 | 7.7686 | met |
 | Worst bias output current against half the input current, drawn bias | at most 5 | 3.4779 | % | slow_cold | 0.1152 | 3.4779 | met |
 
-The comparator and the trim DAC are judged by `signoff run signoff/slicer.toml`, which ended SIGNOFF PASS in the same run (comparator 9,321 um2, trim DAC 1,286 um2, the planted layout fault caught).
+The comparator and the trim DAC are judged by `signoff run signoff/slicer.toml`, which ended SIGNOFF PASS (comparator 9,321 um2, trim DAC 1,541 um2, both planted faults caught).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Hysteresis of the extracted comparator with the extracted trim DAC at mid-code | at least 25, at most 55 | 34.571 | mV | slow_cold | 34.571 | 40.095 | met |
+| Hysteresis of the extracted comparator with the extracted trim DAC at mid-code | at least 25, at most 55 | 35.451 | mV | slow_cold | 35.451 | 40.64 | met |
 
-The whole chain is also run at the two crossings of the specification's ranges that stress the chip width, ff at 1.98 V and 85 C with res and cap high, and ss at 1.62 V and 0 C with res and cap low, by `signoff run signoff/crossing.toml`, which ended SIGNOFF OPEN in the same run, its one failing row, the +-75 ns design margin at ff/1.98 V/rc high, on the pending list.
+The whole chain is also run at the two crossings of the specification's ranges that stress the chip width, ff at 1.98 V and 85 C with res and cap high, and ss at 1.62 V and 0 C with res and cap low, by `signoff run signoff/crossing.toml`, which ended SIGNOFF OPEN, its one failing row, the +-75 ns design margin at ff/1.98 V/rc high, on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bit errors, 32-bit Manchester PRBS7, 1 Mb/s, 25% depth, 2 V coil peak, at the crossings | at most 0 | 0 | bits | ff_hot_rc_high | 0 | 0 | met |
-| Output chip-width error at 1 Mb/s at the crossings, every cell extracted | at least -125, at most 125 | 87.43 | ns | ff_hot_rc_high | -80.41 | 87.43 | met |
-| Output chip-width error at 1 Mb/s at the crossings against the +-75 ns design margin | at least -75, at most 75 | 87.43 | ns | ff_hot_rc_high | -80.41 | 87.43 | missed |
+| Output chip-width error at 1 Mb/s at the crossings, every cell extracted | at least -125, at most 125 | 86.14 | ns | ff_hot_rc_high | -79.34 | 86.14 | met |
+| Output chip-width error at 1 Mb/s at the crossings against the +-75 ns design margin | at least -75, at most 75 | 86.14 | ns | ff_hot_rc_high | -79.34 | 86.14 | missed |
 
-Every planted fault was caught in the same run: the comparator's feedback steering tied off fails hysteresis, one detector sink unit with its drain left off env fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench.
+Every planted fault was caught in the same run: the block's settle and hold straps exchanged and its itrim strap stopped short fail LVS, a DAC unit on the wrong bit fails the DAC's LVS, the comparator's feedback steering tied off fails the slicer's hysteresis, one detector sink unit with its drain left off env fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench.
 
-The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The chip width misses the +-75 ns design margin at ff/1.98 V/85 C/rc high (the +-125 ns row holds) after three recorded attempts; a floor at 0.77 V_m met it there but lost it at ff/1.62 V/85 C and was not kept. At 15% depth the transistors lose two 500 ns low chips at tt after three recorded attempts, and the model loses one of them. The trim code saturates at 0 or 31 with no flag, and the hard block's chip-width row (`signoff/block.limits.toml`) waits for the drawn top cell. The stretch rows at 15% depth from the model and at 2 Mb/s are missed, with the counts in the table above.
+The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The chip width misses the +-75 ns design margin at ff/1.98 V/85 C/rc high (the +-125 ns row holds) after three recorded attempts; a floor at 0.77 V_m met it there but lost it at ff/1.62 V/85 C and was not kept. At 15% depth the transistors lose two 500 ns low chips at tt after three recorded attempts, and the model loses one of them. The trim code saturates at 0 or 31 with no flag. CI takes 166 CPU-min against its 150 CPU-min budget after three recorded attempts. The stretch rows at 15% depth from the model and at 2 Mb/s are missed, with the counts in the table above.
 
 ## 2. Set-up and commands
 
@@ -110,7 +119,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 24 min 51 s of wall time and 142 min (8,507 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the four configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 71 minutes of wall time, inside the 120-minute limit of a CI run.
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 42 s of wall time and 166 min (9,934 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the five configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 83 minutes of wall time, inside the 120-minute limit of a CI run. The CPU time is above the budget of 150 CPU-min, an item of `signoff/pending` (design note 38).
 
 Five more targets make what CI does not. `make wiring` remakes `spice/wiring.inc` from the top cell's and the leaves' extractions (seconds; CI checks that the committed file equals the rebuilt one). `make mismatch-runs` runs the trim bench with 300 mismatch samples at each corner and writes `doc/mismatch_runs.md` with every miss (about an hour on 8 cores). `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 

@@ -89,38 +89,42 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Parameter | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|
 | Bit errors, 32-bit PRBS7 payload, 1 Mb/s, 25% depth | 0 | 0 | 0 | bits | 0 | extracted |
-| Chip-width error at 1 Mb/s | -44.5 | -39.9 to +30.7 | +47.7 | ns | +-125, and +-75 (project) | extracted |
-| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -80.4 | | +87.4 | ns | +-125, and +-75 (project, missed at ff/1.98 V/rc high) | extracted |
-| Falling threshold after trim, relative to V_m, with mismatch | -100.90 | -100.07 to -98.44 | -97.03 | mV | -112 to -88 | extracted |
-| Falling threshold before trim (code 16), with mismatch | -129.68 | -116.62 to -99.29 | -93.64 | mV | printed | extracted |
-| Hysteresis after calibration | 35.25 | 38.00 | 43.02 | mV | 25 to 55 | extracted |
-| Hysteresis at codes 0 and 31 | 32.29 | 35.07 and 39.18 | 43.33 | mV | 25 to 55 (project) | extracted |
+| Chip-width error at 1 Mb/s | -43.4 | -39.9 to +30.3 | +46.8 | ns | +-125, and +-75 (project) | extracted |
+| Chip-width error at 1 Mb/s, whole block | -43.4 | -39.9 to +30.3 | +46.8 | ns | +-125 | block |
+| Chip-width error at ff/1.98 V/85 C/rc high and ss/1.62 V/0 C/rc low | -79.3 | | +86.1 | ns | +-125, and +-75 (project, missed at ff/1.98 V/rc high) | extracted |
+| Falling threshold after trim, relative to V_m, with mismatch | -101.05 | -100.17 to -98.23 | -97.19 | mV | -112 to -88 | extracted |
+| Falling threshold before trim (code 16), with mismatch | -117.74 | -106.33 to -85.83 | -80.85 | mV | printed | extracted |
+| Hysteresis after calibration | 35.26 | 38.02 | 43.03 | mV | 25 to 55 | extracted |
+| Hysteresis at codes 0 and 31 | 33.39 | 36.12 and 40.00 | 43.76 | mV | printed | extracted |
 | Output transitions, 6% disturbance at 500 kHz from power-up, 30 us after valid | 0 | 0 | 0 | edges | 0 | extracted |
-| Lowest inp - V_m under that disturbance | -73.96 | -67.10 | -61.09 | mV | | extracted |
+| Lowest inp - V_m under that disturbance | -73.38 | -66.80 | -61.22 | mV | | extracted |
 | Output transitions, disturbance switched on after calibration | 0 | 0 | 0 | edges | 0 (project) | extracted |
 | Calibration time, en to valid | 20.15 | 20.15 | 20.15 | us | 25 | extracted with the logic |
 | Supply current, bias included | | 34.4 | | uA | 70 (tt) | extracted |
-| Supply current with en low, bias included | 0.060 | 0.060 | 0.077 | uA | 0.1 (project) | extracted |
+| Supply current with en low, bias included | 0.067 | 0.067 | 0.083 | uA | 0.1 (project) | extracted |
 | Phase margin of the V_m loop | 60.2 | 67.0 | 73.0 | deg | 45 | extracted |
 | Divider ratio at 13.56 MHz | 0.8027 | 0.8027 | 0.8029 | | 0.784 to 0.816 (project) | extracted |
 | Detector droop, band-pass attached | 3.34 | 3.68 | 3.68 | mV/ns | 3 (project) | extracted |
-| Ripple at the decision's input, idle carrier | 4.2 | 7.1 | 12.3 | mV p-p | 17.7 (project) | extracted |
-| Delay of the input pole | 31.2 | 37.8 | 45.0 | ns | | extracted |
-| Decision time at 5 mV overdrive, pole shorted | 52.4 | 53.5 | 55.9 | ns | 150 (project) | extracted |
+| Ripple at the decision's input, idle carrier | 4.2 | 7.0 | 12.2 | mV p-p | 17.7 (project) | extracted |
+| Delay of the input pole | 30.5 | 37.1 | 44.2 | ns | | extracted |
+| Decision time at 5 mV overdrive, pole shorted | 53.4 | 56.1 | 71.5 | ns | 150 (project) | extracted |
 | Rising-edge delay of the output stage | 159.9 | 173.2 | 194.0 | ns | | extracted |
-| Delay after a 900 ns low less that after a 300 ns low | -0.13 | 0.02 | +0.02 | ns | +-5 (project) | extracted |
-| Latency, sent transition to data | 378 | 411 | 445 | ns | | extracted |
+| Delay after a 900 ns low less that after a 300 ns low | 0.00 | 0.00 | +0.06 | ns | +-5 (project) | extracted |
+| Latency, sent transition to data | 379 | 413 | 447 | ns | | extracted |
 | Bit errors at 2 Mb/s, tt | | 13 | | bits | 0 (stretch, missed) | extracted |
-| Hysteresis of the slicer alone at code 16 | 34.6 | | 40.1 | mV | 25 to 55 | extracted |
-| Model chip-width gap to the transistors | 0.6 | 0.9 | 8.3 | ns | 40 | model |
-| Model pulse difference to the transistors | 7.9 | 13.7 | 13.7 | ns | 40 (project) | model |
+| Noise at the comparator's input, rms, loop opened at the falling threshold | 0.198 | 0.214 | 0.278 | mV | 1.28 (project) | extracted, estimate from .noise |
+| Hysteresis of the slicer alone at code 16 | 35.5 | | 40.6 | mV | 25 to 55 | extracted |
+| Model chip-width gap to the transistors | 1.7 | 1.7 | 9.2 | ns | 40 | model |
+| Model pulse difference to the transistors | 8.6 | 11.6 | 11.6 | ns | 40 (project) | model |
 | Bit errors at 15% depth | 0 | 1 | 4 | bits | 0 (stretch, missed at tt and slow_cold) | model |
 | Bit errors at 15% depth, tt | | 2 | | bits | model's count (project, missed, model 1) | extracted |
 | Model droop over two carrier periods | 3.25 | 3.51 | 3.70 | mV/ns | 3 (project) | model |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
 | Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
 
-The trim code found was 21, 18 and 26 at tt, slow_cold and fast_hot, and the same with 50 mV p-p of 1 MHz supply ripple. Noise is not simulated in transient, because ngspice's devices are silent there.
+The trim code found was 15, 12 and 20 at tt, slow_cold and fast_hot, 14, 12 and 20 with 50 mV p-p of 1 MHz supply ripple, and 20 and 13 at the ff/rc high and ss/rc low crossings. The DAC's fixed offset of six units puts the nominal code near the middle of the range. In 300 mismatch samples at each corner (doc/mismatch_runs.md, commit 9231dca) the codes spanned 9 to 22, 6 to 19 and 14 to 27, with none at 0 or 31 and no threshold outside -100 +-12 mV. Four slow_cold samples stopped on the trim bench's pretrim window, which was then widened (design note 37); the record was not rerun.
+
+ngspice's devices are silent in transient, so the noise at the decision is an estimate from .noise (bench `noise`, design note 39). It refers the noise of the band-pass, the V_m buffer, the comparator, the trim DAC and the bias to the comparator's input, with the feedback held at its state on the falling threshold and the band integrated from 100 Hz to 1 GHz. The estimate is 0.21, 0.20 and 0.28 mV rms at tt, slow_cold and fast_hot, so 7 sigma is at most 1.95 mV. The smallest margin, that of the disturbance row, is the lowest inp under the disturbance less the trimmed threshold, 25.7 mV at fast_hot (-73.38 against -99.11 mV) and 23.6 mV against the highest threshold of the 300 samples there, about 12 times 7 sigma. 7 sigma is also under one trim step (2.0 to 2.3 mV).
 
 ## 5. Frame format and timing
 
@@ -197,32 +201,32 @@ The table below lists the parameters that the model bench measured at each corne
 | vm_supply | V/V | 0.412 | 0.406 | 0.411 |
 | vm_tau | ns | 612 | 731 | 496 |
 | reference_tau | us | 5.34 | 6.46 | 4.36 |
-| inject_step | mV | 99.0 | 99.8 | 98.1 |
+| inject_step | mV | 99.0 | 99.8 | 97.7 |
 | pole_tau | ns | 35.3 | 42.3 | 29.2 |
-| fall_integral | mV ns | 80 | 65 | 109 |
-| rise_integral | mV ns | 54 | 41 | 54 |
-| fall_turn_delay | ns | 11.6 | 14.1 | 8.3 |
-| rise_turn_delay | ns | 24.1 | 22.9 | 28.7 |
-| threshold_supply | mV/V | -2.0 | -3.3 | -2.0 |
-| fall_delay | ns | 0.62 | 0.86 | 0.54 |
+| fall_integral | mV ns | 83 | 70 | 109 |
+| rise_integral | mV ns | 59 | 42 | 61 |
+| fall_turn_delay | ns | 11.9 | 14.3 | 8.5 |
+| rise_turn_delay | ns | 24.5 | 23.1 | 28.3 |
+| threshold_supply | mV/V | -1.7 | -3.4 | -1.3 |
+| fall_delay | ns | 0.63 | 0.86 | 0.54 |
 | ramp_slope | V/us | 6.31 | 5.41 | 7.26 |
-| ramp_trip | V | 0.697 | 0.538 | 0.821 |
-| threshold_falling_0 | mV | -145.9 | -138.2 | -164.2 |
-| hysteresis_0 | mV | 33.1 | 31.4 | 37.5 |
-| threshold_falling_16 | mV | -108.4 | -102.8 | -121.5 |
-| hysteresis_16 | mV | 35.1 | 33.9 | 39.0 |
-| threshold_falling_31 | mV | -78.9 | -75.0 | -87.8 |
-| hysteresis_31 | mV | 36.9 | 36.3 | 40.1 |
+| ramp_trip | V | 0.696 | 0.539 | 0.821 |
+| threshold_falling_0 | mV | -130.6 | -123.8 | -146.7 |
+| hysteresis_0 | mV | 34.0 | 32.4 | 38.1 |
+| threshold_falling_16 | mV | -96.4 | -91.4 | -107.8 |
+| hysteresis_16 | mV | 35.9 | 34.8 | 39.5 |
+| threshold_falling_31 | mV | -67.3 | -64.0 | -74.4 |
+| hysteresis_31 | mV | 37.7 | 37.3 | 40.5 |
 
 The model bench runs the model on the prbs frame and on the same frame at 15% depth, and the transistors (every cell extracted) on the prbs frame at the corner it runs at, and on the 15% frame at tt. The table below gives its figures from the same CI run. The gap is the larger of the differences between the least and between the greatest chip-width errors of the model and the transistors, and the pulse difference is the largest difference of one payload pulse against the same pulse.
 
 | Corner | Gap | Pulse difference | Bit errors at 15% depth, model | Bit errors at 15% depth, transistors |
 |---|---|---|---|---|
-| tt | 0.9 ns | 13.7 ns | 1 | 2 |
-| slow_cold | 0.6 ns | 7.9 ns | 4 | not run |
-| fast_hot | 8.3 ns | 8.9 ns | 0 | not run |
+| tt | 1.7 ns | 11.6 ns | 1 | 2 |
+| slow_cold | 2.7 ns | 8.6 ns | 4 | not run |
+| fast_hot | 9.2 ns | 9.6 ns | 0 | not run |
 
-The 4,096-bit runs below were made with the current model (`make model-runs` on commit 8c27893, whose model and circuit are those of the CI run). The model ran 4,096-bit PRBS15 payloads at every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without (doc/model_runs.md). At 25% depth no bit was in error and the chip-width errors stayed within -53 to +62 ns. At 15% depth no bit was in error at fast_hot, while the model lost 211 to 219 bits at tt and 1,400 to 1,404 bits at slow_cold, with two missing edges for each bit in error, as when a dip does not reach the threshold. This agrees with the transistors, which lose two chips of the 32-bit frame at tt, and the 15% stretch row is missed. The histogram below shows the runs without ripple, within +-300 ns.
+The 4,096-bit runs below were made with the model as of commit 8c27893 (`make model-runs`), before the trim DAC's offset and the inter-cell wiring; they were not rerun with the hard block. The model ran 4,096-bit PRBS15 payloads at every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without (doc/model_runs.md). At 25% depth no bit was in error and the chip-width errors stayed within -53 to +62 ns. At 15% depth no bit was in error at fast_hot, while the model lost 211 to 219 bits at tt and 1,400 to 1,404 bits at slow_cold, with two missing edges for each bit in error, as when a dip does not reach the threshold. This agrees with the transistors, which lose two chips of the 32-bit frame at tt, and the 15% stretch row is missed. The histogram below shows the runs without ripple, within +-300 ns.
 
 ![Chip-width error histograms of the 4,096-bit model runs](chip_histogram.png)
 
