@@ -226,7 +226,7 @@ The model bench runs the model on the prbs frame and on the same frame at 15% de
 | slow_cold | 2.7 ns | 8.6 ns | 4 | not run |
 | fast_hot | 9.2 ns | 9.6 ns | 0 | not run |
 
-The 4,096-bit runs below were made with the model as of commit 8c27893 (`make model-runs`), before the trim DAC's offset and the inter-cell wiring; they were not rerun with the hard block. The model ran 4,096-bit PRBS15 payloads at every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without (doc/model_runs.md). At 25% depth no bit was in error and the chip-width errors stayed within -53 to +62 ns. At 15% depth no bit was in error at fast_hot, while the model lost 211 to 219 bits at tt and 1,400 to 1,404 bits at slow_cold, with two missing edges for each bit in error, as when a dip does not reach the threshold. This agrees with the transistors, which lose two chips of the 32-bit frame at tt, and the 15% stretch row is missed. The histogram below shows the runs without ripple, within +-300 ns.
+The 4,096-bit runs below were made with the current model (`make model-runs` on commit ad916ae, whose model and circuit are those of the CI run). The model ran 4,096-bit PRBS15 payloads at every corner, at 25% and 15% depth, with 50 mV p-p of supply ripple at 100 kHz or 1 MHz and without (doc/model_runs.md). At 25% depth no bit was in error and the chip-width errors stayed within -52.5 to +62.0 ns. At 15% depth no bit was in error at fast_hot, while the model lost 222 to 227 bits at tt and 1,433 to 1,437 bits at slow_cold, with two missing edges for each bit in error, as when a dip does not reach the threshold. This agrees with the transistors, which lose two chips of the 32-bit frame at tt, and the 15% stretch row is missed. The histogram below shows the runs without ripple, within +-300 ns.
 
 ![Chip-width error histograms of the 4,096-bit model runs](chip_histogram.png)
 
