@@ -112,7 +112,7 @@ MISMATCH_SIM  := signoff sim signoff/ravask.toml trim --corner tt,slow_cold,fast
 MISMATCH_JOBS ?= $(shell nproc)
 
 mismatch-runs: all
-	@git diff --quiet HEAD -- cells layout spice benches scripts rtl || \
+	@git diff --quiet HEAD -- cells layout spice benches scripts rtl signoff || \
 	    { echo "mismatch-runs: commit the design first, the report names the commit"; exit 1; }
 	$(MISMATCH_SIM) -j $(MISMATCH_JOBS) --out $(MISMATCH_RUNS) > build/mismatch_runs.log 2>&1 || \
 	    echo "mismatch-runs: signoff sim reported failures, recorded in the report"
