@@ -640,3 +640,23 @@ clean-clone CI run in the README unless the row says otherwise.
        shares; 7 sigma is also set against the trim step.
      - ``noise`` at every corner (noise_trim_uv, noise_bias_uv).
 
+
+8. Conditions of use
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 67
+     - A search below 1.62 V, or a code held while the temperature moves,
+       leaves the threshold window.
+     - minor
+     - The en rows and calibration section say when en may rise, and to
+       cycle en after the temperature moves.
+     - None (documents).

@@ -11,7 +11,7 @@ The pins are listed below with their places on the block's edge, in um from its 
 | vss | supply | every edge, metal 4 | outer ring | ground |
 | vref | analog in | west, metal 2 | y = 146.70 | 1.2 V reference, loaded only by the injection driver |
 | ibias | current in | south, metal 3 | x = 181.94 | 2 uA bias current, sourced into the pin from vdd |
-| en | in | west, metal 2 | y = 150.06 | enable; all currents are off while low |
+| en | in | west, metal 2 | y = 150.06 | enable; all currents are off while low. en must rise only once vdd is within 1.62 V to 1.98 V. A search that runs while the supply is still below that range can end on a wrong code, which is held until en falls. |
 | clamp | in | west, metal 2 | y = 78.60 | from ravask_cal; clamps inp to V_m in the first settle step |
 | hold | in | west, metal 2 | y = 138.60 | from ravask_cal; holds the comparator's input gate apart from inp |
 | settle | in | west, metal 2 | y = 138.10 | from ravask_cal; ties inm and the held node to V_m |
@@ -19,7 +19,7 @@ The pins are listed below with their places on the block's edge, in um from its 
 | trim0 to trim4 | in | west, metal 2 | y = 202.25, 197.85, 193.45, 189.05, 184.65 | from ravask_cal; comparator trim code |
 | data | out | west, metal 2 | y = 131.51 | recovered chips, 1 for full carrier |
 
-Inside the block, a res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. Every leaf cell is drawn by its own Magic script, and the top cell by `layout/ravask.tcl`, which places the seven and joins them with explicit straps inside a vss and a vdd ring. The whole-chain benches simulate the leaves from their extracted layouts with the wiring that the top cell's extraction adds between them, and one configuration runs the chain on the whole extracted block. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
+Inside the block, a res_high_po divider scales the coil node, a native 5 V source follower detects the envelope, and a passive RC band-pass removes the carrier ripple and the envelope's DC about a mid-level V_m held by a flipped-voltage-follower buffer. A floor clamp keeps the band-pass output above 0.75 V_m, just below the steady trough of the data, so the first dips after idle carrier set the high-pass baseline near its value in data. A Schmitt-trigger comparator, whose two thresholds below V_m come from unequal whole-unit input devices, slices the band-pass output behind a designed input pole (41 to 59 ns over the corners) that removes the carrier ripple, and its output stage delays the rising edge by a current ramp that restarts after every low. At power-up the calibration logic ravask_cal holds the comparator's input gate on a capacitor tied to V_m, steps it down by a capacitive division of the bench reference, and searches a 5-bit current trim for the code at which the comparator just trips. The threshold row holds at the temperature at which the calibration ran. The code does not follow a later change of temperature, which can take the threshold outside the row's window, so en is to be cycled to calibrate again after the die temperature has moved. Every leaf cell is drawn by its own Magic script, and the top cell by `layout/ravask.tcl`, which places the seven and joins them with explicit straps inside a vss and a vdd ring. The whole-chain benches simulate the leaves from their extracted layouts with the wiring that the top cell's extraction adds between them, and one configuration runs the chain on the whole extracted block. While en is low the bias input is opened by a series switch and the block draws leakage only. ravask_cal is placed and routed by the stock OpenROAD flow, and a real-number SystemVerilog model of the whole block, with ravask_cal inside, takes its parameters from block benches at each corner for daily SoC simulation. The datasheet is `doc/datasheet.md`.
 
 ```
  coil -[divider]- tap -[peak_detector]- env -[bandpass]- inp --[hold]--[comparator]-- data

@@ -42,7 +42,7 @@ The hard block's pins are listed below, with their places on the block's edge in
 | vss | supply | every edge, metal 4 | outer ring | ground |
 | vref | analog in | west, metal 2 | y = 146.70 | 1.2 V bench reference, loaded only by the injection driver |
 | ibias | current in | south, metal 3 | x = 181.94 | 2 uA bias current, sourced into the pin from vdd |
-| en | in | west, metal 2 | y = 150.06 | enable; every current is off while en is low |
+| en | in | west, metal 2 | y = 150.06 | enable; every current is off while en is low. en must rise only once vdd is within 1.62 V to 1.98 V. A search that runs while the supply is still below that range can end on a wrong code, which is held until en falls. |
 | clamp | in | west, metal 2 | y = 78.60 | from ravask_cal; clamps inp to V_m in the first settle step and keeps the floor clamp off |
 | hold | in | west, metal 2 | y = 138.60 | from ravask_cal; connects the comparator's input gate to the held node instead of inp |
 | settle | in | west, metal 2 | y = 138.10 | from ravask_cal; ties inm and the held node to V_m |
@@ -55,7 +55,7 @@ ravask_cal's pins are listed below.
 | Pin | Direction | Description |
 |---|---|---|
 | clk | in | 3.39 MHz clock (295 ns) |
-| en | in | enable, asynchronous; reset while low |
+| en | in | enable, asynchronous; reset while low; the block's en signal, under the same rule for when it may rise |
 | comp | in | the data pin, through a two-flop synchroniser |
 | settle, clamp, hold, inject | out | to the hard block |
 | trim[4:0] | out | trim code, held from valid until en falls |
@@ -122,7 +122,7 @@ The table below holds the figures of the clean-clone CI run named in the README,
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | 0 | logic (Icarus) |
 | Setup slack (slow), hold slack (fast), route violations | | 9.53 ns, 0.103 ns, 0 | | | 0, 0, 0 | routed logic |
 
-The trim code found was 15, 12 and 20 at tt, slow_cold and fast_hot, 14, 12 and 20 with 50 mV p-p of 1 MHz supply ripple, and 20 and 13 at the ff/rc high and ss/rc low crossings. The DAC's fixed offset of six units puts the nominal code near the middle of the range. In 300 mismatch samples at each corner (doc/mismatch_runs.md, commit 9231dca) the codes spanned 9 to 22, 6 to 19 and 14 to 27, with none at 0 or 31 and no threshold outside -100 +-12 mV. Four slow_cold samples stopped on the trim bench's pretrim window, which was then widened (design note 37); the record was not rerun.
+The trim code found was 15, 12 and 20 at tt, slow_cold and fast_hot, 14, 12 and 20 with 50 mV p-p of 1 MHz supply ripple, and 20 and 13 at the ff/rc high and ss/rc low crossings. The DAC's fixed offset of six units puts the nominal code near the middle of the range. In 300 mismatch samples at each corner (doc/mismatch_runs.md, commit 9231dca) the codes spanned 9 to 22, 6 to 19 and 14 to 27, with none at 0 or 31 and no threshold outside -100 +-12 mV. The threshold row holds at the temperature at which the calibration ran. The code does not follow a later change of temperature, which can take the threshold outside the row's window, so en is to be cycled to calibrate again after the die temperature has moved. Four slow_cold samples stopped on the trim bench's pretrim window, which was then widened (design note 37); the record was not rerun.
 
 ngspice's devices are silent in transient, so the noise at the decision is an estimate from .noise (bench `noise`, design note 39). It refers the noise of the band-pass, the V_m buffer, the comparator, the trim DAC and the bias to the comparator's input, with the feedback held at its state on the falling threshold and the band integrated from 100 Hz to 1 GHz. The estimate is 0.21, 0.20 and 0.28 mV rms at tt, slow_cold and fast_hot, so 7 sigma is at most 1.95 mV. The smallest margin, that of the disturbance row, is the lowest inp under the disturbance less the trimmed threshold, 25.7 mV at fast_hot (-73.38 against -99.11 mV) and 23.6 mV against the highest threshold of the 300 samples there, about 12 times 7 sigma. 7 sigma is also under one trim step (2.0 to 2.3 mV).
 
@@ -148,7 +148,7 @@ The 6% disturbance at 500 kHz may be present from power-up or start during idle 
 
 ## 6. Calibration sequence
 
-ravask_cal starts when en rises and runs the steps below on clk. Each trial sets its bit, releases settle, asserts inject, reads comp four cycles into the step and clears the bit if comp tripped. The search ends on the highest code that holds, so the finish step adds one, saturating at 31. When every trial tripped, code 0 gets a trial of its own and stays if it trips.
+ravask_cal starts when en rises and runs the steps below on clk. en must rise only once vdd is within 1.62 V to 1.98 V. A search that runs while the supply is still below that range can end on a wrong code, which is held until en falls. Each trial sets its bit, releases settle, asserts inject, reads comp four cycles into the step and clears the bit if comp tripped. The search ends on the highest code that holds, so the finish step adds one, saturating at 31. When every trial tripped, code 0 gets a trial of its own and stays if it trips.
 
 | Step | Cycles | Outputs |
 |---|---|---|
@@ -158,6 +158,8 @@ ravask_cal starts when en rises and runs the steps below on clk. Each trial sets
 | finish | 1, or 8 when every trial tripped | lowest tripping code |
 | wait | 10 | the band-pass runs free so that a disturbance stored at the clamp's release decays |
 | done | | hold = settle = 0, valid = 1, trim held until en falls |
+
+The threshold row holds at the temperature at which the calibration ran. The code does not follow a later change of temperature, which can take the threshold outside the row's window, so en is to be cycled to calibrate again after the die temperature has moved.
 
 valid rises 20.1 us after en, or 22.2 us when code 0 gets its own trial. The synchronisers add two cycles to the reset release.
 
