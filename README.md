@@ -106,7 +106,7 @@ The whole chain is also run at the two crossings of the specification's ranges t
 
 Every planted fault was caught in the same run: the block's settle and hold straps exchanged and its itrim strap stopped short fail LVS, a DAC unit on the wrong bit fails the DAC's LVS, the comparator's feedback steering tied off fails the slicer's hysteresis, one detector sink unit with its drain left off env fails droop_rate and, through the model's parameters, model_droop, and the finish step wrapping from 31 to 0 fails logic_bench.
 
-The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The chip width misses the +-75 ns design margin at ff/1.98 V/85 C/rc high (the +-125 ns row holds) after three recorded attempts; a floor at 0.77 V_m met it there but lost it at ff/1.62 V/85 C and was not kept. At 15% depth the transistors lose two 500 ns low chips at tt after three recorded attempts, and the model loses one of them. The trim code saturates at 0 or 31 with no flag. CI takes 166 CPU-min against its 150 CPU-min budget after three recorded attempts. The stretch rows at 15% depth from the model and at 2 Mb/s are missed, with the counts in the table above.
+The items of `signoff/pending`, which CI prints, are the rows and targets still missed and the parts not built yet. The hysteresis read at 50 mV/us exceeds that at 5 mV/us by more than the input pole's share plus 2 mV after three recorded attempts. The chip width misses the +-75 ns design margin at ff/1.98 V/85 C/rc high (the +-125 ns row holds) after three recorded attempts; a floor at 0.77 V_m met it there but lost it at ff/1.62 V/85 C and was not kept. At 15% depth the transistors lose two 500 ns low chips at tt after three recorded attempts, and the model loses one of them. The trim code saturates at 0 or 31 with no flag. CI takes 166 CPU-min against its 150 CPU-min budget after three recorded attempts, and on a machine about half as fast 317 CPU-min and 52 min 30 s of wall time, over the 30 minutes too. The stretch rows at 15% depth from the model and at 2 Mb/s are missed, with the counts in the table above.
 
 ## 2. Set-up and commands
 
@@ -119,7 +119,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 42 s of wall time and 166 min (9,934 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the five configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 83 minutes of wall time, inside the 120-minute limit of a CI run. The CPU time is above the budget of 150 CPU-min, an item of `signoff/pending` (design note 38).
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 42 s of wall time and 166 min (9,934 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the five configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 83 minutes of wall time, inside the 120-minute limit of a CI run. The CPU time is above the budget of 150 CPU-min, an item of `signoff/pending` (design note 38). The next clean-clone run, on commit 85fe962, which changed documents only, ended with the same verdicts and the same worst figure in every row of the tables above, but took 52 min 30 s of wall time and 317 CPU-min (18,833 s user and 184 s sys) on an 8-core machine at 2.0 GHz on which every bench ran about twice as long (a prbs run at tt 15.4 against about 7 minutes). There it misses the 30-minute wall time as well as the CPU budget, and 2 cores of that speed would take about 160 minutes, over the 120-minute limit of a CI run.
 
 Five more targets make what CI does not. `make wiring` remakes `spice/wiring.inc` from the top cell's and the leaves' extractions (seconds; CI checks that the committed file equals the rebuilt one). `make mismatch-runs` runs the trim bench with 300 mismatch samples at each corner and writes `doc/mismatch_runs.md` with every miss (about an hour on 8 cores). `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 

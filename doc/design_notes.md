@@ -284,7 +284,7 @@ The first 300-sample record (`make mismatch-runs` on commit 9231dca) gave thresh
 
 The block's prbs row adds three whole-chain runs on the full extraction, about 7 CPU-min each. Two changes pay for most of it. A trim mismatch sample is judged on its thresholds alone, so its calibrated run now ends after the falling window and reads no release, about a third of its length. The planted fault feedback_always_on is judged on the slicer configuration's hysteresis row, whose bench takes seconds, where the trim bench reran its nominal runs at three corners. Ending the disturbance benches at 62 us instead of 70 us was tried first and failed, because the burst after the idle window carries its own 8-bit preamble and lasted 16 us (7 burst bit errors at tt). The burst now carries two payload bits after its preamble, which still shows that the output follows the data after the idle window, and the runs end at 64 us (disturb at tt: 0 transitions, 0 burst bit errors, `signoff sim`).
 
-The first clean-clone CI run with the block (commit f9cbeba) was green but took 30 min 43 s and 195 CPU-min. Each of the five configurations started with as many jobs as there are cores, so up to 40 simulations shared 8 cores, and the whole-chain runs took about twice their time alone (11.4 against 5.9 min of wall time for a prbs run), with about a third more CPU time. .ci/run now gives each configuration a share of the cores: the main configuration all but two, the block two, and the others one each. That run (commit c33c87e) took 29 min 53 s and still 177 CPU-min. The benches that only count edges or average a current (disturb, disturb_opposite, disturb_onset and off) now run with reltol 1e-3 and a 5 ns step limit instead of the configuration's 1e-4 and 1 ns. disturb at tt then read the lowest inp 0.06 mV higher, the same 0 transitions and 0 burst bit errors, in 128 instead of 326 s, and off at fast_hot 0.0831 against 0.0832 uA in 145 instead of 332 s (`signoff sim`, one run each on a scratch copy). A 5 ns step limit alone saved nothing, because the tolerance held the step near 1 ns. The chip-width, model, crossing and trim benches keep the tight settings. The clean-clone run of commit 4cef0db then took 26 min 42 s and 166 CPU-min, still above the 150 CPU-min of the CI budget after three recorded attempts (195, 177 and 166 CPU-min). The runs' wall times add up to about a quarter more than the CPU time, so simulations still wait for cores while the block's, the crossings' and the model bench's runs overlap the main configuration's, and a run takes more CPU time on a loaded machine than alone (a trim sample 24 s alone at six at once, about 38 s in CI). The budget stays in signoff/pending. Fewer jobs at once would lower the CPU time at the cost of the 30-minute wall time, and the model bench's transistor runs repeat the prbs bench's at each corner, which signoff's separate benches cannot share.
+The first clean-clone CI run with the block (commit f9cbeba) was green but took 30 min 43 s and 195 CPU-min. Each of the five configurations started with as many jobs as there are cores, so up to 40 simulations shared 8 cores, and the whole-chain runs took about twice their time alone (11.4 against 5.9 min of wall time for a prbs run), with about a third more CPU time. .ci/run now gives each configuration a share of the cores: the main configuration all but two, the block two, and the others one each. That run (commit c33c87e) took 29 min 53 s and still 177 CPU-min. The benches that only count edges or average a current (disturb, disturb_opposite, disturb_onset and off) now run with reltol 1e-3 and a 5 ns step limit instead of the configuration's 1e-4 and 1 ns. disturb at tt then read the lowest inp 0.06 mV higher, the same 0 transitions and 0 burst bit errors, in 128 instead of 326 s, and off at fast_hot 0.0831 against 0.0832 uA in 145 instead of 332 s (`signoff sim`, one run each on a scratch copy). A 5 ns step limit alone saved nothing, because the tolerance held the step near 1 ns. The chip-width, model, crossing and trim benches keep the tight settings. The clean-clone run of commit 4cef0db then took 26 min 42 s and 166 CPU-min, still above the 150 CPU-min of the CI budget after three recorded attempts (195, 177 and 166 CPU-min). The runs' wall times add up to about a quarter more than the CPU time, so simulations still wait for cores while the block's, the crossings' and the model bench's runs overlap the main configuration's, and a run takes more CPU time on a loaded machine than alone (a trim sample 24 s alone at six at once, about 38 s in CI). The budget stays in signoff/pending. Fewer jobs at once would lower the CPU time at the cost of the 30-minute wall time, and the model bench's transistor runs repeat the prbs bench's at each corner, which signoff's separate benches cannot share. The clean-clone run of commit 85fe962, which changed documents only, took 52 min 30 s and 317 CPU-min on a machine on which every bench ran about twice as long as in the run of 4cef0db (the three prbs runs 46.1 against 22 run-minutes), so the budget misses the 30-minute wall time too on a slower machine.
 
 ## 39. Noise at the decision
 
