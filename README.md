@@ -119,7 +119,7 @@ bash .ci/run
 
 `signoff` is a tool that the project needs (it is installed on the machine, with ngspice, xschem, Magic, KLayout, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 42 s of wall time and 166 min (9,934 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the five configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 83 minutes of wall time, inside the 120-minute limit of a CI run. The CPU time is above the budget of 150 CPU-min, an item of `signoff/pending` (design note 38). The next clean-clone run, on commit 85fe962, which changed documents only, ended with the same verdicts and the same worst figure in every row of the tables above, but took 52 min 30 s of wall time and 317 CPU-min (18,833 s user and 184 s sys) on an 8-core machine at 2.0 GHz on which every bench ran about twice as long (a prbs run at tt 15.4 against about 7 minutes). There it misses the 30-minute wall time as well as the CPU budget, and 2 cores of that speed would take about 160 minutes, over the 120-minute limit of a CI run.
+`make demo` took 3 min 29 s of wall time in an earlier landing, most of it the prbs run at tt on one core. The clean-clone run of `bash .ci/run` named above took 26 min 42 s of wall time and 166 min (9,934 s) of CPU time (user and sys, children included, as .ci/run prints them) on 8 cores, with the five configurations side by side, and nothing else shared the machine during the run. On 2 cores that CPU time comes to about 83 minutes of wall time, inside the 120-minute limit of a CI run. The CPU time is above the budget of 150 CPU-min, an item of `signoff/pending` (design note 38). The next clean-clone run, on commit 85fe962, which changed documents only, ended with the same verdicts and the same worst figure in every row of the tables above, but took 52 min 30 s of wall time and 317 CPU-min (18,833 s user and 184 s sys) on an 8-core machine at 2.0 GHz on which every bench ran about twice as long (the main configuration's three prbs runs 46.1 against 22 run-minutes). There it misses the 30-minute wall time as well as the CPU budget, and 2 cores of that speed would take about 160 minutes, over the 120-minute limit of a CI run.
 
 Five more targets make what CI does not. `make wiring` remakes `spice/wiring.inc` from the top cell's and the leaves' extractions (seconds; CI checks that the committed file equals the rebuilt one). `make mismatch-runs` runs the trim bench with 300 mismatch samples at each corner and writes `doc/mismatch_runs.md` with every miss (about an hour on 8 cores). `make model-runs` runs the model bench at the three corners and then the 4,096-bit model runs, and writes `doc/model_runs.md` (about 30 minutes on 8 cores). `make plots` draws the datasheet's plots from its folders, installing matplotlib from PyPI if it is missing. `make flow` places and routes ravask_cal into build/flow (about 1.5 minutes).
 
